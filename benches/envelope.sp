@@ -1,0 +1,21 @@
+xosc envelope from a small motional current to settled
+.include cells/xosc_top.sp
+.include benches/fixture.sp
+
+xtop xi xo screen ibias clk vdd 0 xosc_top
+Vsup vsup 0 {vdd}
+Vref vref 0 {vdd}
+Ibias vref ibias 10u
+Rscreen screen 0 100
+
+* start Lm at 0.38 mA, about 100 mV peak on XI, from the operating point
+Istart xi xm1 pwl(0 0.38m 1n 0)
+
+.control
+set num_threads=1
+save v(xi)
+tran 0.5n 160u 0 0.5n
+wrdata envelope.txt v(xi)
+quit
+.endc
+.end

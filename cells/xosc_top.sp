@@ -1,0 +1,27 @@
+* xosc top level
+.subckt xosc_top XI XO SCREEN IBIAS CLK VDD VSS
+
+* oscillator blocks
+xcore XI XO icore screen_i screen_b VDD VSS xosc_core
+xreg XI IBIAS icore VDD VSS xosc_reg
+xcmp XI cmp_out VDD VSS xosc_cmp
+
+* screen pull-down and buffers
+XMPULL SCREEN VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, under 1 uA with SCREEN driven high
+xscreen1 SCREEN VSS VSS VDD VDD screen_b sky130_fd_sc_hd__inv_1
+xscreen2 screen_b VSS VSS VDD VDD screen_i sky130_fd_sc_hd__inv_1
+
+* clock drivers
+xclk1 cmp_out VSS VSS VDD VDD clk_n sky130_fd_sc_hd__inv_2
+xclk2 clk_n VSS VSS VDD VDD CLK sky130_fd_sc_hd__inv_4
+
+* estimated wire loads
+* The pin nets carry the MIM bottom plates of the coupling caps, which the kit's model leaves out.
+Cwire_xi XI VSS 150f
+Cwire_xo XO VSS 60f
+Cwire_xixo XI XO 10f
+Cwire_icore icore VSS 20f
+Cwire_cmp cmp_out VSS 10f
+Cwire_clkn clk_n VSS 5f
+Cwire_screen screen_b VSS 5f
+.ends xosc_top

@@ -1,0 +1,114 @@
+"""Phase margin of the core's DC loop"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from xosc import loopgain, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+
+BREAK_DEVICE = "XMSENSE"
+BREAK_NET = "sense"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def break_loop(netlist_text):
+    """Copy of the netlist with the DC loop opened at the sense amplifier's gate.
+
+    Only the gate of BREAK_DEVICE moves to a new net, which a zero-volt probe
+    and a current probe join back to the filter, so the circuit is unchanged
+    at every operating point.
+    """
+    lines = netlist_text.splitlines()
+    inside = False
+    done = False
+    out = []
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            inside = fields[1].lower() == "xosc_core"
+        if inside and fields and fields[0].upper() == BREAK_DEVICE:
+            if len(fields) < 6 or fields[2].lower() != BREAK_NET:
+                raise SimulationError(f"{BREAK_DEVICE} does not have its gate on {BREAK_NET}: {line}")
+            fields[2] = f"{BREAK_NET}_loop"
+            line = " ".join(fields)
+            done = True
+        if inside and fields and fields[0].lower().startswith(".ends"):
+            out.append(f"Vprobe {BREAK_NET}_loop {BREAK_NET} dc 0 ac {{probe_v}}")
+            out.append(f"Iprobe 0 {BREAK_NET}_loop dc 0 ac {{probe_i}}")
+            inside = False
+        out.append(line)
+    if not done:
+        raise SimulationError(f"no {BREAK_DEVICE} with its gate on {BREAK_NET} in xosc_core")
+    return "\n".join(out) + "\n"
+
+
+def deck_text(netlist, probe_v, probe_i, output):
+    header = os.environ["SIGNOFF_HEADER"]
+    return f"""xosc DC loop injection, voltage {probe_v}, current {probe_i}
+.include {header}
+.param probe_v={probe_v} probe_i={probe_i}
+.include {netlist}
+.include {ROOT}/cells/xosc_top.sp
+.include {ROOT}/benches/fixture.sp
+
+xtop xi xo screen ibias clk vdd 0 xosc_top
+Vsup vsup 0 {{vdd}}
+Vref vref 0 {{vdd}}
+Ibias vref ibias 10u
+Rscreen screen 0 100
+
+.control
+set num_threads=1
+ac dec 40 10 100meg
+wrdata {output} v(xtop.xcore.{BREAK_NET}) v(xtop.xcore.{BREAK_NET}_loop) i(v.xtop.xcore.vprobe)
+quit
+.endc
+.end
+"""
+
+
+def simulate(folder, netlist, name, probe_v, probe_i):
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text(netlist, probe_v, probe_i, f"{name}.txt"))
+    print(f"dcloop: running {name}", flush=True)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+        raise SimulationError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    data = measure.read_wrdata(folder / f"{name}.txt", 9)
+    return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5], data[:, 7] + 1j * data[:, 8]
+
+
+def main():
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if name not in os.environ:
+            print(f"dcloop: {name} is not set; run this bench through signoff", file=sys.stderr)
+            return 2
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        netlist = folder / "cells_broken.spice"
+        netlist.write_text(break_loop(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+        freq, v_driven, v_input, _ = simulate(folder, netlist, "inject_voltage", 1, 0)
+        _, _, _, i_probe = simulate(folder, netlist, "inject_current", 0, 1)
+        loop = loopgain.return_ratio(v_driven, v_input, i_probe)
+        margin, crossover = loopgain.phase_margin(freq, loop)
+    except (SimulationError, measure.MeasureError, OSError) as error:
+        print(f"dcloop: {error}", file=sys.stderr)
+        return 1
+    print(f"dc_gain_db = {20 * math.log10(abs(loop[0])):.2f}")
+    print(f"crossover_khz = {crossover / 1e3:.3f}")
+    print(f"pm_deg = {margin:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

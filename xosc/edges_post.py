@@ -1,0 +1,54 @@
+"""CLK edges against crystal cycles"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from xosc import measure
+
+SKIP_S = 4e-6
+
+
+def missing_edges(t, xi, clk, vdd):
+    """Crystal cycles after SKIP_S that CLK does not follow with one edge pair.
+
+    CLK must alternate rising and falling edges, repeat at the XI period
+    within a quarter, and give as many rising edges as XI has cycles.
+    """
+    keep = t >= SKIP_S
+    t, xi, clk = t[keep], xi[keep], clk[keep]
+    cycles = measure.crossings(t, xi - measure.time_mean(t, xi), 0.0, rising=True)
+    if cycles.size < 10:
+        raise measure.MeasureError(f"only {cycles.size} XI cycles in the window")
+    period = (cycles[-1] - cycles[0]) / (cycles.size - 1)
+    rising = measure.crossings(t, clk, vdd / 2, rising=True)
+    falling = measure.crossings(t, clk, vdd / 2, rising=False)
+    edges = sorted([(time, 1) for time in rising] + [(time, 0) for time in falling])
+    repeats = sum(1 for first, second in zip(edges[:-1], edges[1:]) if first[1] == second[1])
+    intervals = np.diff(rising)
+    off_period = int(np.count_nonzero((intervals < 0.75 * period) | (intervals > 1.25 * period)))
+    count_gap = max(0, abs(rising.size - cycles.size) - 1)
+    return repeats + off_period + count_gap, cycles.size - 1
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        data = measure.read_wrdata(folder / "edges.txt", 4)
+        missing, cycles = missing_edges(data[:, 0], data[:, 1], data[:, 3], vdd)
+    except (KeyError, ValueError) as error:
+        print(f"edges: SIGNOFF_VDD is missing or unreadable ({error})", file=sys.stderr)
+        return 1
+    except measure.MeasureError as error:
+        print(f"edges: {error}", file=sys.stderr)
+        return 1
+    print(f"cycles = {cycles}")
+    print(f"missing_edges = {missing}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

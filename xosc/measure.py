@@ -1,0 +1,179 @@
+"""Waveform and impedance measurements"""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A measurement that cannot be made from the data it was given."""
+
+
+def crystal_fs(lm, cm):
+    """Series resonance of the motional arm, in Hz."""
+    if lm <= 0 or cm <= 0:
+        raise MeasureError(f"motional L and C must be positive (Lm {lm}, Cm {cm})")
+    return 1.0 / (2.0 * math.pi * math.sqrt(lm * cm))
+
+
+def load_frequency(fs, cm, c0, cl):
+    """Crystal frequency with load capacitance CL across its pins."""
+    return fs * (1.0 + cm / (2.0 * (c0 + cl)))
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file into an array of `columns` columns.
+
+    wrdata repeats the scale before every vector, so a complex vector gives
+    three columns (scale, real, imaginary) and a real one two.
+    """
+    rows = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                fields = line.split()
+                if not fields:
+                    continue
+                try:
+                    values = [float(field) for field in fields]
+                except ValueError:
+                    raise MeasureError(f"{path}:{number}: not a number row: {line.strip()!r}") from None
+                if len(values) != columns:
+                    raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {columns}")
+                rows.append(values)
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    return data
+
+
+def impedance_at(freq, z, f0):
+    """Complex impedance at f0, interpolated linearly between .ac points."""
+    freq = np.asarray(freq, dtype=float)
+    z = np.asarray(z, dtype=complex)
+    if freq.shape != z.shape or freq.size < 2:
+        raise MeasureError("impedance needs matching frequency and value arrays of two or more points")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must rise")
+    if not freq[0] <= f0 <= freq[-1]:
+        raise MeasureError(f"{f0:g} Hz lies outside the sweep {freq[0]:g}-{freq[-1]:g} Hz")
+    return complex(np.interp(f0, freq, z.real), np.interp(f0, freq, z.imag))
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level, interpolated between samples."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float) - level
+    if t.shape != v.shape or t.size < 2:
+        raise MeasureError("crossings need matching time and value arrays")
+    if rising:
+        index = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    else:
+        index = np.nonzero((v[:-1] > 0) & (v[1:] <= 0))[0]
+    fraction = v[index] / (v[index] - v[index + 1])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def frequency(edges):
+    """Mean frequency from a train of like edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise MeasureError(f"frequency needs three edges or more, got {edges.size}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def duty(rising, falling):
+    """Share of each whole period spent high, from rising to falling edges."""
+    rising = np.asarray(rising, dtype=float)
+    falling = np.asarray(falling, dtype=float)
+    if rising.size < 2:
+        raise MeasureError("duty needs two rising edges or more")
+    high = []
+    for start, end in zip(rising[:-1], rising[1:]):
+        inside = falling[(falling > start) & (falling < end)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} falling edges between rising edges at {start:.6g} s and {end:.6g} s")
+        high.append((inside[0] - start) / (end - start))
+    return float(np.mean(high))
+
+
+def envelope(t, v):
+    """Peak of each cycle of v about its mean, refined by a parabola.
+
+    Returns the peak times and the peak heights above the window's mean.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 5:
+        raise MeasureError("an envelope needs matching time and value arrays")
+    centre = v - v.mean()
+    starts = crossings(t, centre, 0.0, rising=True)
+    if starts.size < 3:
+        raise MeasureError(f"an envelope needs three cycles or more, found {max(starts.size - 1, 0)}")
+    times, peaks = [], []
+    for start, end in zip(starts[:-1], starts[1:]):
+        inside = np.nonzero((t >= start) & (t < end))[0]
+        if inside.size < 3:
+            raise MeasureError(f"fewer than three samples in the cycle at {start:.6g} s")
+        top = inside[np.argmax(centre[inside])]
+        top = min(max(top, 1), t.size - 2)
+        t3, y3 = t[top - 1:top + 2], centre[top - 1:top + 2]
+        a, b, c = np.polyfit(t3 - t3[1], y3, 2)
+        if a < 0:
+            offset = -b / (2 * a)
+            times.append(t3[1] + offset)
+            peaks.append(c - b * b / (4 * a))
+        else:
+            times.append(t3[1])
+            peaks.append(y3[1])
+    return np.array(times), np.array(peaks)
+
+
+def growth_rate(times, peaks):
+    """Envelope growth rate sigma in 1/s, from a fit of ln(peak) against time."""
+    times = np.asarray(times, dtype=float)
+    peaks = np.asarray(peaks, dtype=float)
+    if times.size < 3 or times.shape != peaks.shape:
+        raise MeasureError("a growth rate needs three envelope points or more")
+    if np.any(peaks <= 0):
+        raise MeasureError("envelope points must be positive")
+    slope, _ = np.polyfit(times - times[0], np.log(peaks), 1)
+    return float(slope)
+
+
+def zero_of_rate(amplitudes, rates):
+    """Amplitude at which the growth rate changes sign, from the bracketing pair.
+
+    The points may come in any order. The rate must fall through zero as the
+    amplitude rises (a stable settled point); the bracket nearest the lowest
+    amplitude is taken.
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    rates = np.asarray(rates, dtype=float)
+    if amplitudes.size < 2 or amplitudes.shape != rates.shape:
+        raise MeasureError("the zero of the rate needs two points or more")
+    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(rates))):
+        raise MeasureError("the rate points must be finite")
+    order = np.argsort(amplitudes)
+    amplitudes, rates = amplitudes[order], rates[order]
+    if np.any(np.diff(amplitudes) == 0):
+        raise MeasureError("two rate points share one amplitude")
+    for index in range(amplitudes.size - 1):
+        low, high = rates[index], rates[index + 1]
+        if low > 0 >= high:
+            fraction = low / (low - high)
+            return float(amplitudes[index] + fraction * (amplitudes[index + 1] - amplitudes[index]))
+    raise MeasureError("the growth rate never falls through zero over the amplitudes run")
+
+
+def time_mean(t, v):
+    """Mean of v over time, for unevenly spaced transient points."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2 or t[-1] <= t[0]:
+        raise MeasureError("a time mean needs two points or more over a rising time")
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
