@@ -1,6 +1,7 @@
 xosc envelope from a small motional current to settled
 .include cells/xosc_top.sp
 .include benches/fixture.sp
+.include benches/crystal.sp
 
 xtop xi xo screen ibias clk vdd 0 xosc_top
 Vsup vsup 0 {vdd}

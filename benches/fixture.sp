@@ -1,9 +1,6 @@
 * xosc bench fixture
 
-* crystal, Butterworth-Van Dyke
-Lm xi xm1 10m
-Cm xm1 xm2 10f
-Rm xm2 xo 100
+* crystal shunt capacitance
 C0 xi xo 5p
 
 * load capacitors

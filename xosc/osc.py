@@ -46,6 +46,7 @@ def deck_text(start_ma, tmax, tstop, vectors, output):
 .include {netlist}
 .include {ROOT}/cells/xosc_top.sp
 .include {ROOT}/benches/fixture.sp
+.include {ROOT}/benches/crystal.sp
 
 xtop xi xo screen ibias clk vdd 0 xosc_top
 Vsup vsup 0 {{vdd}}

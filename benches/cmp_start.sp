@@ -1,0 +1,61 @@
+xosc_cmp start-up on a supply ramp
+.param tramp=1u
+.param amp=20m
+.param rsource=150
+.param cpin=25.5p
+.csparam vhalf={vdd/2}
+.csparam v90={0.9*vdd}
+.csparam tstop={tramp+10u}
+.csparam tcheck={tramp+9.8u}
+
+* supply ramp
+vsup vsupply 0 pwl(0 0 {tramp} {vdd})
+rsup vsupply vdd 1
+vgnd vss 0 0
+
+* crystal pin drive
+vin src vss dc 0.8 sin(0.8 {amp*sqrt(1+(1e8*rsource*cpin)**2)} 15.915e6)
+rsrc src xi {rsource}
+cxi xi vss {cpin}
+
+* comparator and its clock chain
+xdut xi out vdd vss xosc_cmp
+xinv2 out vss vss vdd vdd n1 sky130_fd_sc_hd__inv_2
+xinv4 n1 vss vss vdd vdd clk sky130_fd_sc_hd__inv_4
+xload clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_4
+cclk clk vss 100f
+
+.option method=trap
+.save v(xi) v(clk) v(vdd)
+
+.control
+set num_threads=1
+tran 0.1n $&tstop 0 0.5n
+meas tran t90 when v(vdd)=$&v90 rise=1
+
+* check every input cycle after VDD is up
+* A cycle is good when CLK rises once and falls once between two rising XI crossings; the last bad cycle sets the start time.
+let tlast = t90
+meas tran x0 when v(xi)=0.8 rise=1 td=$&t90
+let ncycles = 0
+let nbad = 0
+while x0 < tcheck
+  let tnext = x0 + 1n
+  meas tran x1 when v(xi)=0.8 rise=1 td=$&tnext
+  meas tran r1 when v(clk)=$&vhalf rise=1 td=$&x0
+  meas tran r2 when v(clk)=$&vhalf rise=2 td=$&x0
+  meas tran f1 when v(clk)=$&vhalf fall=1 td=$&x0
+  meas tran f2 when v(clk)=$&vhalf fall=2 td=$&x0
+  if (r1 > x1) | (r2 < x1) | (f1 > x1) | (f2 < x1)
+    let tlast = x1
+    let nbad = nbad + 1
+  end
+  let ncycles = ncycles + 1
+  let x0 = x1
+end
+let t_start_us = (tlast - t90)*1e6
+echo "checked cycles after VDD at 90 %:"
+print ncycles nbad
+print t_start_us
+.endc
+.end
