@@ -13,7 +13,7 @@ Cpad_xo xo 0 1.5p
 Cpad_pins xi xo 0.2p
 
 * bias reference impedance
-Rbias vref ibias 10meg
+Rbias ibias 0 10meg
 Cbias ibias 0 1p
 
 * supply resistance

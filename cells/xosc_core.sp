@@ -62,8 +62,7 @@ XRR9 xr8 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=88.7
 XCR vref VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, quiet reference
 
 * error amplifier bias
-XMB1 xb1 ICORE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ about 1/22 of ICORE
-XMB2 nbias pcas xb1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ cascode, as in the units
+XMB1 nbias ICORE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ about 1/22 of ICORE, no cascode so the bias has no zero-current state
 XMB3 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ long, for matching at 1.6 uA
 XMT1 xt1 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ half the bias each, split so the degeneration drops no DC
 XMT2 xt2 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5.16

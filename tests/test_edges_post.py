@@ -22,25 +22,26 @@ def waves(drop=None, glitch=None, cycles=200, step=0.1e-9):
 
 
 def test_clean_clock_misses_nothing():
-    missing, cycles = edges_post.missing_edges(*waves(), 1.8)
+    missing, cycles, amplitude = edges_post.missing_edges(*waves(), 1.8)
+    assert abs(amplitude - 20.0) < 0.5
     assert missing == 0
     assert cycles > 100
 
 
 @pytest.mark.parametrize("where", [100, 150])
 def test_dropped_pulse_is_caught(where):
-    missing, _ = edges_post.missing_edges(*waves(drop=where), 1.8)
+    missing, _, _ = edges_post.missing_edges(*waves(drop=where), 1.8)
     assert missing >= 1
 
 
 def test_glitch_is_caught():
-    missing, _ = edges_post.missing_edges(*waves(glitch=120), 1.8)
+    missing, _, _ = edges_post.missing_edges(*waves(glitch=120), 1.8)
     assert missing >= 1
 
 
 def test_still_clock_is_caught():
     t, xi, clk = waves()
-    missing, _ = edges_post.missing_edges(t, xi, np.zeros_like(clk), 1.8)
+    missing, _, _ = edges_post.missing_edges(t, xi, np.zeros_like(clk), 1.8)
     assert missing >= 100
 
 

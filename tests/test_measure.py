@@ -120,6 +120,15 @@ def test_growth_rate_of_known_envelope(sigma):
     assert abs(rate - sigma) < 0.03 * abs(sigma)
 
 
+def test_growth_rate_ignores_drifting_mean():
+    t, v = ringing(0.0)
+    drifting = v + 0.04 * t / t[-1]
+    times, peaks = measure.envelope(t, drifting)
+    assert abs(measure.growth_rate(times, peaks)) < 100
+    times, peaks = measure.envelope(t, v - 0.04 * t / t[-1])
+    assert abs(measure.growth_rate(times, peaks)) < 100
+
+
 def test_envelope_height_is_peak_not_peak_to_peak():
     t, v = ringing(0.0)
     _, peaks = measure.envelope(t, v)

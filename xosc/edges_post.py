@@ -30,7 +30,8 @@ def missing_edges(t, xi, clk, vdd):
     intervals = np.diff(rising)
     off_period = int(np.count_nonzero((intervals < 0.75 * period) | (intervals > 1.25 * period)))
     count_gap = max(0, abs(rising.size - cycles.size) - 1)
-    return repeats + off_period + count_gap, cycles.size - 1
+    _, peaks = measure.envelope(t, xi)
+    return repeats + off_period + count_gap, cycles.size - 1, 1e3 * float(np.mean(peaks))
 
 
 def main():
@@ -38,13 +39,14 @@ def main():
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         data = measure.read_wrdata(folder / "edges.txt", 4)
-        missing, cycles = missing_edges(data[:, 0], data[:, 1], data[:, 3], vdd)
+        missing, cycles, amplitude = missing_edges(data[:, 0], data[:, 1], data[:, 3], vdd)
     except (KeyError, ValueError) as error:
         print(f"edges: SIGNOFF_VDD is missing or unreadable ({error})", file=sys.stderr)
         return 1
     except measure.MeasureError as error:
         print(f"edges: {error}", file=sys.stderr)
         return 1
+    print(f"xi_mv = {amplitude:.2f}")
     print(f"cycles = {cycles}")
     print(f"missing_edges = {missing}")
     return 0

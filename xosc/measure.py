@@ -101,36 +101,59 @@ def duty(rising, falling):
     return float(np.mean(high))
 
 
-def envelope(t, v):
-    """Peak of each cycle of v about its mean, refined by a parabola.
+def _vertex(t, y, index):
+    """Extremum of the parabola through the three samples around index."""
+    index = min(max(index, 1), t.size - 2)
+    t3, y3 = t[index - 1:index + 2], y[index - 1:index + 2]
+    a, b, c = np.polyfit(t3 - t3[1], y3, 2)
+    if a == 0:
+        return y3[1]
+    offset = -b / (2 * a)
+    if abs(offset) > t3[2] - t3[0]:
+        return y3[1]
+    return c - b * b / (4 * a)
 
-    Returns the peak times and the peak heights above the window's mean.
+
+def local_mean(t, v, span):
+    """Mean of v over a window of `span` seconds centred on each sample."""
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))))
+    low = np.clip(t - span / 2, t[0], t[-1])
+    high = np.clip(t + span / 2, t[0], t[-1])
+    width = high - low
+    return (np.interp(high, t, area) - np.interp(low, t, area)) / width
+
+
+def envelope(t, v):
+    """Half the peak-to-peak swing of each cycle of v, refined by parabolas.
+
+    A slow drift of the DC level (a bias loop settling) does not move the
+    result, because each cycle is taken about a one-period running mean.
+    Returns the mid-cycle times and the amplitudes.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.size < 5:
         raise MeasureError("an envelope needs matching time and value arrays")
-    centre = v - v.mean()
+    trend = np.polyval(np.polyfit(t - t[0], v, 1), t - t[0])
+    first = crossings(t, v - trend, 0.0, rising=True)
+    if first.size < 4:
+        raise MeasureError(f"an envelope needs three cycles or more, found {max(first.size - 1, 0)}")
+    period = float(np.median(np.diff(first)))
+    centre = v - local_mean(t, v, period)
     starts = crossings(t, centre, 0.0, rising=True)
-    if starts.size < 3:
+    starts = starts[(starts >= t[0] + period / 2) & (starts <= t[-1] - period / 2)]
+    if starts.size < 4:
         raise MeasureError(f"an envelope needs three cycles or more, found {max(starts.size - 1, 0)}")
-    times, peaks = [], []
+    times, amplitudes = [], []
     for start, end in zip(starts[:-1], starts[1:]):
         inside = np.nonzero((t >= start) & (t < end))[0]
-        if inside.size < 3:
-            raise MeasureError(f"fewer than three samples in the cycle at {start:.6g} s")
-        top = inside[np.argmax(centre[inside])]
-        top = min(max(top, 1), t.size - 2)
-        t3, y3 = t[top - 1:top + 2], centre[top - 1:top + 2]
-        a, b, c = np.polyfit(t3 - t3[1], y3, 2)
-        if a < 0:
-            offset = -b / (2 * a)
-            times.append(t3[1] + offset)
-            peaks.append(c - b * b / (4 * a))
-        else:
-            times.append(t3[1])
-            peaks.append(y3[1])
-    return np.array(times), np.array(peaks)
+        if inside.size < 5:
+            raise MeasureError(f"fewer than five samples in the cycle at {start:.6g} s")
+        top = _vertex(t, v, inside[np.argmax(v[inside])])
+        bottom = _vertex(t, v, inside[np.argmin(v[inside])])
+        times.append(0.5 * (start + end))
+        amplitudes.append(0.5 * (top - bottom))
+    return np.array(times), np.array(amplitudes)
 
 
 def growth_rate(times, peaks):
