@@ -26,9 +26,13 @@ run:
 
 regsweep:
 	@mkdir -p doc/results
+	@echo "# make regsweep: xosc_reg alone, I_ICORE against the XI amplitude (schematic)" > doc/results/regsweep.txt
 	@for corner in $(CORNERS); do \
-		signoff sim sweeps/xosc_sweeps.toml regsweep --corner $$corner || exit 1; \
-	done | tee doc/results/regsweep.txt
+		echo "== $$corner"; \
+		signoff sim sweeps/xosc_sweeps.toml regsweep --corner $$corner > /dev/null || exit 1; \
+		echo "== $$corner" >> doc/results/regsweep.txt; \
+		grep -E '^(istart_ua|isettle_ua|athr_mv|ripple_db|i_[0-9]+mv_ua) ' build/signoff/xosc_sweeps.sim.regsweep/spec/regsweep/$$corner/run.log >> doc/results/regsweep.txt || exit 1; \
+	done
 
 clean:
 	rm -rf build spec

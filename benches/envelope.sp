@@ -9,13 +9,13 @@ Vref vref 0 {vdd}
 Ibias vref ibias 10u
 Rscreen screen 0 100
 
-* start Lm at 0.38 mA, about 100 mV peak on XI, from the operating point
-Istart xi xm1 pwl(0 0.38m 1n 0)
+* start Lm at 0.57 mA, about 150 mV peak on XI, from the operating point
+Istart xi xm1 pwl(0 0.57m 1n 0)
 
 .control
 set num_threads=1
 save v(xi)
-tran 0.5n 160u 0 0.5n
+tran 0.5n 600u 0 0.5n
 wrdata envelope.txt v(xi)
 quit
 .endc

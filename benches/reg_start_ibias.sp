@@ -4,47 +4,33 @@ xosc_reg start-up on an IBIAS step
 .csparam tstep={tstep}
 .csparam tstop={tstep+150u}
 .csparam tfinal={tstep+140u}
-.include cells/xosc_core.sp
-.include cells/xosc_reg.sp
+.include cells/xosc_top.sp
+.include benches/fixture.sp
+.include benches/crystal.sp
 
 * steady supply
-vsup vsupply 0 {vdd}
-rsup vsupply vdd 1
+Vsup vsup 0 {vdd}
+Vref vref 0 {vdd}
 
 * bias reference, off for 1 ms
-ibias vdd ibias pwl(0 0 {tstep} 0 {tstep+tedge} 10u)
-rbias ibias 0 10meg
-cbias ibias 0 1p
-
-* crystal, load and pad capacitance
-lm xi xm1 10m
-cm xm1 xm2 10f
-rm xm2 xo 100
-c0 xi xo 5p
-cload_xi xi 0 24p
-cload_xo xo 0 24p
-cpad_xi xi 0 1.5p
-cpad_xo xo 0 1.5p
-cpad_pins xi xo 0.2p
+Ibias vref ibias pwl(0 0 {tstep} 0 {tstep+tedge} 10u)
 
 * screen off
-vscreen screen 0 0
-vscreen_b screen_b vdd 0
+Rscreen screen 0 100
 
-x1 xi xo icore screen screen_b vdd 0 xosc_core
-xreg xi ibias icore vdd 0 xosc_reg
+xtop xi xo screen ibias clk vdd 0 xosc_top
 
 .option method=trap
 
 .control
 set num_threads=1
-save v(xo) @m.xreg.xmo.msky130_fd_pr__nfet_01v8[id] @m.xreg.xmxo.msky130_fd_pr__nfet_01v8[id] i(vsup)
+save v(xo) @m.xtop.xreg.xmo.msky130_fd_pr__nfet_01v8[id] @m.xtop.xreg.xmxo.msky130_fd_pr__nfet_01v8[id] i(vsup)
 
 * Keep the step coarse: nothing moves before the IBIAS edge, and no run here reads the envelope.
 tran 10n $&tstop 0 20n
 
 * I_ICORE from the two output devices
-let icore = @m.xreg.xmo.msky130_fd_pr__nfet_01v8[id] + @m.xreg.xmxo.msky130_fd_pr__nfet_01v8[id]
+let icore = @m.xtop.xreg.xmo.msky130_fd_pr__nfet_01v8[id] + @m.xtop.xreg.xmxo.msky130_fd_pr__nfet_01v8[id]
 
 * idle levels with IBIAS at zero
 let tidle = tstep - 10u

@@ -39,6 +39,29 @@ XI driven through a large capacitor
    A development bench that drove XI through 1 uF froze XI's DC level, removed the Rf path and made
    XO's mean ring by 100 mV. The large-signal benches now drive XI through its own load capacitor.
 
+Core bias with a zero-current state
+   The error amplifier's bias mirror was cascoded by a device whose gate was the cascode bias it
+   helped to make, so the core's bias loop had a stable state with no current. The operating
+   point found the right state, but a VDD ramp in reg_start left ICORE at 5 pA and XO at 12 mV.
+   The mirror XMB1 now drives the bias diode directly, with no cascode, and the core starts on
+   every ramp.
+
+Regulator
+---------
+
+Start-up current too high
+   The PTAT pair ran in moderate inversion, so its VGS difference was 76 mV rather than Ut ln 8,
+   and the start-up current came out at 50 uA. XRp was lengthened from 47 to 67 um.
+
+Threshold too high when hot
+   The rectifier threshold reached 279 mV at ss_125C_1v62, above the 250 mV it must stay under.
+   The coupling divider was raised from 0.60 to 0.70 (XCx 16 um, XCa 8 um).
+
+IBIAS leakage through the bench source
+   A 10 Mohm source resistance from the supply to IBIAS fed 0.13 uA with the source off, which
+   the regulator mirrored to 0.34 uA on ICORE. The bench resistance now runs from IBIAS to VSS, as
+   a sink's output resistance would.
+
 Comparator
 ----------
 
@@ -70,3 +93,18 @@ Channel length outside the model bins
 State-dependent offset when hot
    A hysteresis switch gated by the gain stage's output gave an offset that depended on the state
    at 125 C. It is now gated by a full-swing complement of OUT.
+
+Measurement
+-----------
+
+Envelope read about a drifting mean
+   The first envelope measurement took each peak above the mean of the whole window. The DC loop
+   was still moving XI's mean by 30 mV over the window, which read as a growth rate of about
+   +5,000 1/s, and the settled amplitude came out near 500 mV. Each cycle is now taken as half its
+   peak-to-peak swing about a one-period running mean, and a unit test holds a drifting, steady
+   sine to under 100 1/s.
+
+Envelope run too short
+   A 160 us envelope run from 100 mV ended at 223 mV, still rising, because after the regulator
+   switches the envelope creeps to its final value with a time constant of several hundred
+   microseconds. The run now starts at 150 mV and lasts 600 us, and prints its final growth rate.

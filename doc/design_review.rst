@@ -25,7 +25,8 @@ five corners.
        0.8 V.
      - The osc bench prints XO's extremes and mean and the gain device's VDS - VDSAT at the
        current peak (``xo_min_v``, ``xo_max_v``, ``vds_margin_v``) at every corner, including
-       ff_125C_1v98 and ss_n40C_1v62; the dcloop bench gives the row dc_loop.
+       ff_125C_1v98 and ss_n40C_1v62. The margin is at least 0.17 V (ss_125C_1v62) and XO stays
+       within 0.23-1.21 V. The dcloop bench gives the row dc_loop.
    * - 2
      - A set point made of IBIAS across res_high_po spreads 1.40x and a plain n Ut threshold 1.71x,
        against a 1.33x window between 250 mV and the 80 uW drive cap.
@@ -33,8 +34,10 @@ five corners.
      - The regulator drops the core to a mirror of IBIAS once the swing is near, and the class-C
        limit of the core at that current sets the amplitude. The rectifier threshold only switches.
      - ``make regsweep`` sweeps the regulator alone at the five corners (recorded in
-       ``doc/results/regsweep.txt``); rows amplitude and drive_level at every corner, with eight
-       mismatch samples for amplitude.
+       ``doc/results/regsweep.txt``): the settled current stays within 24.3-25.0 uA, while the
+       threshold moves over 159-247 mV and the start-up current over 26-52 uA. Rows amplitude
+       and drive_level at every corner, with eight mismatch samples for amplitude and for the
+       drive level (R2-3).
    * - 3
      - Trapezoidal integration lowers the crystal's frequency by (w h)^2/12, so a 2 ns step reads
        the clock about 3,400 ppm low.
@@ -51,7 +54,7 @@ five corners.
        effective start-up gm 5.0-8.5 mS at every corner, with a start-up current that rises with
        temperature.
      - The zcore bench at the five corners (rows rneg and screen_ratio) prints the gain device's
-       gm and gm/gds.
+       gm and gm/gds (80-87 at the corners).
    * - 5
      - A dead crystal after a passing window leaves a stale pass in the counter, or hangs the
        tester.

@@ -2,21 +2,16 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-from xosc import loopgain, measure
-
-ROOT = Path(__file__).resolve().parent.parent
+from xosc import loopgain, measure, spice
 
 BREAK_DEVICE = "XMSENSE"
 BREAK_NET = "sense"
 
 
-class SimulationError(RuntimeError):
-    pass
+SimulationError = spice.SimulationError
 
 
 def break_loop(netlist_text):
@@ -50,40 +45,13 @@ def break_loop(netlist_text):
     return "\n".join(out) + "\n"
 
 
-def deck_text(netlist, probe_v, probe_i, output):
-    header = os.environ["SIGNOFF_HEADER"]
-    return f"""xosc DC loop injection, voltage {probe_v}, current {probe_i}
-.include {header}
-.param probe_v={probe_v} probe_i={probe_i}
-.include {netlist}
-.include {ROOT}/cells/xosc_top.sp
-.include {ROOT}/benches/fixture.sp
-
-xtop xi xo screen ibias clk vdd 0 xosc_top
-Vsup vsup 0 {{vdd}}
-Vref vref 0 {{vdd}}
-Ibias vref ibias 10u
-Rscreen screen 0 100
-
-.control
-set num_threads=1
-ac dec 40 10 100meg
-wrdata {output} v(xtop.xcore.{BREAK_NET}) v(xtop.xcore.{BREAK_NET}_loop) i(v.xtop.xcore.vprobe)
-quit
-.endc
-.end
-"""
-
-
 def simulate(folder, netlist, name, probe_v, probe_i):
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text(netlist, probe_v, probe_i, f"{name}.txt"))
+    body = f".param probe_v={probe_v} probe_i={probe_i}\n"
+    control = f"""ac dec 40 10 100meg
+wrdata {name}.txt v(xtop.xcore.{BREAK_NET}) v(xtop.xcore.{BREAK_NET}_loop) i(v.xtop.xcore.vprobe)"""
+    title = f"xosc DC loop injection, voltage {probe_v}, current {probe_i}"
     print(f"dcloop: running {name}", flush=True)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-        raise SimulationError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    spice.run(folder, name, spice.top_deck(title, netlist, body, control))
     data = measure.read_wrdata(folder / f"{name}.txt", 9)
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5], data[:, 7] + 1j * data[:, 8]
 

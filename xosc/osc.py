@@ -2,15 +2,12 @@
 
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from xosc import measure
-
-ROOT = Path(__file__).resolve().parent.parent
+from xosc import measure, spice
 
 LM, CM, RM = 10e-3, 10e-15, 100.0
 C1 = 24e-12 + 1.5e-12 + 1.5e-12
@@ -29,8 +26,7 @@ GAIN_DEVICE = "m.xtop.xcore.xmg1.msky130_fd_pr__nfet_01v8"
 GAIN_SOURCE = "xtop.xcore.xn1"
 
 
-class SimulationError(RuntimeError):
-    pass
+SimulationError = spice.SimulationError
 
 
 def motional_current(amplitude_v):
@@ -38,48 +34,20 @@ def motional_current(amplitude_v):
     return OMEGA * (C1 + 2 * C3) * amplitude_v
 
 
-def deck_text(start_ma, tmax, tstop, vectors, output):
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    return f"""xosc whole circuit from a motional current of {start_ma:.4f} mA
-.include {header}
-.include {netlist}
-.include {ROOT}/cells/xosc_top.sp
-.include {ROOT}/benches/fixture.sp
-.include {ROOT}/benches/crystal.sp
-
-xtop xi xo screen ibias clk vdd 0 xosc_top
-Vsup vsup 0 {{vdd}}
-Vref vref 0 {{vdd}}
-Ibias vref ibias 10u
-Rscreen screen 0 100
+def simulate(name, start_ma, tmax, tstop, vectors):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    output = f"{name}.txt"
+    body = f""".include {spice.ROOT}/benches/crystal.sp
 
 * start Lm at its peak current from the operating point
 Istart xi xm1 pwl(0 {start_ma:.6f}m 1n 0)
-
-.option method=trap
-.control
-set num_threads=1
-save {' '.join(vectors)}
-tran {tmax} {tstop}u 0 {tmax}
-wrdata {output} {' '.join(vectors)}
-quit
-.endc
-.end
 """
-
-
-def simulate(name, start_ma, tmax, tstop, vectors):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    deck = folder / f"{name}.sp"
-    output = f"{name}.txt"
-    deck.write_text(deck_text(start_ma, tmax, tstop, vectors, output))
+    control = f"""save {' '.join(vectors)}
+tran {tmax} {tstop}u 0 {tmax}
+wrdata {output} {' '.join(vectors)}"""
+    title = f"xosc whole circuit from a motional current of {start_ma:.4f} mA"
     print(f"osc: running {name} from {start_ma:.3f} mA, step {tmax}, {tstop} us", flush=True)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text(errors="replace")
-    if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
-        raise SimulationError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    spice.run(folder, name, spice.top_deck(title, os.environ["SIGNOFF_NETLIST"], body, control))
     data = measure.read_wrdata(folder / output, 2 * len(vectors))
     columns = {"time": data[:, 0]}
     for index, vector in enumerate(vectors):

@@ -1,0 +1,48 @@
+"""ngspice runs of the whole circuit"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def top_deck(title, netlist, body, control):
+    """A deck of xosc_top in the bench fixture, with the bench's own lines and control block."""
+    return f"""{title}
+.include {os.environ["SIGNOFF_HEADER"]}
+.include {netlist}
+.include {ROOT}/cells/xosc_top.sp
+.include {ROOT}/benches/fixture.sp
+
+xtop xi xo screen ibias clk vdd 0 xosc_top
+Vsup vsup 0 {{vdd}}
+Vref vref 0 {{vdd}}
+Ibias vref ibias 10u
+Rscreen screen 0 100
+
+{body}
+.option method=trap
+.control
+set num_threads=1
+{control}
+quit
+.endc
+.end
+"""
+
+
+def run(folder, name, text):
+    """Write the deck NAME.sp in folder and run it, failing on any ngspice error."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    log_text = (folder / f"{name}.log").read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*(error|fatal)", log_text, re.IGNORECASE | re.MULTILINE):
+        raise SimulationError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
