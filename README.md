@@ -94,6 +94,7 @@ in `signoff/pending`, which the test command prints.
 | `make test` | the measurement tests, then `signoff run` on every configuration in `signoff/`, then the pending list (the CI command) |
 | `make run` | simulates the whole oscillator at typical and prints its negative resistance, amplitude, drive level, duty, supply current and CLK frequency |
 | `make regsweep` | the regulator alone at the five corners, recorded in `doc/results/regsweep.txt` |
+| `signoff sim sweeps/xosc_sweeps.toml cmpchar --corner tt` | the comparator alone: duty at 250 mV and 20 mV, delays, hysteresis and current |
 
 CI (`.ci/run`) installs what it uses and runs `make test`. CI_TIME
 
@@ -121,3 +122,17 @@ across Lm carries the current at DC, where Lm is a short, and steps to zero in 1
 then at its operating point, with the motional current at its peak.
 
 The measurement code is in `xosc/` and is tested on known answers in `tests/`.
+
+## Known limits
+
+The figures below miss a budget of the plan, though no row of the specification. They come from the
+comparator alone (cmpchar) on the schematic.
+
+- The comparator's hysteresis is 2.7-4.1 mV over the corners, just above the 4 mV aimed at, at
+  ss_n40C_1v62 and ss_125C_1v62.
+- At 20 mV on XI, its rise and fall delays differ by 1.6 ns at ss_125C_1v62 (duty 52.8 %),
+  against 1.5 ns aimed at. At the settled amplitude they differ by 0.3-0.75 ns.
+- With IBIAS at zero the core and regulator draw under 1 nA, but the comparator still draws
+  10-28 uA, because it is self-biased and has no enable pin. This is listed in `signoff/pending`.
+- XO rests at 4/9 of VDD, so at 1.62 V it sits at 0.68-0.69 V once settled, 0.11 V under the
+  0.8 V of the plan. The gain device still keeps 0.17 V of VDS above VDSAT there.
