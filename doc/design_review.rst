@@ -80,7 +80,8 @@ five corners.
        works at gm_crit.
      - minor
      - Im Z is taken with the core biased where Re Z = -Rm.
-     - Not built yet: the pull bench (stretch row pulling). Listed in signoff/pending.
+     - The pull bench searches the core's bias to Re Z = -Rm at fs at each supply and temperature
+       before it reads Im Z (stretch row pulling).
    * - 9
      - Leeson's known answer is -111.85 dBc/Hz, so a test tighter than 0.05 dB around -111.8
        fails a correct function.

@@ -47,7 +47,8 @@ amplitude_corners and duty_corners, because the locked rows judge the mismatch s
 | cmp_screen (project) | 0 missing cycles | 0 | 0 | schematic |
 | drive_level_mismatch (project) | at most 80 uW | | 74.0 uW (sample 2) | schematic |
 | phase_noise, model_agreement | | not built | | model, pending |
-| pulling, phase_noise_1k (stretch) | | not built | | pending |
+| pulling (stretch) | at most 5 ppm | 0.06 ppm | see the CI run | schematic, core alone |
+| phase_noise_1k (stretch) | | not built | | model, pending |
 | counter rows | | not built | | pending |
 
 The envelope run lasts 600 us from 150 mV. It ends about 6 % under the settled amplitude that osc
@@ -116,6 +117,12 @@ and an inv_4 input with 100 fF on CLK. Runs use trapezoidal integration with one
 | reg_start_ibias | VDD steady, IBIAS at zero for 1 ms, then stepped | t_start_us |
 | cmp_start | comparator and its inverters on a VDD ramp, 20 mV at XI | t_start_us |
 | cmp_screen | the whole circuit with SCREEN high, started at 20 mV | missing_edges |
+| pull | command (`xosc/pull.py`): the core alone, ICORE searched to Re Z = -Rm at fs, at 1.62/1.8/1.98 V and -40/27/125 C | pull_ppm, fl_nominal_ppm |
+
+The pull bench is the only one that feeds a block from a bench source: it sets the core's ICORE
+from a current source with 10 Mohm, because no block of the IP biases the core at gm_crit in
+small signal. The regulator's and comparator's coupling capacitors are estimated there as 0.45 pF
+on XI.
 
 The osc bench gives the crystal its starting current from an operating point: a current source
 across Lm carries the current at DC, where Lm is a short, and steps to zero in 1 ns. Every bias is
