@@ -57,10 +57,10 @@ wrdata {name}.txt v(xtop.xcore.{BREAK_NET}) v(xtop.xcore.{BREAK_NET}_loop) i(v.x
 
 
 def main():
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if name not in os.environ:
-            print(f"dcloop: {name} is not set; run this bench through signoff", file=sys.stderr)
-            return 2
+    problem = spice.missing_environment("dcloop")
+    if problem:
+        print(problem, file=sys.stderr)
+        return 2
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         netlist = folder / "cells_broken.spice"

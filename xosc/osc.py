@@ -129,10 +129,10 @@ def settled_run(amplitude_mv):
 
 
 def main():
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if name not in os.environ:
-            print(f"osc: {name} is not set; run this bench through signoff", file=sys.stderr)
-            return 2
+    problem = spice.missing_environment("osc")
+    if problem:
+        print(problem, file=sys.stderr)
+        return 2
     try:
         settled, points = search()
         print(f"osc: growth rate is zero at {settled:.1f} mV", flush=True)

@@ -89,10 +89,10 @@ def read_point(path):
 
 
 def main():
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        if name not in os.environ:
-            print(f"pull: {name} is not set; run this bench through signoff", file=sys.stderr)
-            return 2
+    problem = spice.missing_environment("pull")
+    if problem:
+        print(problem, file=sys.stderr)
+        return 2
     folder = Path(os.environ["SIGNOFF_DIR"])
     header_text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     shifts = {}

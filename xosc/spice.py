@@ -12,6 +12,14 @@ class SimulationError(RuntimeError):
     pass
 
 
+def missing_environment(bench):
+    """Name the first signoff variable that a command bench lacks, or None."""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if name not in os.environ:
+            return f"{bench}: {name} is not set; run this bench through signoff"
+    return None
+
+
 def top_deck(title, netlist, body, control):
     """A deck of xosc_top in the bench fixture, with the bench's own lines and control block."""
     return f"""{title}
