@@ -25,36 +25,39 @@ core's gm to one third so that a production tester can reject parts with little 
 
 ## Results
 
-All figures below come from `signoff run signoff/xosc.toml` on the schematic netlists (no block is
-drawn yet), at the five corners of the specification and eight fixed-seed mismatch samples at tt.
-Worst is the value nearest its limit. Amplitude and duty at the corners are the project's rows
-amplitude_corners and duty_corners, because the locked rows judge the mismatch samples.
+All figures below come from the CI run of `make test` (`signoff run signoff/xosc.toml`, verdict
+SIGNOFF OPEN) on the schematic netlists, since no block is drawn yet. It covers the five corners
+of the specification and eight fixed-seed mismatch samples at tt. Worst is the value nearest its
+limit. Amplitude and duty at the corners come from the project's rows amplitude_corners and
+duty_corners, because the locked rows judge only the mismatch samples.
 
 | row | limit | typical | worst | source |
 |---|---|---|---|---|
 | rneg (-Re Z at fs, start-up bias) | at least 300 ohm | 403.0 ohm | 359.9 ohm (ss_125C_1v62) | schematic |
 | screen_ratio | 0.25-0.42 | 0.391 | 0.411 (ff_n40C_1v98) | schematic |
-| amplitude (XI, peak, settled) | 250-450 mV | 318.2 mV | 312.7 mV (ss_125C_1v62); 312.9-324.9 mV over the samples | schematic |
-| drive_level | at most 80 uW | 70.9 uW | 71.8 uW (ff_n40C_1v98); 74.0 uW over the samples | schematic |
-| duty | 45-55 % | 49.8 % | 50.7 % (ss_125C_1v62); 49.3-50.3 % over the samples | schematic |
+| amplitude (XI, peak, settled) | 250-450 mV | 318.2 mV | 312.7 mV (ss_125C_1v62); samples 312.9-324.9 mV | schematic |
+| drive_level | at most 80 uW | 70.9 uW | 71.8 uW (ff_n40C_1v98); samples up to 74.0 uW | schematic |
+| duty | 45-55 % | 49.8 % | 50.7 % (ss_125C_1v62); samples 49.3-50.3 % | schematic |
 | idd (settled, tt only) | at most 400 uA | 314.9 uA | | schematic |
-| clock_typ, clock (CLK above fs) | 0-1000 ppm | 256.8 ppm | 261.4 ppm (ss_n40C_1v62) | schematic |
+| clock_typ, clock (CLK above fs) | 0-1000 ppm | 260.3 ppm | 261.4 ppm (ss_n40C_1v62); 255.3 ppm at least | schematic |
 | envelope (overshoot) | 0-10 % | 0.15 % | 0.17 % (ss_n40C_1v62) | schematic |
 | dc_loop (phase margin) | at least 60 deg | 126.7 deg | 117.0 deg (ss_n40C_1v62) | schematic |
 | reg_start (1 us and 100 us ramps) | at most 50 us | 11.4 us | 13.6 us (ff_125C_1v98, 1 us) | schematic |
 | cmp_start (20 mV input) | at most 20 us | 0 us | 0 us | schematic |
 | reg_start_ibias (project) | at most 50 us | 16.6 us | 20.8 us (ss_125C_1v62) | schematic |
-| cmp_screen (project) | 0 missing cycles | 0 | 0 | schematic |
+| cmp_screen (project) | 0 missed cycles | 0 | 0 | schematic |
 | drive_level_mismatch (project) | at most 80 uW | | 74.0 uW (sample 2) | schematic |
+| pulling (stretch) | at most 5 ppm | 0.063 ppm | 0.069 ppm (ss corners) | schematic, core alone |
 | phase_noise, model_agreement | | not built | | model, pending |
-| pulling (stretch) | at most 5 ppm | 0.06 ppm | see the CI run | schematic, core alone |
 | phase_noise_1k (stretch) | | not built | | model, pending |
 | counter rows | | not built | | pending |
+
+The CLK frequency is read with 0.15 ns steps, which lower it by about 19 ppm (see the ringing
+test), and it moves by a few ppm when the deck's element order changes.
 
 The envelope run lasts 600 us from 150 mV. It ends about 6 % under the settled amplitude that osc
 finds, still rising at 120-210 1/s, because on the regulator's plateau the envelope approaches its
 final value with a time constant of several hundred microseconds. No overshoot is seen in that time.
-The reg_start figure includes XO settling to its rest level, which sets the time.
 
 At the settled point the gain device keeps at least 0.17 V of VDS above VDSAT at its current peak
 (ss_125C_1v62), and XO swings between 0.23 V (ss_n40C_1v62) and 1.21 V (ff_n40C_1v98). XO rests
@@ -97,7 +100,8 @@ in `signoff/pending`, which the test command prints.
 | `make regsweep` | the regulator alone at the five corners, recorded in `doc/results/regsweep.txt` |
 | `signoff sim sweeps/xosc_sweeps.toml cmpchar --corner tt` | the comparator alone: duty at 250 mV and 20 mV, delays, hysteresis and current |
 
-CI (`.ci/run`) installs what it uses and runs `make test`. CI_TIME
+CI (`.ci/run`) installs what it uses and runs `make test`. Its last run took 1,431 s (24 minutes) on
+8 cores, of which the 600 us envelope runs and the osc searches take most.
 
 ## Testbenches
 
