@@ -9,7 +9,7 @@ import numpy as np
 
 from xosc import measure, spice
 
-LM, CM, RM = 10e-3, 10e-15, 100.0
+LM, CM, RM = spice.LM, spice.CM, spice.RM
 C1 = 24e-12 + 1.5e-12 + 1.5e-12
 C3 = 5e-12 + 0.2e-12 + 0.3e-12
 OMEGA = 1.0 / math.sqrt(LM * CM)

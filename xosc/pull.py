@@ -1,5 +1,6 @@
 """Pulling of the load frequency over supply and temperature"""
 
+import math
 import os
 import re
 import sys
@@ -7,7 +8,7 @@ from pathlib import Path
 
 from xosc import measure, spice
 
-LM, CM, RM = 10e-3, 10e-15, 100.0
+LM, CM, RM = spice.LM, spice.CM, spice.RM
 SUPPLIES = (1.62, 1.80, 1.98)
 TEMPERATURES = (-40.0, 27.0, 125.0)
 NOMINAL = (1.80, 27.0)
@@ -75,7 +76,7 @@ quit
 
 def load_ppm(reactance):
     """Shift of the oscillation above fs that a series reactance of the core gives."""
-    return -reactance / (2 * 2 * 3.141592653589793 * measure.crystal_fs(LM, CM) * LM) * 1e6
+    return -reactance / (2 * 2 * math.pi * measure.crystal_fs(LM, CM) * LM) * 1e6
 
 
 def read_point(path):

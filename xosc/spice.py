@@ -7,6 +7,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# bench crystal, as in benches/crystal.sp
+LM, CM, RM = 10e-3, 10e-15, 100.0
+
 
 class SimulationError(RuntimeError):
     pass

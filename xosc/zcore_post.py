@@ -4,9 +4,9 @@ import os
 import sys
 from pathlib import Path
 
-from xosc import measure
+from xosc import measure, spice
 
-LM, CM = 10e-3, 10e-15
+LM, CM = spice.LM, spice.CM
 
 
 def resistance_at_fs(path):
