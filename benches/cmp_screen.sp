@@ -1,4 +1,5 @@
 xosc clock in screen mode at 20 mV
+.param rm=100
 .include cells/xosc_top.sp
 .include benches/fixture.sp
 .include benches/crystal.sp

@@ -17,7 +17,7 @@ rsrc src xi {rsource}
 cxi xi vss {cpin}
 
 * comparator and its clock chain
-xdut xi out vdd vss xosc_cmp
+xdut xi vdd out vdd vss xosc_cmp
 xinv2 out vss vss vdd vdd n1 sky130_fd_sc_hd__inv_2
 xinv4 n1 vss vss vdd vdd clk sky130_fd_sc_hd__inv_4
 xload clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_4

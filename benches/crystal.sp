@@ -3,4 +3,4 @@
 * motional arm, Butterworth-Van Dyke
 Lm xi xm1 10m
 Cm xm1 xm2 10f
-Rm xm2 xo 100
+Rm xm2 xo {rm}

@@ -1,4 +1,5 @@
 xosc envelope from a small motional current to settled
+.param rm=100
 .include cells/xosc_top.sp
 .include benches/fixture.sp
 .include benches/crystal.sp

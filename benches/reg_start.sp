@@ -1,4 +1,5 @@
 xosc_reg start-up on a supply ramp
+.param rm=100
 .param tramp=1u
 .csparam tstop={tramp+150u}
 .csparam tfinal={tramp+140u}

@@ -1,4 +1,5 @@
 xosc_reg start-up on an IBIAS step
+.param rm=100
 .param tstep=1m
 .param tedge=1u
 .csparam tstep={tstep}

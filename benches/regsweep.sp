@@ -17,7 +17,7 @@ rsig xs xi 300
 xload dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2
 vmeas dn icore 0
 
-xreg xi ibias icore vdd 0 xosc_reg
+xreg xi ibias icore enable vdd 0 xosc_reg
 
 .control
 set num_threads=1

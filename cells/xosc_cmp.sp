@@ -1,6 +1,6 @@
 * xosc squaring comparator
 
-.subckt xosc_cmp XI OUT VDD VSS
+.subckt xosc_cmp XI ENABLE OUT VDD VSS
 
 * bias reference
 * The diode into a resistor has no zero-current state, so the block needs no start-up circuit.

@@ -1,6 +1,6 @@
 * xosc_reg amplitude regulator
 
-.subckt xosc_reg XI IBIAS ICORE VDD VSS
+.subckt xosc_reg XI IBIAS ICORE ENABLE VDD VSS
 
 * bias input and settled output
 XMb IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 4 units of 2/4, 2.5 uA each
@@ -26,6 +26,10 @@ XMd D IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 ps=5
 XMpu D VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=2 ps=2 $ weak pull-up, about 0.1 uA
 XMhold NG D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XMk PG IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=2 ps=2 $ kick, about 0.25 uA
+
+* comparator enable, high while IBIAS flows
+XMenp ENABLE D VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=2 ps=2 $ slow D edge, long to limit crowbar current
+XMenn ENABLE D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=2 ps=2
 
 * rectifier pair
 XMp4 G2 PG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 1 unit, I_r = I_p / 8

@@ -3,8 +3,8 @@
 
 * oscillator blocks
 xcore XI XO icore screen_i screen_b VDD VSS xosc_core
-xreg XI IBIAS icore VDD VSS xosc_reg
-xcmp XI cmp_out VDD VSS xosc_cmp
+xreg XI IBIAS icore enable VDD VSS xosc_reg
+xcmp XI enable cmp_out VDD VSS xosc_cmp
 
 * screen pull-down and buffers
 XMPULL SCREEN VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, under 1 uA with SCREEN driven high

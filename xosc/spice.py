@@ -23,9 +23,10 @@ def missing_environment(bench):
     return None
 
 
-def top_deck(title, netlist, body, control):
+def top_deck(title, netlist, body, control, rm=RM):
     """A deck of xosc_top in the bench fixture, with the bench's own lines and control block."""
     return f"""{title}
+.param rm={rm:g}
 .include {os.environ["SIGNOFF_HEADER"]}
 .include {netlist}
 .include {ROOT}/cells/xosc_top.sp
