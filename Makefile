@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98 ff_125C_1v98
 
-.PHONY: test unit signoff pending run regsweep clean
+.PHONY: test unit signoff pending run regsweep crossings rmsweep clean
 
 test: unit signoff pending
 
@@ -33,6 +33,38 @@ regsweep:
 		echo "== $$corner" >> doc/results/regsweep.txt; \
 		grep -E '^(istart_ua|isettle_ua|athr_mv|ripple_db|i_[0-9]+mv_ua) ' build/signoff/xosc_sweeps.sim.regsweep/spec/regsweep/$$corner/run.log >> doc/results/regsweep.txt || exit 1; \
 	done
+
+crossings:
+	@mkdir -p doc/results
+	@config=$${SWEEPS:-sweeps/xosc_sweeps.toml}; failed=0; \
+	name=$$(sed -n 's/^name *= *"\(.*\)"/\1/p' $$config); name=$${name:-$$(basename $$config .toml)}; \
+	echo "# make crossings: zcore, regsweep and cmpchar once at each crossing corner that CI does not run (schematic)" > doc/results/crossings.txt; \
+	for corner in ss_n40C_1v98 ff_125C_1v62 ss_125C_1v62_rclow ff_n40C_1v98_rchigh; do \
+		for bench in zcore regsweep cmpchar; do \
+			echo "== $$bench $$corner"; \
+			echo "== $$bench $$corner" >> doc/results/crossings.txt; \
+			output=$$(signoff sim $$config $$bench --corner $$corner --samples 0 2>&1) || { echo "$$output" | tail -5; echo "run failed" >> doc/results/crossings.txt; failed=1; }; \
+			cat build/signoff/$$name.sim.$$bench/spec/$$bench/$$corner/run.log build/signoff/$$name.sim.$$bench/spec/$$bench/$$corner/post.log 2>/dev/null \
+				| grep -E '^[a-z][a-z0-9_]*_(ohm|ratio|ms|gds|v|ua|mv|ns|pct|db|gain) = ' >> doc/results/crossings.txt || { echo "no figures" >> doc/results/crossings.txt; failed=1; }; \
+			echo "$$output" | grep -E '^row ' >> doc/results/crossings.txt; \
+		done; \
+	done; \
+	cat doc/results/crossings.txt; exit $$failed
+
+rmsweep:
+	@mkdir -p doc/results
+	@config=$${SWEEPS:-sweeps/xosc_sweeps.toml}; \
+	echo "# make rmsweep: osc with the bench crystal's Rm at 50 and 150 ohm at the five corners (schematic)" > doc/results/rmsweep.txt; \
+	for rm in 50 150; do \
+		for corner in $(CORNERS); do \
+			echo "== osc_rm$$rm $$corner"; \
+			output=$$(signoff sim $$config osc_rm$$rm --corner $$corner --samples 0 2>&1) || { echo "$$output" | tail -5; exit 1; }; \
+			figures=$$(echo "$$output" | grep -E "^osc_rm$$rm $$corner:" | grep -oE "(amp_mv|gate_mv|drive_uw|vds_margin_v|xo_min_v|xo_max_v)=[-+0-9.e]+" | tr '\n' ' '); \
+			[ -n "$$figures" ] || { echo "$$output" | tail -5; exit 1; }; \
+			echo "osc_rm$$rm $$corner: $$figures" >> doc/results/rmsweep.txt; \
+		done; \
+	done; \
+	cat doc/results/rmsweep.txt
 
 clean:
 	rm -rf build spec

@@ -13,35 +13,56 @@ vsup vsupply 0 pwl(0 0 {tramp} {vdd})
 rsup vsupply vdd 1
 vgnd vss 0 0
 
+* bias reference, rising with the supply
+vref vref 0 pwl(0 0 {tramp} {vdd})
+ibias vref ibias pwl(0 0 {tramp} 10u)
+rbias ibias vss 10meg
+cbias ibias vss 1p
+
 * crystal pin drive
 vin src vss dc 0.8 sin(0.8 {amp*sqrt(1+(1e8*rsource*cpin)**2)} 15.915e6)
 rsrc src xi {rsource}
 cxi xi vss {cpin}
 
+* regulator for ENABLE, core input stand-in on ICORE
+xreg xi ibias icore enable vdd vss xosc_reg
+xdiode icore icore vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2
+
 * comparator and its clock chain
-xdut xi vdd out vdd vss xosc_cmp
+xdut xi enable out vdd vss xosc_cmp
 xinv2 out vss vss vdd vdd n1 sky130_fd_sc_hd__inv_2
 xinv4 n1 vss vss vdd vdd clk sky130_fd_sc_hd__inv_4
 xload clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_4
 cclk clk vss 100f
 
 .option method=trap
-.save v(xi) v(clk) v(vdd)
+.save v(xi) v(clk) v(vdd) v(enable)
 
 .control
 set num_threads=1
 tran 0.1n $&tstop 0 0.5n
 meas tran t90 when v(vdd)=$&v90 rise=1
+meas tran tenable when v(enable)=$&vhalf rise=1
+let t_enable_us = (tenable - t90)*1e6
 
 * check every input cycle after VDD is up
 * A cycle is good when CLK rises once and falls once between two rising XI crossings; the last bad cycle sets the start time.
+* Each edge time is cleared first, because a failed meas keeps its old value.
 let tlast = t90
 meas tran x0 when v(xi)=0.8 rise=1 td=$&t90
 let ncycles = 0
 let nbad = 0
 while x0 < tcheck
-  let tnext = x0 + 1n
+  let tnext = x0 + 10n
+  let x1 = tstop
   meas tran x1 when v(xi)=0.8 rise=1 td=$&tnext
+  if x1 <= x0
+    let x1 = tstop
+  end
+  let r1 = tstop
+  let f1 = tstop
+  let r2 = 0
+  let f2 = 0
   meas tran r1 when v(clk)=$&vhalf rise=1 td=$&x0
   meas tran r2 when v(clk)=$&vhalf rise=2 td=$&x0
   meas tran f1 when v(clk)=$&vhalf fall=1 td=$&x0
@@ -56,6 +77,7 @@ end
 let t_start_us = (tlast - t90)*1e6
 echo "checked cycles after VDD at 90 %:"
 print ncycles nbad
+print t_enable_us
 print t_start_us
 .endc
 .end

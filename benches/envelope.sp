@@ -1,4 +1,4 @@
-xosc envelope from a small motional current to settled
+xosc envelope from below the regulator threshold to settled
 .param rm=100
 .include cells/xosc_top.sp
 .include benches/fixture.sp
@@ -10,13 +10,14 @@ Vref vref 0 {vdd}
 Ibias vref ibias 10u
 Rscreen screen 0 100
 
-* start Lm at 0.57 mA, about 150 mV peak on XI, from the operating point
-Istart xi xm1 pwl(0 0.57m 1n 0)
+* start Lm at 0.76 mA, about 200 mV peak on XI, from the operating point
+* This lies below the upper level of the regulator, where it starts to cut I_settle, at every corner.
+Istart xi xm1 pwl(0 0.76m 1n 0)
 
 .control
 set num_threads=1
 save v(xi)
-tran 0.5n 600u 0 0.5n
+tran 0.5n 200u 0 0.5n
 wrdata envelope.txt v(xi)
 quit
 .endc

@@ -1,21 +1,31 @@
 xosc_reg start-up on a supply ramp
 .param rm=100
 .param tramp=1u
-.csparam tstop={tramp+150u}
+.param ikick=1.1m
+.param tkick={tramp+150u}
+.csparam tkick={tkick}
 .csparam tfinal={tramp+140u}
+.csparam tswing={tramp+155u}
+.csparam tstop={tramp+160u}
+.csparam vrest={4*vdd/9}
+.csparam v90={0.9*vdd}
 .include cells/xosc_top.sp
 .include benches/fixture.sp
 .include benches/crystal.sp
 
-* supply ramp
-Vsup vsup 0 pwl(0 0 {tramp} {vdd})
-Vref vref 0 pwl(0 0 {tramp} {vdd})
+* supply ramp, at its final value for the operating point
+Vsup vsup 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+Vref vref 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
 * bias reference, rising with the supply
-Ibias vref ibias pwl(0 0 {tramp} 10u)
+Ibias vref ibias dc 10u pwl(0 0 {tramp} 10u)
 
 * screen off
 Rscreen screen 0 100
+
+* Lm current for about 300 mV on XI, released after the start-up window
+* The source carries it from the operating point on, so the crystal holds it until the release.
+Istart xi xm1 pwl(0 {ikick} {tkick} {ikick} {tkick+1n} 0)
 
 xtop xi xo screen ibias clk vdd 0 xosc_top
 
@@ -23,32 +33,67 @@ xtop xi xo screen ibias clk vdd 0 xosc_top
 
 .control
 set num_threads=1
-save v(vdd) v(xo) @m.xtop.xreg.xmo.msky130_fd_pr__nfet_01v8[id] @m.xtop.xreg.xmxo.msky130_fd_pr__nfet_01v8[id]
+
+* start-up current at the final supply
+* ICORE is read at the core's diode, so the figure does not depend on the regulator's devices.
+op
+let icore_op = @m.xtop.xcore.xmd.msky130_fd_pr__pfet_01v8[id]
+let xo_op = v(xo)
+let icore_op_ua = icore_op*1e6
+echo "operating point at the final supply:"
+print icore_op_ua xo_op
+set icore_ref = "$&icore_op"
+
+* supply ramp, then the swing
+save v(vdd) v(xo) v(xi) @m.xtop.xcore.xmd.msky130_fd_pr__pfet_01v8[id]
 tran 1n $&tstop 0 5n
+let icore = @m.xtop.xcore.xmd.msky130_fd_pr__pfet_01v8[id]
+let vstart = v(vdd)[0]
 
-* I_ICORE from the two output devices
-let icore = @m.xtop.xreg.xmo.msky130_fd_pr__nfet_01v8[id] + @m.xtop.xreg.xmxo.msky130_fd_pr__nfet_01v8[id]
+* levels over the last 10 us before the release
+meas tran ifinal avg icore from=$&tfinal to=$&tkick
+meas tran xofinal avg v(xo) from=$&tfinal to=$&tkick
+meas tran ximax max v(xi) from=$&tfinal to=$&tkick
+meas tran ximin min v(xi) from=$&tfinal to=$&tkick
+let xi_pp_mv = (ximax - ximin)*1e3
 
-* final levels over the last 10 us
-meas tran ifinal avg icore from=$&tfinal to=$&tstop
-meas tran xofinal avg v(xo) from=$&tfinal to=$&tstop
-let vfinal = v(vdd)[length(v(vdd))-1]
+* ICORE and XI amplitude once XI swings
+meas tran iswing avg icore from=$&tswing to=$&tstop
+meas tran xsmax max v(xi) from=$&tswing to=$&tstop
+meas tran xsmin min v(xi) from=$&tswing to=$&tstop
+let xi_swing_mv = 500*(xsmax - xsmin)
+let icore_drop_pct = 100*(1 - iswing/$icore_ref)
 
 * last time below 90 % VDD, and last time out of band
-let t90 = vecmax((v(vdd) lt 0.9*vfinal)*time)
-let ibad = vecmax((abs(icore - ifinal) gt 0.1*ifinal)*time)
-let xobad = vecmax((abs(v(xo) - xofinal) gt 0.05)*time)
+let window = time lt tkick
+let t90 = vecmax((v(vdd) lt v90)*time)
+let ibad = vecmax((abs(icore - $icore_ref) gt 0.1*$icore_ref)*window*time)
+let xobad = vecmax((abs(v(xo) - vrest) gt 0.05)*window*time)
 let tlast = ibad
 if xobad > tlast
   let tlast = xobad
+end
+
+* A regulator that is not in its start-up state fails the run.
+* That is a swing before the release, or an ICORE that does not fall once XI swings.
+if xi_pp_mv > 20
+  echo "XI swings before the release"
+  let tlast = tkick
+end
+if icore_drop_pct < 2
+  echo "ICORE does not fall once XI swings"
+  let tlast = tkick
 end
 let t_start_us = (tlast - t90)*1e6
 if t_start_us < 0
   let t_start_us = 0
 end
 let ifinal_ua = ifinal*1e6
-echo "start-up current and XO rest level:"
-print ifinal_ua xofinal
+let iswing_ua = iswing*1e6
+echo "supply at the start of the ramp, final levels, XI swing and ICORE once XI swings:"
+print vstart
+print ifinal_ua xofinal xi_pp_mv
+print xi_swing_mv iswing_ua icore_drop_pct
 print t_start_us
 .endc
 .end

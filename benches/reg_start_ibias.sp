@@ -2,9 +2,16 @@ xosc_reg start-up on an IBIAS step
 .param rm=100
 .param tstep=1m
 .param tedge=1u
+.param ikick=1.1m
+.param tkick={tstep+150u}
 .csparam tstep={tstep}
-.csparam tstop={tstep+150u}
+.csparam tkick={tkick}
 .csparam tfinal={tstep+140u}
+.csparam tswing={tstep+154u}
+.csparam tcheck={tstep+151u}
+.csparam tstop={tstep+156u}
+.csparam vrest={4*vdd/9}
+.csparam vhalf={vdd/2}
 .include cells/xosc_top.sp
 .include benches/fixture.sp
 .include benches/crystal.sp
@@ -13,25 +20,47 @@ xosc_reg start-up on an IBIAS step
 Vsup vsup 0 {vdd}
 Vref vref 0 {vdd}
 
-* bias reference, off for 1 ms
-Ibias vref ibias pwl(0 0 {tstep} 0 {tstep+tedge} 10u)
+* bias reference, off for 1 ms, on for the operating point
+Ibias vref ibias dc 10u pwl(0 0 {tstep} 0 {tstep+tedge} 10u)
 
 * screen off
 Rscreen screen 0 100
 
 xtop xi xo screen ibias clk vdd 0 xosc_top
 
+* Lm current for about 300 mV on XI, released after the start-up window
+* The source carries it from the operating point on, so the crystal holds it until the release.
+Istart xi xm1 pwl(0 {ikick} {tkick} {ikick} {tkick+1n} 0)
+
+* time step after the release
+* Two quadrature sines, each across its own 1 pF capacitor, start at the release. Their truncation
+* error holds the step near 0.5 ns while CLK is checked and leaves the 20 ns step before it.
+* A pulse would do it with breakpoints, but ngspice shortens the step after every breakpoint.
+Vpace1 pace1 0 sin(0 1 300meg {tkick})
+Vpace2 pace2 0 sin(0 1 300meg {tkick} 0 90)
+Cpace1 pace1 0 1p
+Cpace2 pace2 0 1p
+
 .option method=trap
 
 .control
 set num_threads=1
-save v(xo) @m.xtop.xreg.xmo.msky130_fd_pr__nfet_01v8[id] @m.xtop.xreg.xmxo.msky130_fd_pr__nfet_01v8[id] i(vsup)
 
-* Keep the step coarse: nothing moves before the IBIAS edge, and no run here reads the envelope.
+* start-up current with IBIAS on
+* ICORE is read at the core's diode, so the figure does not depend on the regulator's devices.
+op
+let icore_op = @m.xtop.xcore.xmd.msky130_fd_pr__pfet_01v8[id]
+let xo_op = v(xo)
+let icore_op_ua = icore_op*1e6
+echo "operating point with IBIAS on:"
+print icore_op_ua xo_op
+set icore_ref = "$&icore_op"
+
+* IBIAS step, then the swing
+* The step stays coarse until the release, because nothing moves before the IBIAS edge and the start window reads only DC levels.
+save v(xo) v(xi) v(clk) @m.xtop.xcore.xmd.msky130_fd_pr__pfet_01v8[id] i(vsup)
 tran 10n $&tstop 0 20n
-
-* I_ICORE from the two output devices
-let icore = @m.xtop.xreg.xmo.msky130_fd_pr__nfet_01v8[id] + @m.xtop.xreg.xmxo.msky130_fd_pr__nfet_01v8[id]
+let icore = @m.xtop.xcore.xmd.msky130_fd_pr__pfet_01v8[id]
 
 * idle levels with IBIAS at zero
 let tidle = tstep - 10u
@@ -40,25 +69,90 @@ meas tran idd_off avg i(vsup) from=100u to=$&tidle
 let icore_off_ua = icore_off*1e6
 let idd_off_ua = -idd_off*1e6
 
-* final levels over the last 10 us
-meas tran ifinal avg icore from=$&tfinal to=$&tstop
-meas tran xofinal avg v(xo) from=$&tfinal to=$&tstop
+* levels over the last 10 us before the release
+meas tran ifinal avg icore from=$&tfinal to=$&tkick
+meas tran xofinal avg v(xo) from=$&tfinal to=$&tkick
+meas tran ximax max v(xi) from=$&tfinal to=$&tkick
+meas tran ximin min v(xi) from=$&tfinal to=$&tkick
+let xi_pp_mv = (ximax - ximin)*1e3
+
+* ICORE and XI amplitude once XI swings
+meas tran iswing avg icore from=$&tswing to=$&tstop
+meas tran xsmax max v(xi) from=$&tswing to=$&tstop
+meas tran xsmin min v(xi) from=$&tswing to=$&tstop
+let xi_swing_mv = 500*(xsmax - xsmin)
+let icore_drop_pct = 100*(1 - iswing/$icore_ref)
 
 * last time out of band after the step
-let ibad = vecmax((abs(icore - ifinal) gt 0.1*ifinal)*time)
-let xobad = vecmax((abs(v(xo) - xofinal) gt 0.05)*time)
+let window = time lt tkick
+let ibad = vecmax((abs(icore - $icore_ref) gt 0.1*$icore_ref)*window*time)
+let xobad = vecmax((abs(v(xo) - vrest) gt 0.05)*window*time)
 let tlast = ibad
 if xobad > tlast
   let tlast = xobad
+end
+
+* A regulator that is not in its start-up state fails the run.
+* That is a swing before the release, or an ICORE that does not fall once XI swings.
+if xi_pp_mv > 20
+  echo "XI swings before the release"
+  let tlast = tkick
+end
+if icore_drop_pct < 2
+  echo "ICORE does not fall once XI swings"
+  let tlast = tkick
 end
 let t_start_us = (tlast - tstep)*1e6
 if t_start_us < 0
   let t_start_us = 0
 end
+
+* check every crystal cycle from 1 us after the release
+* A cycle is good when CLK rises once and falls once between two rising XI crossings.
+* Each edge time is cleared first, because a failed meas keeps its old value.
+meas tran ximean avg v(xi) from=$&tcheck to=$&tstop
+let tend = tstop - 150n
+meas tran x0 when v(xi)=$&ximean rise=1 td=$&tcheck
+let ncycles = 0
+let nbad = 0
+while x0 < tend
+  let tnext = x0 + 10n
+  let x1 = tstop
+  meas tran x1 when v(xi)=$&ximean rise=1 td=$&tnext
+  if x1 <= x0
+    let x1 = tstop
+  end
+  let r1 = tstop
+  let f1 = tstop
+  let r2 = 0
+  let f2 = 0
+  meas tran r1 when v(clk)=$&vhalf rise=1 td=$&x0
+  meas tran r2 when v(clk)=$&vhalf rise=2 td=$&x0
+  meas tran f1 when v(clk)=$&vhalf fall=1 td=$&x0
+  meas tran f2 when v(clk)=$&vhalf fall=2 td=$&x0
+  if (r1 > x1) | (r2 < x1) | (f1 > x1) | (f2 < x1)
+    let nbad = nbad + 1
+  end
+  let ncycles = ncycles + 1
+  let x0 = x1
+end
+
+* count cycles lost when XI stops crossing
+let expected = floor((tend - tcheck)*15.915e6) - 1
+if ncycles < expected
+  let nbad = nbad + expected - ncycles
+end
+let clk_missing_edges = nbad
+
 let ifinal_ua = ifinal*1e6
-echo "levels with IBIAS at zero, then after the step:"
+let iswing_ua = iswing*1e6
+echo "levels with IBIAS at zero, then after the step, XI swing and ICORE once XI swings:"
 print icore_off_ua idd_off_ua
-print ifinal_ua xofinal
+print ifinal_ua xofinal xi_pp_mv
+print xi_swing_mv iswing_ua icore_drop_pct
 print t_start_us
+echo "crystal cycles checked after the release:"
+print ncycles
+print clk_missing_edges
 .endc
 .end

@@ -22,24 +22,28 @@ xreg xi ibias icore enable vdd 0 xosc_reg
 .control
 set num_threads=1
 option method=trap
-save i(vmeas)
+save i(vmeas) @m.xreg.xmo.msky130_fd_pr__nfet_01v8[id]
 
 * sweep the XI amplitude, 16 MHz ripple by demodulation over 16 cycles
-let alist = vector(41)*10
-let ilist = vector(41)*0
-let rlist = vector(41)*0
+let npoints = 51
+let alist = vector(npoints)*10
+let ilist = vector(npoints)*0
+let rlist = vector(npoints)*0
+let slist = vector(npoints)*0
 let k = 0
-while k < 41
+while k < npoints
   let av = alist[k]*1e-3
   alter @vsig[sin] = [ 0.8 $&av 15.915meg ]
-  tran 0.5n 10u 0 0.5n
-  meas tran iavg avg i(vmeas) from=7u to=10u
+  tran 0.5n 12u 0 0.5n
+  meas tran iavg avg i(vmeas) from=9u to=12u
+  meas tran imirror avg @m.xreg.xmo.msky130_fd_pr__nfet_01v8[id] from=9u to=12u
   let ysin = i(vmeas)*sin(2*pi*15.915e6*time)
   let ycos = i(vmeas)*cos(2*pi*15.915e6*time)
-  meas tran isin avg ysin from=8.99u to=9.99534u
-  meas tran icos avg ycos from=8.99u to=9.99534u
+  meas tran isin avg ysin from=10.99u to=11.99534u
+  meas tran icos avg ycos from=10.99u to=11.99534u
   let ilist[k] = iavg*1e6
-  let rlist[k] = 20*log10((2*sqrt(isin^2 + icos^2) + 1e-15)/iavg)
+  let slist[k] = imirror*1e6
+  let rlist[k] = 20*log10((2*sqrt(isin^2 + icos^2) + 1e-15)/abs(iavg + 1e-12))
   let amv = alist[k]
   let iua = ilist[k]
   echo i_{$&amv}mv_ua = $&iua
@@ -47,23 +51,33 @@ while k < 41
   let k = k + 1
 end
 
-* start-up, settled and threshold figures
+* start-up and settled currents, the amplitude where ICORE falls to I_settle
 let istart = ilist[0]
-let isettle = ilist[40]
-let band = 1.05*isettle
-let athr = alist[40]
-let k = 40
-while k > 0
-  if ilist[k-1] > band
-    let athr = alist[k-1] + (alist[k] - alist[k-1])*(ilist[k-1] - band)/(ilist[k-1] - ilist[k])
+let isettle = mean(slist)
+let athr = 0
+let k = 1
+while k < npoints
+  if ilist[k] <= isettle
+    let athr = alist[k-1] + (alist[k] - alist[k-1])*(ilist[k-1] - isettle)/(ilist[k-1] - ilist[k])
     break
   end
-  let k = k - 1
+  let k = k + 1
 end
 echo istart_ua = $&istart
 echo isettle_ua = $&isettle
 echo athr_mv = $&athr
-let ripple = vecmax(rlist)
+
+* ripple where the core still runs, since it is relative to a falling mean
+let ripple = -200
+let k = 0
+while k < npoints
+  if ilist[k] > 0.2*istart
+    if rlist[k] > ripple
+      let ripple = rlist[k]
+    end
+  end
+  let k = k + 1
+end
 echo ripple_db = $&ripple
 .endc
 .end

@@ -3,11 +3,19 @@
 .subckt xosc_cmp XI ENABLE OUT VDD VSS
 
 * bias reference
-* The diode into a resistor has no zero-current state, so the block needs no start-up circuit.
+* The diode into a resistor has no zero-current state, so the block needs no start-up circuit and starts on any ENABLE edge, however slow.
 xmref vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ tail mirror unit
 xrtop1 vbp top1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 xrtop2 top1 vm VSS sky130_fd_pr__res_high_po w=0.35 l=100
-xrbot vm VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrbot vm bot VSS sky130_fd_pr__res_high_po w=0.35 l=100
+
+* power-down
+* With ENABLE low the reference branch is cut, every mirror gate goes to VDD and o2 is held high, so OUT rests low.
+* The gain-stage mirror is cut too, because o2 held high would otherwise feed it backwards through xm4 and xm3.
+xmcut bot ENABLE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ under 1 % of the branch resistance
+xmfoot foot ENABLE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ shared by both mirror halves, so it adds no mismatch
+xmoff vbp ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=2.0 ps=2.0
+xmrest o2 ENABLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=2.0 ps=2.0
 
 * input bias
 xrp1 vm p1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
@@ -40,8 +48,8 @@ xm3 d1 pa tailg VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17
 xm4 o2 pb tailg VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ offset divided by preamplifier gain
 xmbleed1 d1 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ half reference, mirror never off
 xmbleed2 o2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ balances xmbleed1
-xm5 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ mirror, small node
-xm6 o2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ mirror, equal edge currents
+xm5 d1 d1 foot VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ mirror, small node
+xm6 o2 d1 foot VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ mirror, equal edge currents
 
 * output inverter
 xmpo OUT o2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.35 nf=1 ad=0.38 as=0.38 pd=3.76 ps=3.76 $ long, o2 high sits below VDD

@@ -9,7 +9,7 @@ XMDC ICORE pcas xd1 VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=3 ad=13.9 as=13.9 
 
 * cascode bias
 XMP xp1 xp1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ ICORE diode density at the bias branch current
-XRCAS xp1 pcas VSS sky130_fd_pr__res_high_po w=0.5 l=182 $ 122k, about 0.2 V below the diode
+XRCAS xp1 pcas VSS sky130_fd_pr__res_high_po w=0.69 l=258.3 $ 122k, about 0.2 V below the diode
 XMK pcas nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ copy of the bias branch
 
 * PMOS source units
@@ -32,15 +32,18 @@ XMG3 XO gate xn3 VSS sky130_fd_pr__nfet_01v8 w=120 l=0.35 nf=24 ad=34.8 as=34.8 
 XMN3 xn3 SCREEN_B VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=29 as=29 pd=201.2 ps=201.2
 
 * coupling and feedback
-XCC1 XI gate sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4 $ 10 pF in all, 14x the gate load
-XCC2 XI gate sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
-XCC3 XI gate sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
-XCC4 XI gate sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
-XRF XI XO VSS sky130_fd_pr__res_high_po w=1 l=460.4 $ 150k
-XRB amp gate VSS sky130_fd_pr__res_high_po w=0.5 l=148.5 $ 100k, 100x the reactance of Cc at fs
+* The metal3 bottom plates of XCC1-4 (5,000 um2 in all) are placed on XI. Their substrate
+* capacitance, which the model leaves out, then loads the pin and not the gate, and is part of
+* the wire load that the top level puts on XI.
+XCC1 gate XI sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4 $ 10 pF in all, 14x the gate load
+XCC2 gate XI sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
+XCC3 gate XI sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
+XCC4 gate XI sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
+XRF XI XO VSS sky130_fd_pr__res_high_po w=0.69 l=317.2 $ 150k
+XRB amp gate VSS sky130_fd_pr__res_high_po w=0.69 l=210.8 $ 100k, 100x the reactance of Cc at fs
 
 * XO sense filter
-XRS XO sense VSS sky130_fd_pr__res_high_po w=0.5 l=447.7 $ 300k, light load on XO
+XRS XO sense VSS sky130_fd_pr__res_high_po w=0.69 l=634.8 $ 300k, light load on XO
 XCS sense VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, pole near 1 MHz
 
 * reference enable
@@ -50,15 +53,15 @@ XME enable_b nbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=9.
 
 * reference divider, 4/9 of VDD
 XMWR xr0 enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2 $ full VDD drive, off with ICORE at zero
-XRR1 xr0 xr1 VSS sky130_fd_pr__res_high_po w=0.5 l=88.7 $ 60k units, ratio by count
-XRR2 xr1 xr2 VSS sky130_fd_pr__res_high_po w=0.5 l=88.7
-XRR3 xr2 xr3 VSS sky130_fd_pr__res_high_po w=0.5 l=88.7
-XRR4 xr3 xr4 VSS sky130_fd_pr__res_high_po w=0.5 l=88.7
-XRR5 xr4 vref VSS sky130_fd_pr__res_high_po w=0.5 l=88.7
-XRR6 vref xr6 VSS sky130_fd_pr__res_high_po w=0.5 l=88.7
-XRR7 xr6 xr7 VSS sky130_fd_pr__res_high_po w=0.5 l=88.7
-XRR8 xr7 xr8 VSS sky130_fd_pr__res_high_po w=0.5 l=88.7
-XRR9 xr8 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=88.7
+XRR1 xr0 xr1 VSS sky130_fd_pr__res_high_po w=0.69 l=126.1 $ 60k units, ratio by count
+XRR2 xr1 xr2 VSS sky130_fd_pr__res_high_po w=0.69 l=126.1
+XRR3 xr2 xr3 VSS sky130_fd_pr__res_high_po w=0.69 l=126.1
+XRR4 xr3 xr4 VSS sky130_fd_pr__res_high_po w=0.69 l=126.1
+XRR5 xr4 vref VSS sky130_fd_pr__res_high_po w=0.69 l=126.1
+XRR6 vref xr6 VSS sky130_fd_pr__res_high_po w=0.69 l=126.1
+XRR7 xr6 xr7 VSS sky130_fd_pr__res_high_po w=0.69 l=126.1
+XRR8 xr7 xr8 VSS sky130_fd_pr__res_high_po w=0.69 l=126.1
+XRR9 xr8 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=126.1
 XCR vref VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pF, quiet reference
 
 * error amplifier bias
@@ -70,7 +73,7 @@ XMT2 xt2 nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=5.16 p
 * error amplifier
 XMSENSE xa1 sense xt1 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ weak inversion, keeps the tail saturated at 0.72 V
 XMREF xa2 vref xt2 VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2 $ equal to XMSENSE
-XRDEG xt1 xt2 VSS sky130_fd_pr__res_high_po w=0.5 l=400 $ 268k, sets the loop crossover near 100 kHz
+XRDEG xt1 xt2 VSS sky130_fd_pr__res_high_po w=0.69 l=567.2 $ 268k, sets the loop crossover near 100 kHz
 XML1 xa1 xa1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ long, low offset
 XML2 xa2 xa2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XMO1 amp xa1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ quarter of the load, sets the output current

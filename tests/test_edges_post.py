@@ -49,3 +49,19 @@ def test_flat_input_fails():
     t, xi, clk = waves()
     with pytest.raises(measure.MeasureError):
         edges_post.missing_edges(t, np.full_like(xi, 0.8), clk, 1.8)
+
+
+def test_garbled_file_reports_the_file_not_the_supply(tmp_path, monkeypatch, capsys):
+    (tmp_path / "edges.txt").write_text("0 0.8 0 0\nnot numbers\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert edges_post.main() == 1
+    error = capsys.readouterr().err
+    assert "not a number row" in error
+    assert "SIGNOFF_VDD" not in error
+
+
+def test_missing_supply_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert edges_post.main() == 1

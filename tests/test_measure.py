@@ -168,6 +168,22 @@ def test_zero_of_rate_rejects_nan():
         measure.zero_of_rate([200.0, 300.0], [100.0, float("nan")])
 
 
+def test_rate_bracket_in_either_order():
+    amplitudes = [200.0, 260.0, 320.0, 380.0]
+    rates = [3000.0, 1000.0, -2000.0, -5000.0]
+    assert measure.rate_bracket(amplitudes, rates) == (260.0, 1000.0, 320.0, -2000.0)
+    assert measure.rate_bracket(amplitudes[::-1], rates[::-1]) == (260.0, 1000.0, 320.0, -2000.0)
+
+
+def test_rate_bracket_skips_a_rising_crossing():
+    assert measure.rate_bracket([100.0, 200.0, 300.0, 400.0], [-50.0, 80.0, 20.0, -40.0])[0] == 300.0
+
+
+def test_rate_bracket_rejects_shared_amplitude():
+    with pytest.raises(measure.MeasureError):
+        measure.rate_bracket([300.0, 300.0], [100.0, -100.0])
+
+
 # wrdata reader
 
 def test_wrdata_garbled_fails(tmp_path):

@@ -38,11 +38,14 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        data = measure.read_wrdata(folder / "edges.txt", 4)
-        missing, cycles, amplitude = missing_edges(data[:, 0], data[:, 1], data[:, 3], vdd)
     except (KeyError, ValueError) as error:
         print(f"edges: SIGNOFF_VDD is missing or unreadable ({error})", file=sys.stderr)
         return 1
+
+    # read and count
+    try:
+        data = measure.read_wrdata(folder / "edges.txt", 4)
+        missing, cycles, amplitude = missing_edges(data[:, 0], data[:, 1], data[:, 3], vdd)
     except measure.MeasureError as error:
         print(f"edges: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-"""Envelope overshoot from the start-up run"""
+"""Envelope settling from the start-up run"""
 
 import os
 import sys
@@ -8,32 +8,126 @@ import numpy as np
 
 from xosc import measure
 
-SETTLED_SPAN_S = 20e-6
+TAIL_SPAN_S = 80e-6
+SMOOTH_SPAN_S = 2e-6
+HUNT_BAND = 0.01
+TAU_GRID_S = np.geomspace(2e-6, 2e-3, 400)
+LM = 10e-3
+
+# Regulator filter, XRf with XCf and the XMa diode with XCc
+FILTER_TAU_S = (1.0e-6, 0.05e-6)
 
 
-def overshoot(t, v):
-    """Overshoot of the peak envelope above its final value, in percent (0 if none)."""
+def tail_fit(times, peaks):
+    """Final value, time constant and end value of A(t) = final + c exp(-t / tau) fitted to the tail.
+
+    The time constant is searched on a grid and the two linear terms are
+    solved by least squares at each point.
+    """
+    times = np.asarray(times, dtype=float)
+    peaks = np.asarray(peaks, dtype=float)
+    if times.size < 10 or times.shape != peaks.shape:
+        raise measure.MeasureError("a tail fit needs ten envelope points or more")
+    offset = times - times[-1]
+    best = None
+    for tau in TAU_GRID_S:
+        basis = np.column_stack((np.ones_like(offset), np.exp(-offset / tau)))
+        coefficients, _, _, _ = np.linalg.lstsq(basis, peaks, rcond=None)
+        error = float(np.sum((basis @ coefficients - peaks) ** 2))
+        if best is None or error < best[0]:
+            best = (error, coefficients, tau)
+    _, (final, scale), tau = best
+    if not np.isfinite(final) or final <= 0:
+        raise measure.MeasureError("the tail fit gave no positive final amplitude")
+    return float(final), float(tau), float(final + scale)
+
+
+def hunting_cycles(times, peaks, reference):
+    """Turns of the smoothed envelope after its first peak that exceed HUNT_BAND of the reference."""
+    smooth = measure.local_mean(times, peaks, SMOOTH_SPAN_S)
+    band = HUNT_BAND * reference
+    first = int(np.argmax(smooth >= smooth.max() - band))
+    turns = 0
+    rising = False
+    extreme = smooth[first]
+    for value in smooth[first:]:
+        if rising:
+            if value > extreme:
+                extreme = value
+            elif value < extreme - band:
+                turns += 1
+                rising, extreme = False, value
+        else:
+            if value < extreme:
+                extreme = value
+            elif value > extreme + band:
+                turns += 1
+                rising, extreme = True, value
+    return turns
+
+
+def loop_margin(tail_tau, rm):
+    """Open-loop gain, crossover and phase margin of the envelope loop from its closed-loop time constant.
+
+    On a flat current the class-C envelope relaxes with 2 Lm / Rm. The
+    regulator's slope adds a gain L0 that shortens this to 2 Lm / Rm / (1 + L0).
+    Without a crossover (L0 at most 1) the margin is reported as 180 degrees.
+    """
+    if tail_tau <= 0 or rm <= 0:
+        raise measure.MeasureError("the loop margin needs a positive time constant and Rm")
+    plant = 2 * LM / rm
+    gain = max(0.0, plant / tail_tau - 1)
+    if gain <= 1:
+        return gain, 0.0, 180.0
+    crossover = np.sqrt(gain ** 2 - 1) / plant
+    lag = np.degrees(np.arctan(crossover * plant)) + sum(np.degrees(np.arctan(crossover * tau)) for tau in FILTER_TAU_S)
+    return gain, crossover / (2 * np.pi), float(180 - lag)
+
+
+def settling(t, v):
+    """Overshoot, end gap and hunting of the XI envelope, and its settled value."""
     times, peaks = measure.envelope(t, v)
-    if times[-1] - times[0] < 3 * SETTLED_SPAN_S:
-        raise measure.MeasureError("the record is too short to hold a rise and a settled span")
-    final = peaks[times >= times[-1] - SETTLED_SPAN_S]
-    settled = float(np.mean(final))
-    tail = times >= times[-1] - 5 * SETTLED_SPAN_S
-    final_rate = measure.growth_rate(times[tail], peaks[tail])
-    return max(0.0, 100.0 * (float(np.max(peaks)) - settled) / settled), settled, final_rate
+    if times[-1] - times[0] < 2 * TAIL_SPAN_S:
+        raise measure.MeasureError("the record is too short to hold a rise and a settling tail")
+    tail = times >= times[-1] - TAIL_SPAN_S
+    final, tau, end = tail_fit(times[tail], peaks[tail])
+    figures = {
+        "settled_mv": 1e3 * final,
+        "end_mv": 1e3 * end,
+        "tail_tau_us": 1e6 * tau,
+        "final_gap_pct": 100 * abs(end - final) / final,
+        "final_rate_per_s": (final - end) / (tau * end),
+        "overshoot_pct": max(0.0, 100 * (float(np.max(peaks)) - final) / final),
+        "hunting_cycles": hunting_cycles(times, peaks, final),
+    }
+    return figures
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        rm = float(os.environ.get("SIGNOFF_RM", "100"))
+    except ValueError:
+        print(f"envelope: SIGNOFF_RM is not a number: {os.environ['SIGNOFF_RM']!r}", file=sys.stderr)
+        return 1
+    try:
+        print("envelope: reading the XI record", flush=True)
         data = measure.read_wrdata(folder / "envelope.txt", 2)
-        value, settled, final_rate = overshoot(data[:, 0], data[:, 1])
+        figures = settling(data[:, 0], data[:, 1])
+        gain, crossover, margin = loop_margin(figures["tail_tau_us"] * 1e-6, rm)
     except measure.MeasureError as error:
         print(f"envelope: {error}", file=sys.stderr)
         return 1
-    print(f"settled_mv = {1e3 * settled:.2f}")
-    print(f"final_rate_per_s = {final_rate:.1f}")
-    print(f"overshoot_pct = {value:.3f}")
+    print(f"settled_mv = {figures['settled_mv']:.2f}")
+    print(f"end_mv = {figures['end_mv']:.2f}")
+    print(f"tail_tau_us = {figures['tail_tau_us']:.1f}")
+    print(f"final_gap_pct = {figures['final_gap_pct']:.3f}")
+    print(f"final_rate_per_s = {figures['final_rate_per_s']:.1f}")
+    print(f"overshoot_pct = {figures['overshoot_pct']:.3f}")
+    print(f"hunting_cycles = {figures['hunting_cycles']}")
+    print(f"loop_gain = {gain:.2f}")
+    print(f"crossover_khz = {1e-3 * crossover:.2f}")
+    print(f"phase_margin_deg = {margin:.1f}")
     return 0
 
 

@@ -168,12 +168,12 @@ def growth_rate(times, peaks):
     return float(slope)
 
 
-def zero_of_rate(amplitudes, rates):
-    """Amplitude at which the growth rate changes sign, from the bracketing pair.
+def rate_bracket(amplitudes, rates):
+    """Neighbouring amplitudes between which the growth rate falls through zero.
 
     The points may come in any order. The rate must fall through zero as the
     amplitude rises (a stable settled point); the bracket nearest the lowest
-    amplitude is taken.
+    amplitude is taken. Returns (low amplitude, low rate, high amplitude, high rate).
     """
     amplitudes = np.asarray(amplitudes, dtype=float)
     rates = np.asarray(rates, dtype=float)
@@ -188,9 +188,14 @@ def zero_of_rate(amplitudes, rates):
     for index in range(amplitudes.size - 1):
         low, high = rates[index], rates[index + 1]
         if low > 0 >= high:
-            fraction = low / (low - high)
-            return float(amplitudes[index] + fraction * (amplitudes[index + 1] - amplitudes[index]))
+            return float(amplitudes[index]), float(low), float(amplitudes[index + 1]), float(high)
     raise MeasureError("the growth rate never falls through zero over the amplitudes run")
+
+
+def zero_of_rate(amplitudes, rates):
+    """Amplitude at which the growth rate falls through zero, interpolated in its bracket."""
+    low, low_rate, high, high_rate = rate_bracket(amplitudes, rates)
+    return low + low_rate / (low_rate - high_rate) * (high - low)
 
 
 def time_mean(t, v):

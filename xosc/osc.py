@@ -1,5 +1,6 @@
 """Settled-amplitude search on the whole oscillator"""
 
+import argparse
 import math
 import os
 import sys
@@ -14,16 +15,29 @@ C1 = 24e-12 + 1.5e-12 + 1.5e-12
 C3 = 5e-12 + 0.2e-12 + 0.3e-12
 OMEGA = 1.0 / math.sqrt(LM * CM)
 
-SEARCH_START_MV = (230.0, 330.0)
-SEARCH_STEP_MV = 90.0
-SEARCH_RUNS = 6
-GROWTH_STOP_US = 30.0
-GROWTH_FROM_US = 14.0
-FINAL_STOP_US = 24.0
-FINAL_FROM_US = 12.0
+# search runs, envelope only
+SEARCH_START_MV = (250.0, 330.0)
+SEARCH_RUNS = 5
+SEARCH_STEP_MV = (20.0, 150.0)
+SEARCH_OVERSHOOT = 0.1
+SEARCH_LIMIT_MV = (40.0, 900.0)
+REFINE_SPAN_MV = 50.0
+GROWTH_STEP = "0.5n"
+GROWTH_STOP_US = 18.0
+
+# The growth rate is steady from about 6 us on, while XI's DC level keeps settling for tens of
+# microseconds. The envelope measure follows the DC level, so the window can start early.
+GROWTH_FROM_US = 8.0
+
+# The settled run keeps the 0.15 ns step because it reads a frequency. Its edges are read over
+# the last 4 us only (about 64 cycles), which holds the run near 60 CPU-seconds.
+FINAL_STEP = "0.15n"
+FINAL_STOP_US = 14.0
+EDGES_FROM_US = 10.0
 
 GAIN_DEVICE = "m.xtop.xcore.xmg1.msky130_fd_pr__nfet_01v8"
 GAIN_SOURCE = "xtop.xcore.xn1"
+GAIN_GATE = "xtop.xcore.gate"
 
 
 SimulationError = spice.SimulationError
@@ -34,7 +48,7 @@ def motional_current(amplitude_v):
     return OMEGA * (C1 + 2 * C3) * amplitude_v
 
 
-def simulate(name, start_ma, tmax, tstop, vectors):
+def simulate(name, start_ma, step, stop_us, vectors, rm):
     folder = Path(os.environ["SIGNOFF_DIR"])
     output = f"{name}.txt"
     body = f""".include {spice.ROOT}/benches/crystal.sp
@@ -43,16 +57,17 @@ def simulate(name, start_ma, tmax, tstop, vectors):
 Istart xi xm1 pwl(0 {start_ma:.6f}m 1n 0)
 """
     control = f"""save {' '.join(vectors)}
-tran {tmax} {tstop}u 0 {tmax}
+tran {step} {stop_us}u 0 {step}
 wrdata {output} {' '.join(vectors)}"""
     title = f"xosc whole circuit from a motional current of {start_ma:.4f} mA"
-    print(f"osc: running {name} from {start_ma:.3f} mA, step {tmax}, {tstop} us", flush=True)
-    spice.run(folder, name, spice.top_deck(title, os.environ["SIGNOFF_NETLIST"], body, control))
+    print(f"osc: running {name} from {start_ma:.3f} mA, step {step}, {stop_us} us, Rm {rm:g} ohm", flush=True)
+    cpu = spice.run(folder, name, spice.top_deck(title, os.environ["SIGNOFF_NETLIST"], body, control, rm=rm))
+    print(f"osc: {name} took {cpu:.1f} CPU-s", flush=True)
     data = measure.read_wrdata(folder / output, 2 * len(vectors))
     columns = {"time": data[:, 0]}
     for index, vector in enumerate(vectors):
         columns[vector] = data[:, 2 * index + 1]
-    return columns
+    return columns, cpu
 
 
 def window(columns, start_us):
@@ -60,88 +75,195 @@ def window(columns, start_us):
     return {key: value[keep] for key, value in columns.items()}
 
 
-def growth_point(name, amplitude_mv):
+def envelope_point(columns, vector):
+    """Mean peak amplitude in mV and envelope growth rate in 1/s of one vector."""
+    times, peaks = measure.envelope(columns["time"], columns[vector])
+    return 1e3 * float(np.mean(peaks)), measure.growth_rate(times, peaks)
+
+
+def next_amplitude(points):
+    """Start amplitude of the next search run, out from the end of the points that lies nearer the zero.
+
+    The secant through the two end points is extrapolated to its zero and a little beyond, so that the
+    next run is likely to bracket it, within a least and a largest step.
+    """
+    points = sorted(points)
+    amplitudes = np.array([point[0] for point in points])
+    rates = np.array([point[1] for point in points])
+    if np.all(rates > 0):
+        (a1, r1), (a2, r2) = points[-2], points[-1]
+        direction = 1.0
+    elif np.all(rates <= 0):
+        (a2, r2), (a1, r1) = points[0], points[1]
+        direction = -1.0
+    else:
+        raise SimulationError("the growth rate rises through zero with amplitude: no stable settled point in "
+                              + ", ".join(f"{a:.1f} mV {r:+.0f}/s" for a, r in points))
+    least, largest = SEARCH_STEP_MV
+    slope = (r2 - r1) / (a2 - a1)
+    if slope < 0:
+        step = direction * (-r2 / slope) * (1 + SEARCH_OVERSHOOT)
+        step = min(max(step, least), largest)
+    else:
+        step = largest
+    target = a2 + direction * step
+    low, high = SEARCH_LIMIT_MV
+    if not low <= target <= high:
+        raise SimulationError(f"no zero of the growth rate between {low:.0f} and {high:.0f} mV; points: "
+                              + ", ".join(f"{a:.1f} mV {r:+.0f}/s" for a, r in points))
+    return target
+
+
+def search(run_point):
+    """Bracket the zero of the growth rate, narrow the bracket, and estimate the zero.
+
+    run_point(name, start_mv) returns the measured amplitude and growth rate of one run. The bracket is
+    narrowed by false position with the Illinois weighting, so that a curved rate cannot hold one end
+    fixed. Each start is divided by the mean ratio of measured to start amplitude of the runs so far,
+    because a run settles a little above the amplitude it was started at.
+    """
+    starts, points = [], []
+
+    def add(start_mv):
+        starts.append(start_mv)
+        points.append(run_point(f"growth{len(points)}", start_mv))
+
+    def start_for(target_mv):
+        return target_mv / float(np.mean([point[0] / start for point, start in zip(points, starts)]))
+
+    for start in SEARCH_START_MV:
+        add(start)
+
+    # bracket the zero
+    while True:
+        try:
+            low, low_rate, high, high_rate = measure.rate_bracket([p[0] for p in points], [p[1] for p in points])
+            break
+        except measure.MeasureError:
+            if len(points) >= SEARCH_RUNS:
+                raise SimulationError(f"no bracket of the growth rate's zero in {SEARCH_RUNS} runs; points: "
+                                      + ", ".join(f"{a:.1f} mV {r:+.0f}/s" for a, r in sorted(points)))
+            add(start_for(next_amplitude(points)))
+
+    # narrow it
+    side = None
+    while True:
+        estimate = low + low_rate / (low_rate - high_rate) * (high - low)
+        if high - low <= REFINE_SPAN_MV or len(points) >= SEARCH_RUNS:
+            return estimate, points
+        add(start_for(estimate))
+        amplitude, rate = points[-1]
+        if rate == 0:
+            return amplitude, points
+        if not low < amplitude < high:
+            return measure.zero_of_rate([p[0] for p in points], [p[1] for p in points]), points
+        if rate > 0:
+            low, low_rate = amplitude, rate
+            if side == "low":
+                high_rate /= 2
+            side = "low"
+        else:
+            high, high_rate = amplitude, rate
+            if side == "high":
+                low_rate /= 2
+            side = "high"
+
+
+def growth_point(name, amplitude_mv, rm):
     """XI amplitude and envelope growth rate once the regulator has settled."""
     start_ma = motional_current(amplitude_mv * 1e-3) * 1e3
-    columns = window(simulate(name, start_ma, "0.5n", GROWTH_STOP_US, ["v(xi)"]), GROWTH_FROM_US)
-    times, peaks = measure.envelope(columns["time"], columns["v(xi)"])
-    rate = measure.growth_rate(times, peaks)
-    amplitude = 1e3 * float(np.mean(peaks))
+    columns, _ = simulate(name, start_ma, GROWTH_STEP, GROWTH_STOP_US, ["v(xi)"], rm)
+    amplitude, rate = envelope_point(window(columns, GROWTH_FROM_US), "v(xi)")
     print(f"osc: {name}: XI {amplitude:.1f} mV peak, growth rate {rate:+.0f} 1/s", flush=True)
     return amplitude, rate
 
 
-def search():
-    """Bracket the zero of the growth rate, then interpolate it."""
-    points = []
-    for index, start in enumerate(SEARCH_START_MV):
-        points.append(growth_point(f"growth{index}", start))
-    while len(points) < SEARCH_RUNS:
-        amplitudes = np.array([p[0] for p in points])
-        rates = np.array([p[1] for p in points])
-        try:
-            return measure.zero_of_rate(amplitudes, rates), points
-        except measure.MeasureError:
-            pass
-        if np.all(rates > 0):
-            start = amplitudes.max() + SEARCH_STEP_MV
-        elif np.all(rates < 0):
-            start = max(amplitudes.min() - SEARCH_STEP_MV, 0.4 * amplitudes.min())
-        else:
-            raise SimulationError("the growth rate rises with amplitude: no stable settled point")
-        points.append(growth_point(f"growth{len(points)}", start))
-    amplitudes = [p[0] for p in points]
-    rates = [p[1] for p in points]
-    return measure.zero_of_rate(amplitudes, rates), points
-
-
-def settled_run(amplitude_mv):
-    vectors = ["v(xi)", "v(xo)", "v(clk)", "i(lm)", "i(vsup)", "v(vdd)", f"v({GAIN_SOURCE})",
+def settled_run(amplitude_mv, rm):
+    """Envelope point and raw figures of one 0.15 ns run started at amplitude_mv."""
+    vectors = ["v(xi)", f"v({GAIN_GATE})", "v(xo)", "v(clk)", "i(lm)", "i(vsup)", "v(vdd)", f"v({GAIN_SOURCE})",
                f"@{GAIN_DEVICE}[id]", f"@{GAIN_DEVICE}[vdsat]"]
     start_ma = motional_current(amplitude_mv * 1e-3) * 1e3
-    columns = window(simulate("settled", start_ma, "0.15n", FINAL_STOP_US, vectors), FINAL_FROM_US)
-    t = columns["time"]
-    _, xi_peaks = measure.envelope(t, columns["v(xi)"])
-    _, im_peaks = measure.envelope(t, columns["i(lm)"])
-    vdd = measure.time_mean(t, columns["v(vdd)"])
-    rising = measure.crossings(t, columns["v(clk)"], vdd / 2, rising=True)
-    falling = measure.crossings(t, columns["v(clk)"], vdd / 2, rising=False)
+    columns, _ = simulate("settled", start_ma, FINAL_STEP, FINAL_STOP_US, vectors, rm)
+
+    # envelope over the search window
+    settling = window(columns, GROWTH_FROM_US)
+    amplitude, rate = envelope_point(settling, "v(xi)")
+    gate, _ = envelope_point(settling, f"v({GAIN_GATE})")
+    motional, _ = envelope_point(settling, "i(lm)")
+    print(f"osc: settled: XI {amplitude:.1f} mV peak, gate {gate:.1f} mV, growth rate {rate:+.0f} 1/s", flush=True)
+
+    # edges, supply and headroom over the last cycles
+    late = window(columns, EDGES_FROM_US)
+    t = late["time"]
+    vdd = measure.time_mean(t, late["v(vdd)"])
+    rising = measure.crossings(t, late["v(clk)"], vdd / 2, rising=True)
+    falling = measure.crossings(t, late["v(clk)"], vdd / 2, rising=False)
     fs = measure.crystal_fs(LM, CM)
     cycles = (t[-1] - t[0]) * fs
     if abs(rising.size - cycles) > 2:
         raise SimulationError(f"CLK gave {rising.size} rising edges in {cycles:.1f} crystal cycles")
-    im_peak = float(np.mean(im_peaks))
-    drain_current = columns[f"@{GAIN_DEVICE}[id]"]
+    drain_current = late[f"@{GAIN_DEVICE}[id]"]
     peak = drain_current >= 0.9 * drain_current.max()
-    headroom = columns["v(xo)"] - columns[f"v({GAIN_SOURCE})"] - columns[f"@{GAIN_DEVICE}[vdsat]"]
+    headroom = late["v(xo)"] - late[f"v({GAIN_SOURCE})"] - late[f"@{GAIN_DEVICE}[vdsat]"]
     figures = {
-        "amp_mv": 1e3 * float(np.mean(xi_peaks)),
-        "drive_uw": 1e6 * RM * im_peak ** 2 / 2,
         "duty_pct": 100 * measure.duty(rising, falling),
-        "idd_ua": -1e6 * measure.time_mean(t, columns["i(vsup)"]),
+        "idd_ua": -1e6 * measure.time_mean(t, late["i(vsup)"]),
         "fclk_ppm": 1e6 * (measure.frequency(rising) / fs - 1),
-        "xo_min_v": float(np.min(columns["v(xo)"])),
-        "xo_max_v": float(np.max(columns["v(xo)"])),
-        "xo_mean_v": measure.time_mean(t, columns["v(xo)"]),
+        "xo_min_v": float(np.min(late["v(xo)"])),
+        "xo_max_v": float(np.max(late["v(xo)"])),
+        "xo_mean_v": measure.time_mean(t, late["v(xo)"]),
         "vds_margin_v": float(np.min(headroom[peak])),
     }
-    return figures
+    return (amplitude, rate), gate, motional * 1e-3, figures
 
 
-def main():
+def settled_figures(zero_mv, settled_mv, gate_mv, motional_a, rm):
+    """Amplitude figures at the zero of the growth rate, scaled from the settled run.
+
+    The gate amplitude and the motional current are scaled by the ratio of the zero to the settled
+    run's XI amplitude, and the drive level is Rm Im^2 / 2 with that current.
+    """
+    if settled_mv <= 0 or zero_mv <= 0 or gate_mv <= 0 or motional_a <= 0 or rm <= 0:
+        raise measure.MeasureError("settled figures need positive amplitudes, current and Rm")
+    scale = zero_mv / settled_mv
+    return {
+        "amp_mv": zero_mv,
+        "gate_mv": gate_mv * scale,
+        "drive_uw": 1e6 * rm * (motional_a * scale) ** 2 / 2,
+    }
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m xosc.osc", description="settled amplitude of the oscillator")
+    parser.add_argument("--rm", type=float, default=RM, help="motional resistance of the crystal in ohm")
+    options = parser.parse_args(argv)
+    if not options.rm > 0:
+        parser.error("--rm must be positive")
+    return options
+
+
+def main(argv=None):
+    options = arguments(argv)
     problem = spice.missing_environment("osc")
     if problem:
         print(problem, file=sys.stderr)
         return 2
+    start = spice.child_cpu_seconds()
     try:
-        settled, points = search()
-        print(f"osc: growth rate is zero at {settled:.1f} mV", flush=True)
-        figures = settled_run(settled)
+        estimate, points = search(lambda name, amplitude: growth_point(name, amplitude, options.rm))
+        print(f"osc: growth rate is zero near {estimate:.1f} mV", flush=True)
+        point, gate, motional, figures = settled_run(estimate, options.rm)
+
+        # zero from the settled run and its neighbours
+        points = [p for p in points if abs(p[0] - point[0]) > 0.01] + [point]
+        zero = measure.zero_of_rate([p[0] for p in points], [p[1] for p in points])
+        amplitude_figures = settled_figures(zero, point[0], gate, motional, options.rm)
     except (SimulationError, measure.MeasureError) as error:
         print(f"osc: {error}", file=sys.stderr)
         return 1
-    print(f"search_mv = {settled:.2f}")
-    for name, value in figures.items():
+    print(f"osc: growth rate is zero at {zero:.1f} mV, {len(points)} runs, "
+          f"{spice.child_cpu_seconds() - start:.1f} CPU-s in all", flush=True)
+    for name, value in {**amplitude_figures, **figures}.items():
         print(f"{name} = {value:.4f}")
     return 0
 

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -49,12 +50,20 @@ quit
 """
 
 
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run(folder, name, text):
-    """Write the deck NAME.sp in folder and run it, failing on any ngspice error."""
+    """Write the deck NAME.sp in folder, run it and return its CPU seconds, failing on any ngspice error."""
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
+    start = child_cpu_seconds()
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    cpu = child_cpu_seconds() - start
     log_text = (folder / f"{name}.log").read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^\s*(error|fatal)", log_text, re.IGNORECASE | re.MULTILINE):
         raise SimulationError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    return cpu

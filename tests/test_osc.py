@@ -1,0 +1,158 @@
+"""Settled-amplitude search of the osc bench"""
+
+import numpy as np
+import pytest
+
+from xosc import measure, osc
+
+
+def counting(curve):
+    """A fake run that settles 1.5 % above its start, as the transistor runs do."""
+    calls = []
+
+    def run_point(name, start):
+        amplitude = 1.015 * start
+        calls.append(amplitude)
+        return amplitude, curve(amplitude)
+
+    return run_point, calls
+
+
+def settled_zero(curve):
+    """Search, then add the settled run's point at the estimate, as the bench does."""
+    run_point, calls = counting(curve)
+    estimate, points = osc.search(run_point)
+    amplitude, rate = run_point("settled", estimate)
+    points = [point for point in points if abs(point[0] - amplitude) > 0.01] + [(amplitude, rate)]
+    return measure.zero_of_rate([p[0] for p in points], [p[1] for p in points]), len(calls) - 1
+
+
+def linear(zero, slope=-15.0):
+    return lambda amplitude: slope * (amplitude - zero)
+
+
+def kinked(zero):
+    return lambda amplitude: 30.0 * (zero - amplitude) if amplitude < zero else 10.0 * (zero - amplitude)
+
+
+# secant step
+
+def test_next_amplitude_goes_up_past_the_zero():
+    target = osc.next_amplitude([(250.0, 2000.0), (330.0, 800.0)])
+    zero = 330.0 + 800.0 / 15.0
+    assert zero < target < 330.0 + (zero - 330.0) * 1.2
+
+
+def test_next_amplitude_goes_down_past_the_zero():
+    target = osc.next_amplitude([(330.0, -1200.0), (250.0, -400.0)])
+    assert 250.0 - 40.0 * 1.2 < target < 250.0 - 40.0
+
+
+def test_next_amplitude_limits_its_step():
+    assert osc.next_amplitude([(250.0, 2000.0), (330.0, 1990.0)]) == 330.0 + osc.SEARCH_STEP_MV[1]
+    assert osc.next_amplitude([(250.0, 2000.0), (330.0, 2500.0)]) == 330.0 + osc.SEARCH_STEP_MV[1]
+    assert osc.next_amplitude([(250.0, 2000.0), (330.0, 1.0)]) == 330.0 + osc.SEARCH_STEP_MV[0]
+
+
+def test_next_amplitude_rejects_a_rising_zero():
+    with pytest.raises(osc.SimulationError):
+        osc.next_amplitude([(250.0, -100.0), (330.0, 100.0)])
+
+
+def test_next_amplitude_stops_at_the_limit():
+    with pytest.raises(osc.SimulationError):
+        osc.next_amplitude([(800.0, 500.0), (880.0, 400.0)])
+
+
+# search on known curves
+
+@pytest.mark.parametrize("zero", [180.0, 290.0, 311.0, 450.0, 545.0])
+def test_search_finds_a_linear_zero(zero):
+    found, runs = settled_zero(linear(zero))
+    print(f"zero {zero} mV found at {found:.2f} mV after {runs} search runs")
+    assert abs(found - zero) < 0.5
+    assert runs <= osc.SEARCH_RUNS
+
+
+@pytest.mark.parametrize("zero", [270.0, 300.0, 460.0])
+def test_search_narrows_a_kinked_zero(zero):
+    found, runs = settled_zero(kinked(zero))
+    print(f"kinked zero {zero} mV found at {found:.2f} mV after {runs} search runs")
+    assert abs(found - zero) < 0.03 * zero
+    assert runs <= osc.SEARCH_RUNS
+
+
+def test_search_without_zero_fails():
+    run_point, calls = counting(lambda amplitude: 500.0)
+    with pytest.raises(osc.SimulationError):
+        osc.search(run_point)
+    assert len(calls) <= osc.SEARCH_RUNS
+
+
+def test_search_with_rising_rate_fails():
+    run_point, _ = counting(lambda amplitude: 10.0 * (amplitude - 290.0))
+    with pytest.raises(osc.SimulationError):
+        osc.search(run_point)
+
+
+# figures at the zero
+
+def test_settled_figures_at_the_run_amplitude():
+    figures = osc.settled_figures(300.0, 300.0, 280.0, 1.2e-3, 100.0)
+    assert figures["amp_mv"] == 300.0
+    assert abs(figures["gate_mv"] - 280.0) < 1e-9
+    assert abs(figures["drive_uw"] - 72.0) < 1e-6
+
+
+def test_settled_figures_scale_to_the_zero():
+    figures = osc.settled_figures(300.0, 330.0, 280.0, 1.2e-3, 50.0)
+    scale = 300.0 / 330.0
+    assert abs(figures["gate_mv"] - 280.0 * scale) < 1e-9
+    assert abs(figures["drive_uw"] - 36.0 * scale ** 2) < 1e-6
+
+
+def test_settled_figures_reject_bad_input():
+    with pytest.raises(measure.MeasureError):
+        osc.settled_figures(300.0, 0.0, 280.0, 1.2e-3, 100.0)
+    with pytest.raises(measure.MeasureError):
+        osc.settled_figures(300.0, 300.0, 280.0, 1.2e-3, -100.0)
+
+
+def test_motional_current_of_bench_crystal():
+    assert abs(osc.motional_current(0.333) - 1.265e-3) < 0.01e-3
+
+
+# command line
+
+def test_rm_from_the_command_line():
+    assert osc.arguments(["--rm", "50"]).rm == 50.0
+    assert osc.arguments([]).rm == osc.RM
+
+
+def test_bad_rm_is_refused():
+    with pytest.raises(SystemExit):
+        osc.arguments(["--rm", "-5"])
+    with pytest.raises(SystemExit):
+        osc.arguments(["--rm", "fifty"])
+
+
+# envelope of a synthetic run
+
+def synthetic_run(amplitude, sigma, offset=0.8):
+    fs = 15.9e6
+    t = np.arange(0, 4e-6, 0.5e-9)
+    v = offset + 0.05 * t / t[-1] + amplitude * np.exp(sigma * t) * np.sin(2 * np.pi * fs * t)
+    return {"time": t, "v(xi)": v}
+
+
+@pytest.mark.parametrize("sigma", [-2000.0, 3000.0])
+def test_envelope_point_of_known_run(sigma):
+    amplitude, rate = osc.envelope_point(synthetic_run(0.3, sigma), "v(xi)")
+    print(f"growth rate {rate:+.0f} 1/s against {sigma:+.0f} 1/s")
+    assert abs(amplitude - 300.0) < 0.01 * 300.0
+    assert abs(rate - sigma) < 0.05 * abs(sigma)
+
+
+def test_envelope_point_of_missing_vector_fails():
+    with pytest.raises(KeyError):
+        osc.envelope_point(synthetic_run(0.3, 0.0), "v(xo)")
