@@ -53,14 +53,13 @@ crossings:
 
 rmsweep:
 	@mkdir -p doc/results
-	@config=$${SWEEPS:-sweeps/xosc_sweeps.toml}; \
+	@config=$${SWEEPS:-sweeps/xosc_sweeps.toml}; corners=$$(echo $(CORNERS) | tr ' ' ','); \
 	echo "# make rmsweep: osc with the bench crystal's Rm at 50 and 150 ohm at the five corners (schematic)" > doc/results/rmsweep.txt; \
+	output=$$(signoff sim $$config osc_rm50 osc_rm150 --corner $$corners --samples 0 -j $${JOBS:-6} 2>&1) || { echo "$$output" | tail -20; exit 1; }; \
 	for rm in 50 150; do \
 		for corner in $(CORNERS); do \
-			echo "== osc_rm$$rm $$corner"; \
-			output=$$(signoff sim $$config osc_rm$$rm --corner $$corner --samples 0 2>&1) || { echo "$$output" | tail -5; exit 1; }; \
 			figures=$$(echo "$$output" | grep -E "^osc_rm$$rm $$corner:" | grep -oE "(amp_mv|gate_mv|drive_uw|vds_margin_v|xo_min_v|xo_max_v)=[-+0-9.e]+" | tr '\n' ' '); \
-			[ -n "$$figures" ] || { echo "$$output" | tail -5; exit 1; }; \
+			[ -n "$$figures" ] || { echo "osc_rm$$rm $$corner: no figures"; echo "$$output" | tail -20; exit 1; }; \
 			echo "osc_rm$$rm $$corner: $$figures" >> doc/results/rmsweep.txt; \
 		done; \
 	done; \

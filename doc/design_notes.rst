@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a design failure met while the first cut was built, with its cause and the fix that
-is in the cells now.
+Each entry is a design failure met while the blocks were built, with its cause and the fix that is
+in the cells now.
 
 Core
 ----
@@ -46,8 +46,49 @@ Core bias with a zero-current state
    The mirror XMB1 now drives the bias diode directly, with no cascode, and the core starts on
    every ramp.
 
+Resistor widths the kit cannot draw
+   Ten res_high_po in the core used w = 0.5 or 1 um, sized by value alone, and the kit draws
+   the resistor only at 0.35, 0.69, 1.41, 2.85 and 5.73 um. Every core resistor is now 0.69 um
+   wide, with its length solved in simulation for the same value (within 0.03 %), and a unit test
+   rejects any other width in cells/. No zcore or dcloop figure moved by more than 4 %.
+
+Coupling capacitor turned the wrong way
+   Cc had its metal3 bottom plate on the gain device's gate, where the plate's substrate
+   capacitance, which the kit's model leaves out, divides the signal. The capacitors are turned so
+   that the bottom plate sits on XI, whose wire-load estimate carries it.
+
 Regulator
 ---------
+
+Relay hunting
+   The first regulator integrated the rectified current against a 2.5 uA reference on a capacitor
+   and switched the boost with an inverter, so the envelope loop had two integrators and no stable
+   point on the step. With SCREEN high and a crystal of Rm 85 ohm at ff_125C_1v98, ICORE switched
+   every 40-50 us. The rectified pulses are now averaged in a PMOS diode whose gate sits on a
+   capacitor, and copies of that average are subtracted from the boost and, past an upper level,
+   from the settled current. Nothing integrates, and the same case now settles with 0.15 % of ICORE
+   drift.
+
+Slope below the plateau broke the gate row
+   A first placement of the upper cut below the typical plateau (twice the rectified average
+   against 3.1 uA) put the typical point on the slope, with a loop gain of 1.4-2.7 and a faster
+   envelope. The rectifier's level moves with n Ut, though, and at ff_n40C_1v98 the amplitude
+   settled at 264.1 mV with 244.8 mV on the gate, under the 250 mV row. The upper level was raised
+   just above the typical plateau (five times the average against 9.4 uA). This is the first of
+   the recorded attempts at a faster envelope.
+
+Envelope speed against the amplitude window
+   On the plateau the envelope closes its last gap with the crystal's own time constant, 2 Lm / Rm,
+   because the class-C Gm falls as 1/A. A 220 us run from 200 mV therefore ends 13-14 % short at
+   tt and at both -40 C corners (fitted tail time constant 226-234 us). A slope steep enough to
+   speed it makes the amplitude follow the rectifier's n Ut level (previous note). This is the
+   second recorded attempt. A temperature-compensated upper level, for example a ratioed CTAT
+   term, is the remaining candidate.
+
+Ripple on the upper cut
+   The cut is ten times a small difference of two large currents, so the ripple left on the
+   averaged node came through at -34.8 dB at 340-370 mV on the regulator sweep. A 24 um MIM on R
+   and another on M bring it to -58.6 to -63.4 dB at the five corners.
 
 Start-up current too high
    The PTAT pair ran in moderate inversion, so its VGS difference was 76 mV rather than Ut ln 8,
@@ -64,6 +105,14 @@ IBIAS leakage through the bench source
 
 Comparator
 ----------
+Output pull-up fed the gain stage backwards
+   With ENABLE low and o2 held high, xm4 (its gate at 0 V) conducted from o2 into the gain-stage
+   tail and xm3 into d1, and the xm5/xm6 mirror sank it, 40 uA at tt with IBIAS at zero. A shared
+   switch (xmfoot) now cuts the mirror's sources, and the block draws 0.25 nA.
+
+Node named gnd
+   A first mirror-foot node was called gnd, which ngspice takes as ground, so the switch did
+   nothing. It is now called foot.
 
 NMOS input pair without headroom
    An NMOS pair with PMOS loads had no headroom at 1.62 V, because the pfet_01v8 VSG is 1.1-1.3 V
@@ -108,3 +157,35 @@ Envelope run too short
    A 160 us envelope run from 100 mV ended at 223 mV, still rising, because after the regulator
    switches the envelope creeps to its final value with a time constant of several hundred
    microseconds. The run now starts at 150 mV and lasts 600 us, and prints its final growth rate.
+
+Settled amplitude read from a drifting window
+   osc reported the mean of its last run, which settles about 1.5 % above the amplitude it was
+   started at while XI's DC level moves (318.3 against 313.9 mV at tt). It now reports the zero of
+   the growth rate, with the settled run as one more point, and scales the gate amplitude and the
+   drive level to it.
+
+osc over its CPU budget
+   Up to six 30 us search runs and a 24 us run at 0.15 ns took about 8 CPU-minutes a corner
+   against 5. Search runs are now 18 us with the rate read from 8 us, narrowed by false position,
+   and the settled run is 14 us with the edges read over its last 4 us (142-202 CPU-s a run).
+
+Start-up benches judged against their own final values
+   reg_start and reg_start_ibias compared ICORE and XO with their own final levels, so a regulator
+   without its boost passed (at ss_n40C_1v62 the start-up and settled currents lie within 10 %).
+   They now judge ICORE against the operating point's start-up value and XO against 4/9 of VDD,
+   and require ICORE to fall once a released Lm current makes XI swing. An operating point alone
+   cannot see a cut boost, because the cut circuit's own operating point has none. With the PTAT
+   copy's gate tied to VDD in a copy of the regulator, both benches fail (150-160 us at tt).
+
+vdd in a control block
+   Inside .control, vdd names the node vector v(vdd), not the deck parameter, so 0.9*vdd made
+   the 90 % time zero. The levels now come from .csparam.
+
+Crossing search that did not advance
+   A meas ... when ... td= on a coarse step can return a crossing just before td, and the XI cycle
+   loop stalled for 12 minutes. The loop now starts 10 ns after the last crossing, counts a crossing
+   that does not advance as bad and ends, and clears every edge time before each meas.
+
+Measurement error reported as a missing supply
+   MeasureError is a ValueError, so edges_post caught a garbled edge file in the clause meant for
+   a missing SIGNOFF_VDD and named the wrong cause. The supply is now read in its own try.

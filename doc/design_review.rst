@@ -4,8 +4,9 @@ Design review
 The plan of xosc was reviewed before any circuit was drawn, by reviewers who had only the
 requirements and the plan. Each finding below was worked through a concrete failing case, and the
 plan was fixed before the blocks were sized. A second set of cases came from a later reading of
-the plan and the specification (numbered R2-1 to R2-3). The last column names the test or run that
-covers each case. A run named "signoff run" is the whole sign-off of ``signoff/xosc.toml`` at its
+the plan and the specification (numbered R2-1 to R2-3), and a third from a review of the first
+circuit's netlists and benches, with two runs of the whole circuit (R3-1 to R3-10). The last column
+names the test or run that covers each case. A run named "signoff run" is the whole sign-off of ``signoff/xosc.toml`` at its
 five corners.
 
 .. list-table::
@@ -113,3 +114,77 @@ five corners.
      - serious
      - A row holds the drive level to 80 uW over the same eight mismatch samples.
      - The project's row drive_level_mismatch.
+   * - R3-1
+     - The regulator was a relay. It integrated the rectified current against a reference and
+       switched the boost, so the envelope loop had no stable point on the step. With SCREEN high
+       and a crystal of Rm 85 ohm at ff_125C_1v98, ICORE switched every 40-50 us.
+     - serious
+     - The rectified current is averaged in a capacitor-loaded diode and subtracted from the boost
+       and, past an upper level, from the settled current, so ICORE falls continuously with the XI
+       amplitude and nothing integrates.
+     - The project's rows screen_settle and screen_settle_clock (SCREEN high from 200 mV, every
+       corner), envelope_slope and envelope_slope_hunting (crystals of Rm 50 and 120 ohm, every
+       corner). The envelope loop's margin at the five corners is recorded in
+       ``doc/results/envelope_loop.txt``. The Rm 85 ohm case was run once at ff_125C_1v98 and
+       settled with 0.15 % of ICORE drift.
+   * - R3-2
+     - Ten res_high_po used widths of 0.5 or 1 um, which the kit cannot draw, so no layout could
+       match them.
+     - serious
+     - Every resistor moved to a kit width (the core's to 0.69 um, the PTAT resistor to 1.41 um),
+       with its length solved for the same value.
+     - Unit test ``tests/test_cells.py`` rejects any other width. zcore and dcloop at the five
+       corners (rows rneg, screen_ratio, dc_loop).
+   * - R3-3
+     - reg_start and reg_start_ibias judged ICORE and XO against their own final values, so a
+       regulator without its boost passed at ss_n40C_1v62.
+     - serious
+     - ICORE is judged against the start-up value of an operating point at the final supply, XO
+       against 4/9 of VDD, with no swing allowed, and ICORE must fall once XI swings.
+     - reg_start and reg_start_ibias. A copy of the regulator with the PTAT copy cut fails both
+       (150-160 us against 50 us at tt).
+   * - R3-4
+     - The lock held amplitude and duty on the eight tt samples only, so their every-corner rows
+       rested on project rows.
+     - serious
+     - The lock now holds amplitude and duty at every corner, and amplitude_mismatch and
+       duty_mismatch on the samples.
+     - The locked rows.
+   * - R3-5
+     - With IBIAS at zero the self-biased comparator drew 10-28 uA and CLK was undefined.
+     - serious
+     - The regulator hands its IBIAS detector to the comparator as ENABLE, which cuts its
+       reference and mirrors and holds OUT low.
+     - The project's rows off_current and off_clock at every corner.
+   * - R3-6
+     - The amplitude was set by the current, so a crystal of Rm 50 ohm settled at 545 mV and
+       106.6 uW at tt, with the gain device out of saturation.
+     - serious
+     - The regulator's upper cut lowers ICORE past an upper level of the rectified current.
+     - The project's row drive_level_rm50 (tt). ``make rmsweep`` records Rm 50 and 150 ohm at the
+       five corners in ``doc/results/rmsweep.txt``.
+   * - R3-7
+     - In a fresh clone, CI ended SIGNOFF FAIL because four 600 us envelope runs passed their
+       30-minute time-out on a loaded machine, and osc took about 8 CPU-minutes a run.
+     - serious
+     - osc narrows its search and reads edges over fewer cycles. The envelope run lasts 200 us at
+       0.5 ns.
+     - The CI wall time and each bench's time in the README.
+   * - R3-8
+     - Comments claimed that XMPULL draws under 1 uA and that the MIM bottom plates sit on the
+       pins.
+     - minor
+     - The comments give the measured 7.0-7.4 uA, and every coupling MIM is turned so that its
+       bottom plate sits on XI.
+     - Reading, and a run of the pull-down at tt and ff_125C_1v98.
+   * - R3-9
+     - osc reported the window mean of its last run, which drifts 1.4 % above the zero of the
+       growth rate.
+     - minor
+     - osc reports the zero.
+     - osc (rows amplitude, amplitude_mismatch, drive_level).
+   * - R3-10
+     - The gain device's gate sees about 0.93 of XI, which no row held.
+     - minor
+     - osc prints the gate amplitude.
+     - The project's row gate_amplitude at every corner.
