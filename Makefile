@@ -36,17 +36,15 @@ regsweep:
 
 crossings:
 	@mkdir -p doc/results
-	@config=$${SWEEPS:-sweeps/xosc_sweeps.toml}; failed=0; \
-	name=$$(sed -n 's/^name *= *"\(.*\)"/\1/p' $$config); name=$${name:-$$(basename $$config .toml)}; \
+	@config=$${SWEEPS:-sweeps/xosc_sweeps.toml}; out=build/crossings; failed=0; \
+	crossings="ss_n40C_1v98 ff_125C_1v62 ss_125C_1v62_rclow ff_n40C_1v98_rchigh"; \
 	echo "# make crossings: zcore, regsweep and cmpchar once at each crossing corner that CI does not run (schematic)" > doc/results/crossings.txt; \
-	for corner in ss_n40C_1v98 ff_125C_1v62 ss_125C_1v62_rclow ff_n40C_1v98_rchigh; do \
+	output=$$(signoff sim $$config zcore regsweep cmpchar --corner $$(echo $$crossings | tr ' ' ',') --samples 0 -j $${JOBS:-6} --out $$out 2>&1) || { echo "$$output" | tail -20; failed=1; }; \
+	for corner in $$crossings; do \
 		for bench in zcore regsweep cmpchar; do \
-			echo "== $$bench $$corner"; \
 			echo "== $$bench $$corner" >> doc/results/crossings.txt; \
-			output=$$(signoff sim $$config $$bench --corner $$corner --samples 0 2>&1) || { echo "$$output" | tail -5; echo "run failed" >> doc/results/crossings.txt; failed=1; }; \
-			cat build/signoff/$$name.sim.$$bench/spec/$$bench/$$corner/run.log build/signoff/$$name.sim.$$bench/spec/$$bench/$$corner/post.log 2>/dev/null \
+			cat $$out/spec/$$bench/$$corner/run.log $$out/spec/$$bench/$$corner/post.log 2>/dev/null \
 				| grep -E '^[a-z][a-z0-9_]*_(ohm|ratio|ms|gds|v|ua|mv|ns|pct|db|gain) = ' >> doc/results/crossings.txt || { echo "no figures" >> doc/results/crossings.txt; failed=1; }; \
-			echo "$$output" | grep -E '^row ' >> doc/results/crossings.txt; \
 		done; \
 	done; \
 	cat doc/results/crossings.txt; exit $$failed

@@ -17,51 +17,77 @@ core's gm to one third so that a production tester can reject parts with little 
    |             |          ^ Rb                   <- SCREEN: two units of each off
    |             |          +-- DC loop: holds XO's mean near 4/9 of VDD
    |             |                                            |
-   |   xosc_reg  +--> rectifier pair, filter, switch --> ICORE (start-up current, then 2.5 x IBIAS)
+   |   xosc_reg  +--> rectifier pair, averaging diode --> ICORE (boost, 2.5 x IBIAS, upper cut)
    |             |    <- IBIAS 10 uA                          |
    |   xosc_cmp  +--> AC-coupled self-biased comparator --> kit inverters --> CLK
+   |             |    <- ENABLE from xosc_reg (IBIAS present) |
    +----------------------------------------------------------+
 ```
 
 ## Results
 
-All figures below come from the CI run of `make test` (`signoff run signoff/xosc.toml`, verdict
-SIGNOFF OPEN) on the schematic netlists, since no block is drawn yet. It covers the five corners
-of the specification and eight fixed-seed mismatch samples at tt. Worst is the value nearest its
-limit. Amplitude and duty at the corners come from the project's rows amplitude_corners and
-duty_corners, because the locked rows judge only the mismatch samples.
+All figures below come from one run of `.ci/run` in a fresh clone of this tree's schematic design
+(`make test`: 97 unit tests passed, then `signoff run signoff/xosc.toml`, verdict SIGNOFF OPEN,
+1,495 s), since no block is drawn yet. It covers the five corners of the specification and eight
+fixed-seed mismatch samples at tt. Worst is the value nearest its limit. The source of every figure
+is the schematic.
 
-| row | limit | typical | worst | source |
-|---|---|---|---|---|
-| rneg (-Re Z at fs, start-up bias) | at least 300 ohm | 403.0 ohm | 359.9 ohm (ss_125C_1v62) | schematic |
-| screen_ratio | 0.25-0.42 | 0.391 | 0.411 (ff_n40C_1v98) | schematic |
-| amplitude (XI, peak, settled) | 250-450 mV | 318.2 mV | 312.7 mV (ss_125C_1v62); samples 312.9-324.9 mV | schematic |
-| drive_level | at most 80 uW | 70.9 uW | 71.8 uW (ff_n40C_1v98); samples up to 74.0 uW | schematic |
-| duty | 45-55 % | 49.8 % | 50.7 % (ss_125C_1v62); samples 49.3-50.3 % | schematic |
-| idd (settled, tt only) | at most 400 uA | 314.9 uA | | schematic |
-| clock_typ, clock (CLK above fs) | 0-1000 ppm | 260.3 ppm | 261.4 ppm (ss_n40C_1v62); 255.3 ppm at least | schematic |
-| envelope (overshoot) | 0-10 % | 0.15 % | 0.17 % (ss_n40C_1v62) | schematic |
-| dc_loop (phase margin) | at least 60 deg | 126.7 deg | 117.0 deg (ss_n40C_1v62) | schematic |
-| reg_start (1 us and 100 us ramps) | at most 50 us | 11.4 us | 13.6 us (ff_125C_1v98, 1 us) | schematic |
-| cmp_start (20 mV input) | at most 20 us | 0 us | 0 us | schematic |
-| reg_start_ibias (project) | at most 50 us | 16.6 us | 20.8 us (ss_125C_1v62) | schematic |
-| cmp_screen (project) | 0 missed cycles | 0 | 0 | schematic |
-| drive_level_mismatch (project) | at most 80 uW | | 74.0 uW (sample 2) | schematic |
-| pulling (stretch) | at most 5 ppm | 0.063 ppm | 0.069 ppm (ss corners) | schematic, core alone |
-| phase_noise, model_agreement | | not built | | model, pending |
-| phase_noise_1k (stretch) | | not built | | model, pending |
-| counter rows | | not built | | pending |
+| row | limit | typical | worst |
+|---|---|---|---|
+| rneg (-Re Z at fs, start-up bias) | at least 300 ohm | 398.0 ohm | 352.5 ohm (ss_125C_1v62) |
+| screen_ratio | 0.25-0.42 | 0.389 | 0.408 (ff_n40C_1v98) |
+| amplitude (XI, peak, settled) | 250-450 mV | 310.1 mV | 286.0 mV (ff_n40C_1v98) |
+| amplitude_mismatch | 250-450 mV | | 303.9-318.0 mV over 8 samples |
+| gate_amplitude (project) | 250-450 mV | 290.1 mV | 265.1 mV (ff_n40C_1v98) |
+| drive_level | at most 80 uW | 67.5 uW | 70.0 uW (ff_125C_1v98) |
+| drive_level_mismatch (project) | at most 80 uW | | 71.0 uW (sample 2) |
+| drive_level_rm50 (project, Rm 50 ohm, tt) | at most 80 uW | 45.1 uW | |
+| duty, duty_mismatch | 45-55 % | 49.9 % | 50.8 % (ss_125C_1v62); samples 49.3-50.4 % |
+| idd (settled, tt only) | at most 400 uA | 329.1 uA | |
+| clock_typ, clock (CLK above fs) | 0-1000 ppm | 258.5 ppm | 254.2-266.4 ppm |
+| envelope (overshoot) | 0-10 % | 0 % | 0 % at every corner |
+| envelope_slope, envelope_slope_hunting (project, Rm 50 and 120 ohm) | overshoot 0-10 %, no extrema | 0 %, 0 | 0 %, 0 at every corner |
+| envelope_hunting (project) | no extrema | 0 | 0 at every corner |
+| envelope_end (project) | at most 2 % | 14.9 % | 15.0 % (ff_n40C_1v98), unmet, listed in `signoff/pending` |
+| screen_settle (project, ICORE drift, SCREEN high) | at most 5 % | 0.89 % | 1.39 % (ff_n40C_1v98) |
+| screen_settle_clock, cmp_screen (project) | 0 missed cycles | 0 | 0 |
+| dc_loop (phase margin) | at least 60 deg | 128.1 deg | 119.3 deg (ss_n40C_1v62) |
+| reg_start (1 us and 100 us ramps) | at most 50 us | 14.0 us | 23.8 us (ss_n40C_1v62, 1 us) |
+| reg_start_ibias (project) | at most 50 us | 16.5 us | 21.3 us (ss_125C_1v62) |
+| reg_start_ibias_clock (project) | 0 missed cycles | 0 | 0 |
+| cmp_start (20 mV input) | at most 20 us | 0 us | 0 us |
+| off_current (project, IBIAS at zero) | at most 1 uA | 0.0002 uA | 0.072 uA (ff_125C_1v98) |
+| off_clock (project) | CLK low | low | low |
+| pulling (stretch) | at most 5 ppm | 0.063 ppm | 0.067 ppm (ss corners) |
+| phase_noise, model_agreement | | not built | listed in `signoff/pending` |
+| phase_noise_1k (stretch) | | not built | |
+| counter rows | | not built | listed in `signoff/pending` |
+
+The planted fault `tests/faults/core_screen_source_unit.patch` (a source unit's switch gated as the
+always-on unit) turns screen_ratio from met to failed (0.665 at tt in a run of zcore on a copy).
 
 The CLK frequency is read with 0.15 ns steps, which lower it by about 19 ppm (see the ringing
-test), and it moves by a few ppm when the deck's element order changes.
+test). At the settled point the gain device keeps at least 0.17 V of VDS above VDSAT at its
+current peak (ss_125C_1v62), and XO swings between 0.24 V (ss_n40C_1v62) and 1.20 V
+(ff_125C_1v98).
 
-The envelope run lasts 600 us from 150 mV. It ends about 6 % under the settled amplitude that osc
-finds, still rising at 120-210 1/s, because on the regulator's plateau the envelope approaches its
-final value with a time constant of several hundred microseconds. No overshoot is seen in that time.
+## Regulator
 
-At the settled point the gain device keeps at least 0.17 V of VDS above VDSAT at its current peak
-(ss_125C_1v62), and XO swings between 0.23 V (ss_n40C_1v62) and 1.21 V (ff_n40C_1v98). XO rests
-at 0.68-0.69 V at 1.62 V and 0.86 V at 1.98 V, because the DC loop's reference is 4/9 of VDD.
+The regulator averages the rectified drain current of XM1 in a PMOS diode whose gate sits on a
+capacitor, so the average follows the swing on XI with about 1 us of delay and no integration.
+Copies of that average act in two places:
+
+| region | XI amplitude at tt | ICORE |
+|---|---|---|
+| boost | 0-205 mV | from I_start (35.3 uA at tt, 26.7-49.0 uA over the corners) down to I_settle, slowly at first, as three times the average cancels the PTAT excess |
+| plateau | 205-330 mV | I_settle, 2.5 x IBIAS (24.3-25.0 uA over the corners) |
+| upper cut | 330-390 mV | down to zero as five times the average passes 9.4 uA, at most 0.44-0.72 uA/mV over the corners |
+
+The bench crystal settles on the plateau at tt and at the slow corners, where the core's class-C
+limit at I_settle sets the amplitude. At ff_n40C_1v98 it settles on the upper cut, and at
+ff_125C_1v98 on the end of the boost. A crystal of lower Rm is held by the upper cut. The levels of
+each region move with n Ut, and their values at the five corners are in
+`doc/results/regsweep.txt` (`make regsweep`).
 
 ## Pins
 
@@ -79,8 +105,8 @@ at 0.68-0.69 V at 1.62 V and 0.86 V at 1.98 V, because the DC loop's reference i
 | block | file | contents |
 |---|---|---|
 | xosc_core | cells/xosc_core.sp | Cc, three gain units with source switches, three PMOS cascode source units, Rf, Rb, the DC loop and its reference |
-| xosc_reg | cells/xosc_reg.sp | IBIAS mirror (settled current), Vittoz PTAT pair (start-up current), rectifier pair, filter and switch, start-up from IBIAS |
-| xosc_cmp | cells/xosc_cmp.sp | coupling caps, self-biased PMOS preamplifier with output-steered hysteresis, gain stage, output inverter |
+| xosc_reg | cells/xosc_reg.sp | IBIAS mirror (settled current), Vittoz PTAT pair (boost), rectifier pair, averaging diode and filter, boost removal and upper cut, IBIAS detector with the ENABLE output, start-up from IBIAS |
+| xosc_cmp | cells/xosc_cmp.sp | coupling caps, self-biased PMOS preamplifier with output-steered hysteresis, gain stage, output inverter, power-down from ENABLE |
 | xosc_top | cells/xosc_top.sp | the three blocks, SCREEN pull-down and buffers, CLK inverters (sky130_fd_sc_hd), estimated wire loads |
 
 Each block is a hand-written SPICE subcircuit. xosc_top does not include its children, so a testbench
@@ -98,30 +124,42 @@ in `signoff/pending`, which the test command prints.
 | `make test` | the measurement tests, then `signoff run` on every configuration in `signoff/`, then the pending list (the CI command) |
 | `make run` | simulates the whole oscillator at typical and prints its negative resistance, amplitude, drive level, duty, supply current and CLK frequency |
 | `make regsweep` | the regulator alone at the five corners, recorded in `doc/results/regsweep.txt` |
+| `make crossings` | zcore, regsweep and cmpchar at the four crossings of process, supply, temperature and passives that CI does not run, recorded in `doc/results/crossings.txt` |
+| `make rmsweep` | osc with crystals of Rm 50 and 150 ohm at the five corners, recorded in `doc/results/rmsweep.txt` |
 | `signoff sim sweeps/xosc_sweeps.toml cmpchar --corner tt` | the comparator alone: duty at 250 mV and 20 mV, delays, hysteresis and current |
 
-CI (`.ci/run`) installs what it uses and runs `make test`. Its last run took 1,431 s (24 minutes) on
-8 cores, of which the 600 us envelope runs and the osc searches take most.
+CI (`.ci/run`) installs what it uses and runs `make test`. Its last run took 1,495 s on 8 cores,
+while one more simulation shared the machine. Each bench's time a run in that CI run, one ngspice
+thread each, is in the table below. Every bench stays under a third of its time-out (30 minutes
+for osc, osc_rm50, envelope and screen_settle). The envelope run (334-419 s) is over the
+architecture's budget of 5 CPU-minutes a corner, and osc (187-274 s) is within it.
 
 ## Testbenches
 
 Every bench uses the same fixture (`benches/fixture.sp`, `benches/crystal.sp`): a Butterworth-Van
-Dyke crystal (Lm 10 mH, Cm 10 fF, Rm 100 ohm, C0 5 pF), 24 pF from each pin to VSS, 1.5 pF of pad
+Dyke crystal (Lm 10 mH, Cm 10 fF, Rm 100 ohm unless a row sets `rm`, C0 5 pF), 24 pF from each pin to VSS, 1.5 pF of pad
 on each pin and 0.2 pF between them, a 10 uA IBIAS source with 10 Mohm and 1 pF, VDD through 1 ohm,
 and an inv_4 input with 100 fF on CLK. Runs use trapezoidal integration with one thread, at most
 0.15 ns steps where a frequency is read and 0.5 ns where only an envelope is.
 
-| bench | kind | figures |
-|---|---|---|
-| zcore | .ac across XI-XO in place of the motional arm, at start-up bias, SCREEN low and high | rneg_ohm, screen_ratio, gm_ms, gm_gds |
-| osc | command (`xosc/osc.py`): 30 us transients started at several motional currents, the XI envelope's growth rate after 14 us, its zero, then one run there at 0.15 ns | amp_mv, drive_uw, duty_pct, idd_ua, fclk_ppm, XO extremes, vds_margin_v |
-| envelope | the whole circuit from 150 mV to settled, 600 us | overshoot_pct, settled_mv, final_rate_per_s |
-| dcloop | command (`xosc/dcloop.py`): double injection at the DC loop's sense input, in a copy of the netlist | pm_deg, crossover_khz |
-| reg_start | VDD ramp of 1 us and 100 us | t_start_us |
-| reg_start_ibias | VDD steady, IBIAS at zero for 1 ms, then stepped | t_start_us |
-| cmp_start | comparator and its inverters on a VDD ramp, 20 mV at XI | t_start_us |
-| cmp_screen | the whole circuit with SCREEN high, started at 20 mV | missing_edges |
-| pull | command (`xosc/pull.py`): the core alone, ICORE searched to Re Z = -Rm at fs, at 1.62/1.8/1.98 V and -40/27/125 C | pull_ppm, fl_nominal_ppm |
+| bench | kind | figures | CPU a run |
+|---|---|---|---|
+| zcore | .ac across XI-XO in place of the motional arm, at start-up bias, SCREEN low and high | rneg_ohm, screen_ratio, gm_ms, gm_gds | 1 s |
+| osc | command (`xosc/osc.py`): 18 us transients started at several motional currents, the XI envelope's growth rate from 8 us, its zero by false position, then a 14 us run there at 0.15 ns with edges read over its last 4 us | amp_mv, gate_mv, drive_uw, duty_pct, idd_ua, fclk_ppm, XO extremes, vds_margin_v | 187-274 s |
+| osc_rm50 | osc with a crystal of Rm 50 ohm (`--rm 50`) | as osc | 187-274 sRM |
+| envelope | the whole circuit from 200 mV, below the upper cut at every corner, 200 us at 0.5 ns; an exponential fit to the last 80 us gives the final value | overshoot_pct, hunting_cycles, final_gap_pct, settled_mv, tail_tau_us, loop_gain, phase_margin_deg | 334-419 s |
+| screen_settle | the whole circuit with SCREEN high from 200 mV, 110 us | icore_drift_pct, missing_edges | 173-181 s |
+| dcloop | command (`xosc/dcloop.py`): double injection at the DC loop's sense input, in a copy of the netlist | pm_deg, crossover_khz | 1-2 s |
+| reg_start | VDD ramp of 1 us and 100 us, IBIAS rising with it, then a released Lm current | t_start_us | 24-45 s |
+| reg_start_ibias | VDD steady, IBIAS at zero for 1 ms, then stepped, then a released Lm current | t_start_us, clk_missing_edges | 53-64 s |
+| cmp_start | comparator, its inverters and the regulator (for ENABLE) on a VDD ramp, 20 mV at XI | t_start_us | 14-107 s |
+| cmp_screen | the whole circuit with SCREEN high, started at 20 mV | missing_edges | 29-33 s |
+| off_current | the whole circuit with IBIAS at zero, 40 us from the operating point | idd_off_ua, clk_high | 2 s |
+| pull | command (`xosc/pull.py`): the core alone, ICORE searched to Re Z = -Rm at fs, at 1.62/1.8/1.98 V and -40/27/125 C | pull_ppm, fl_nominal_ppm | 12-13 s |
+
+reg_start and reg_start_ibias judge ICORE against the start-up value of an operating point of the
+same deck at the final supply (within 10 %) and XO against 4/9 of VDD (within 50 mV), with XI still.
+They then release a current in Lm and require ICORE to fall, so a regulator that never boosts fails.
 
 The pull bench is the only one that feeds a block from a bench source: it sets the core's ICORE
 from a current source with 10 Mohm, because no block of the IP biases the core at gm_crit in
@@ -136,14 +174,44 @@ The measurement code is in `xosc/` and is tested on known answers in `tests/`.
 
 ## Known limits
 
-The figures below miss a budget of the plan, though no row of the specification. They come from the
-comparator alone (cmpchar) on the schematic.
+The envelope run of 200 us ends short of its settled value wherever the bench crystal settles on
+the plateau (row envelope_end, listed in `signoff/pending`). There the envelope closes its last gap
+with the crystal's own 2 Lm / Rm, about 230 us, because the class-C Gm falls as 1/A, so a run held
+to the 5 CPU-minute budget cannot reach 2 %. A slope steep enough to speed it makes the amplitude
+follow the rectifier's n Ut level, which broke the gate row at ff_n40C_1v98. The design notes keep
+both attempts.
 
-- The comparator's hysteresis is 2.7-4.1 mV over the corners, just above the 4 mV aimed at, at
-  ss_n40C_1v62 and ss_125C_1v62.
-- At 20 mV on XI, its rise and fall delays differ by 1.6 ns at ss_125C_1v62 (duty 52.8 %),
-  against 1.5 ns aimed at. At the settled amplitude they differ by 0.3-0.75 ns.
-- With IBIAS at zero the core and regulator draw under 1 nA, but the comparator still draws
-  10-28 uA, because it is self-biased and has no enable pin. This is listed in `signoff/pending`.
-- XO rests at 4/9 of VDD, so at 1.62 V it sits at 0.68-0.69 V once settled, 0.11 V under the
-  0.8 V of the plan. The gain device still keeps 0.17 V of VDS above VDSAT there.
+The run starts at 200 mV, below the upper cut at every corner. The boost ends below that at three
+corners (92-205 mV), so there the run shows the envelope loop on the upper cut and the plateau
+only. Even at 200 us the run takes 334-419 s on a loaded CI machine, over the architecture's budget
+of 5 CPU-minutes a corner, though under a third of its 30-minute time-out.
+
+The upper cut is a level of the rectified current, so its amplitude moves with n Ut like the
+boost's end (about 290 mV at ff_n40C_1v98, 420 mV at ss_125C_1v62). `make rmsweep` shows what that
+means for crystals other than the bench's (`doc/results/rmsweep.txt`):
+
+| crystal | XI amplitude over the corners | drive level | gain device at its current peak |
+|---|---|---|---|
+| Rm 50 ohm | 305.7-451.9 mV | 32.1-71.4 uW | saturated, except at ss_125C_1v62 (VDS - VDSAT = -0.056 V, XO down to 14 mV) |
+| Rm 150 ohm | 193.8-261.6 mV | 40.3-73.1 uW | saturated at every corner |
+
+A crystal of Rm 50 ohm stays under the drive limit at every corner, and the row drive_level_rm50
+holds it at tt, but at ss_125C_1v62 the drain clips. A crystal of Rm 150 ohm is weaker than the
+3x margin admits (about 117 ohm at the worst corner), and it settles under 250 mV at four corners
+because on the plateau the amplitude scales with 1/Rm.
+
+With IBIAS at zero after a supply ramp, the core leaves its bias loop slowly. At ff_125C_1v98 the
+supply current is 1.06 uA 10 us after a 1 us ramp and 0.93 uA at 40-300 us, and falls to 0.07 uA by
+2 ms. The row off_current reads the static current, from a transient started at the operating
+point.
+
+The comparator alone (cmpchar) misses two budgets of the plan, though no row:
+
+- Its hysteresis is 2.7-4.1 mV over the corners, just above the 4 mV aimed at, at ss_n40C_1v62
+  and ss_125C_1v62 (4.03 and 4.07 mV).
+- At 20 mV on XI its rise and fall delays differ by 1.61 ns at ss_125C_1v62 (duty 52.8 %), against
+  1.5 ns aimed at. At 250 mV they differ by 0.9 ns at most.
+
+XO rests at 4/9 of VDD, so at 1.62 V it sits at 0.67-0.68 V once settled, 0.12 V under the 0.8 V of
+the plan. The
+gain device still keeps 0.17 V of VDS above VDSAT at its current peak there.
