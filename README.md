@@ -89,6 +89,13 @@ ff_125C_1v98 on the end of the boost. A crystal of lower Rm is held by the upper
 each region move with n Ut, and their values at the five corners are in
 `doc/results/regsweep.txt` (`make regsweep`).
 
+At the four crossings that CI does not run (`make crossings`, `doc/results/crossings.txt`) rneg is
+381.1-409.9 ohm and screen_ratio 0.382-0.397. Two of them end the boost at 339-344 mV, above the
+plateau amplitude (ff_125C_1v62 and ss_125C_1v62 with R and C low), so osc was run there too
+(`signoff sim sweeps/xosc_sweeps.toml osc --corner ff_125C_1v62,ss_125C_1v62_rclow --samples 0`): the
+bench crystal settles at 321.2 and 324.2 mV with 72.2 and 73.4 uW, duty 50.3 and 50.8 %, and 0.15 V
+of VDS margin, so every row still holds there.
+
 ## Pins
 
 | pin | direction | function |
@@ -126,6 +133,7 @@ in `signoff/pending`, which the test command prints.
 | `make regsweep` | the regulator alone at the five corners, recorded in `doc/results/regsweep.txt` |
 | `make crossings` | zcore, regsweep and cmpchar at the four crossings of process, supply, temperature and passives that CI does not run, recorded in `doc/results/crossings.txt` |
 | `make rmsweep` | osc with crystals of Rm 50 and 150 ohm at the five corners, recorded in `doc/results/rmsweep.txt` |
+| `python3 -m xosc.envelope_loop doc/results/regsweep.txt tt=MV ...` | the envelope loop's gain and margin at the settled and mid-cut points, from the regulator sweep and osc's settled amplitudes, recorded in `doc/results/envelope_loop.txt` |
 | `signoff sim sweeps/xosc_sweeps.toml cmpchar --corner tt` | the comparator alone: duty at 250 mV and 20 mV, delays, hysteresis and current |
 
 CI (`.ci/run`) installs what it uses and runs `make test`. Its last run took 1,495 s on 8 cores,
@@ -196,7 +204,9 @@ means for crystals other than the bench's (`doc/results/rmsweep.txt`):
 | Rm 150 ohm | 193.8-261.6 mV | 40.3-73.1 uW | saturated at every corner |
 
 A crystal of Rm 50 ohm stays under the drive limit at every corner, and the row drive_level_rm50
-holds it at tt, but at ss_125C_1v62 the drain clips. A crystal of Rm 150 ohm is weaker than the
+holds it at tt, but at ss_125C_1v62 the drain clips. There the 200 us envelope run with Rm 50 ohm is still rising
+when it ends (370 mV), so its envelope_slope figure shows no overshoot without reaching the
+settled value. A crystal of Rm 150 ohm is weaker than the
 3x margin admits (about 117 ohm at the worst corner), and it settles under 250 mV at four corners
 because on the plateau the amplitude scales with 1/Rm.
 
