@@ -82,8 +82,19 @@ Envelope speed against the amplitude window
    because the class-C Gm falls as 1/A. A 220 us run from 200 mV therefore ends 13-14 % short at
    tt and at both -40 C corners (fitted tail time constant 226-234 us). A slope steep enough to
    speed it makes the amplitude follow the rectifier's n Ut level (previous note). This is the
-   second recorded attempt. A temperature-compensated upper level, for example a ratioed CTAT
-   term, is the remaining candidate.
+   second recorded attempt. The third, a temperature-compensated upper level, follows.
+
+Vgs/R upper level
+   The third attempt replaced the IBIAS copy that sets the upper level with a Vgs/R current (a
+   folded loop: XMva's VGS across a 0.35 um res_high_po) blended with 26 % of a PTAT copy, in a
+   copy of the regulator. The cut's start then spread over 266-311 mV across the five corners
+   instead of 278-411 mV, and the bench crystal settled on the cut with a loop gain of 3.7-6.2 at
+   four corners, with amplitude 277.6-303.8 mV and gate 257.4-285.8 mV. The envelope still ended
+   14.9 % short at tt and 15.0 % at ff_n40C_1v98 after 200 us, because from 200 mV it grows on the
+   plateau with the crystal's 2 Lm / Rm and reaches the cut only after about 400 us. A Vgs/R level
+   also tracks the rectified current only 1.15-1.2x over process, where the current moves 1.45x.
+   A first version with an NMOS follower into a PMOS diode ran out of headroom at ss_n40C_1v62
+   (two VGS under one VSG at 1.62 V). The copy was not taken into the cells.
 
 Ripple on the upper cut
    The cut is ten times a small difference of two large currents, so the ripple left on the

@@ -186,8 +186,10 @@ The envelope run of 200 us ends short of its settled value wherever the bench cr
 the plateau (row envelope_end, listed in `signoff/pending`). There the envelope closes its last gap
 with the crystal's own 2 Lm / Rm, about 230 us, because the class-C Gm falls as 1/A, so a run held
 to the 5 CPU-minute budget cannot reach 2 %. A slope steep enough to speed it makes the amplitude
-follow the rectifier's n Ut level, which broke the gate row at ff_n40C_1v98. The design notes keep
-both attempts.
+follow the rectifier's n Ut level, which broke the gate row at ff_n40C_1v98. A Vgs/R upper level
+put the settled point on the cut at four corners within the amplitude window, but from 200 mV the
+envelope still grows on the plateau first and ended 14.9 % short at tt. The design notes keep the
+three attempts.
 
 The run starts at 200 mV, below the upper cut at every corner. The boost ends below that at three
 corners (92-205 mV), so there the run shows the envelope loop on the upper cut and the plateau
