@@ -19,7 +19,7 @@ def missing_edges(t, xi, clk, vdd):
     """
     keep = t >= SKIP_S
     t, xi, clk = t[keep], xi[keep], clk[keep]
-    cycles = measure.crossings(t, xi - measure.time_mean(t, xi), 0.0, rising=True)
+    cycles = measure.cycle_starts(t, xi)
     if cycles.size < 10:
         raise measure.MeasureError(f"only {cycles.size} XI cycles in the window")
     period = (cycles[-1] - cycles[0]) / (cycles.size - 1)
@@ -34,16 +34,18 @@ def missing_edges(t, xi, clk, vdd):
     return repeats + off_period + count_gap, cycles.size - 1, 1e3 * float(np.mean(peaks))
 
 
+def supply_voltage():
+    """VDD of the run from SIGNOFF_VDD."""
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise measure.MeasureError(f"SIGNOFF_VDD is missing or unreadable ({error})") from None
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"edges: SIGNOFF_VDD is missing or unreadable ({error})", file=sys.stderr)
-        return 1
-
-    # read and count
-    try:
+        vdd = supply_voltage()
         data = measure.read_wrdata(folder / "edges.txt", 4)
         missing, cycles, amplitude = missing_edges(data[:, 0], data[:, 1], data[:, 3], vdd)
     except measure.MeasureError as error:

@@ -1,7 +1,6 @@
 """Envelope loop margin from the regulator sweep"""
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
@@ -9,9 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from xosc import measure, spice
+from xosc.envelope_post import margin
 
-# regulator filter poles, from XRf with XCf and XMa with XCc
-FILTER_S = (1.0e-6, 0.05e-6)
 SLOPE_SPAN_MV = 5.0
 
 
@@ -34,15 +32,6 @@ def read_sweep(path):
     if not tables:
         raise measure.MeasureError(f"{path}: no corner found")
     return tables
-
-
-def margin(loop_gain, crystal_tau_s, filters=FILTER_S):
-    """Crossover (Hz) and phase margin (deg) of L0 / ((1 + s tau)(1 + s t1)(1 + s t2))."""
-    if loop_gain <= 1:
-        return 0.0, 180.0
-    omega = math.sqrt(loop_gain ** 2 - 1) / crystal_tau_s
-    lag = math.degrees(math.atan(omega * crystal_tau_s)) + sum(math.degrees(math.atan(omega * t)) for t in filters)
-    return omega / (2 * math.pi), 180.0 - lag
 
 
 def point(amplitudes, currents, amplitude_mv, class_c):

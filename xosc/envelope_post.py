@@ -6,13 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from xosc import measure
+from xosc import measure, spice
 
 TAIL_SPAN_S = 80e-6
 SMOOTH_SPAN_S = 2e-6
 HUNT_BAND = 0.01
 TAU_GRID_S = np.geomspace(2e-6, 2e-3, 400)
-LM = 10e-3
 
 # Regulator filter, XRf with XCf and the XMa diode with XCc
 FILTER_TAU_S = (1.0e-6, 0.05e-6)
@@ -66,22 +65,29 @@ def hunting_cycles(times, peaks, reference):
     return turns
 
 
+def margin(loop_gain, crystal_tau, filters=FILTER_TAU_S):
+    """Crossover (Hz) and phase margin (deg) of L0 / ((1 + s tau)(1 + s t1)(1 + s t2)).
+
+    Without a crossover (L0 at most 1) the margin is reported as 180 degrees.
+    """
+    if loop_gain <= 1:
+        return 0.0, 180.0
+    omega = np.sqrt(loop_gain ** 2 - 1) / crystal_tau
+    lag = np.degrees(np.arctan(omega * crystal_tau)) + sum(np.degrees(np.arctan(omega * tau)) for tau in filters)
+    return float(omega / (2 * np.pi)), float(180 - lag)
+
+
 def loop_margin(tail_tau, rm):
     """Open-loop gain, crossover and phase margin of the envelope loop from its closed-loop time constant.
 
     On a flat current the class-C envelope relaxes with 2 Lm / Rm. The
     regulator's slope adds a gain L0 that shortens this to 2 Lm / Rm / (1 + L0).
-    Without a crossover (L0 at most 1) the margin is reported as 180 degrees.
     """
     if tail_tau <= 0 or rm <= 0:
         raise measure.MeasureError("the loop margin needs a positive time constant and Rm")
-    plant = 2 * LM / rm
+    plant = 2 * spice.LM / rm
     gain = max(0.0, plant / tail_tau - 1)
-    if gain <= 1:
-        return gain, 0.0, 180.0
-    crossover = np.sqrt(gain ** 2 - 1) / plant
-    lag = np.degrees(np.arctan(crossover * plant)) + sum(np.degrees(np.arctan(crossover * tau)) for tau in FILTER_TAU_S)
-    return gain, crossover / (2 * np.pi), float(180 - lag)
+    return (gain, *margin(gain, plant))
 
 
 def settling(t, v):

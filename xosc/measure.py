@@ -192,10 +192,14 @@ def rate_bracket(amplitudes, rates):
     raise MeasureError("the growth rate never falls through zero over the amplitudes run")
 
 
+def secant_zero(low, low_rate, high, high_rate):
+    """Zero of the straight line through (low, low_rate) and (high, high_rate)."""
+    return low + low_rate / (low_rate - high_rate) * (high - low)
+
+
 def zero_of_rate(amplitudes, rates):
     """Amplitude at which the growth rate falls through zero, interpolated in its bracket."""
-    low, low_rate, high, high_rate = rate_bracket(amplitudes, rates)
-    return low + low_rate / (low_rate - high_rate) * (high - low)
+    return secant_zero(*rate_bracket(amplitudes, rates))
 
 
 def time_mean(t, v):
@@ -205,3 +209,8 @@ def time_mean(t, v):
     if t.shape != v.shape or t.size < 2 or t[-1] <= t[0]:
         raise MeasureError("a time mean needs two points or more over a rising time")
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+def cycle_starts(t, v):
+    """Rising crossings of v through its own time mean, one a cycle."""
+    return crossings(t, np.asarray(v, dtype=float) - time_mean(t, v), 0.0, rising=True)

@@ -67,7 +67,7 @@ wrdata {output} {' '.join(vectors)}"""
     columns = {"time": data[:, 0]}
     for index, vector in enumerate(vectors):
         columns[vector] = data[:, 2 * index + 1]
-    return columns, cpu
+    return columns
 
 
 def window(columns, start_us):
@@ -79,6 +79,11 @@ def envelope_point(columns, vector):
     """Mean peak amplitude in mV and envelope growth rate in 1/s of one vector."""
     times, peaks = measure.envelope(columns["time"], columns[vector])
     return 1e3 * float(np.mean(peaks)), measure.growth_rate(times, peaks)
+
+
+def described(points):
+    """Search points as text for an error message."""
+    return ", ".join(f"{amplitude:.1f} mV {rate:+.0f}/s" for amplitude, rate in points)
 
 
 def next_amplitude(points):
@@ -97,8 +102,8 @@ def next_amplitude(points):
         (a2, r2), (a1, r1) = points[0], points[1]
         direction = -1.0
     else:
-        raise SimulationError("the growth rate rises through zero with amplitude: no stable settled point in "
-                              + ", ".join(f"{a:.1f} mV {r:+.0f}/s" for a, r in points))
+        raise SimulationError(f"the growth rate rises through zero with amplitude: no stable settled point in "
+                              f"{described(points)}")
     least, largest = SEARCH_STEP_MV
     slope = (r2 - r1) / (a2 - a1)
     if slope < 0:
@@ -110,7 +115,7 @@ def next_amplitude(points):
     low, high = SEARCH_LIMIT_MV
     if not low <= target <= high:
         raise SimulationError(f"no zero of the growth rate between {low:.0f} and {high:.0f} mV; points: "
-                              + ", ".join(f"{a:.1f} mV {r:+.0f}/s" for a, r in points))
+                              f"{described(points)}")
     return target
 
 
@@ -142,13 +147,13 @@ def search(run_point):
         except measure.MeasureError:
             if len(points) >= SEARCH_RUNS:
                 raise SimulationError(f"no bracket of the growth rate's zero in {SEARCH_RUNS} runs; points: "
-                                      + ", ".join(f"{a:.1f} mV {r:+.0f}/s" for a, r in sorted(points)))
+                                      f"{described(sorted(points))}")
             add(start_for(next_amplitude(points)))
 
     # narrow it
     side = None
     while True:
-        estimate = low + low_rate / (low_rate - high_rate) * (high - low)
+        estimate = measure.secant_zero(low, low_rate, high, high_rate)
         if high - low <= REFINE_SPAN_MV or len(points) >= SEARCH_RUNS:
             return estimate, points
         add(start_for(estimate))
@@ -172,7 +177,7 @@ def search(run_point):
 def growth_point(name, amplitude_mv, rm):
     """XI amplitude and envelope growth rate once the regulator has settled."""
     start_ma = motional_current(amplitude_mv * 1e-3) * 1e3
-    columns, _ = simulate(name, start_ma, GROWTH_STEP, GROWTH_STOP_US, ["v(xi)"], rm)
+    columns = simulate(name, start_ma, GROWTH_STEP, GROWTH_STOP_US, ["v(xi)"], rm)
     amplitude, rate = envelope_point(window(columns, GROWTH_FROM_US), "v(xi)")
     print(f"osc: {name}: XI {amplitude:.1f} mV peak, growth rate {rate:+.0f} 1/s", flush=True)
     return amplitude, rate
@@ -183,7 +188,7 @@ def settled_run(amplitude_mv, rm):
     vectors = ["v(xi)", f"v({GAIN_GATE})", "v(xo)", "v(clk)", "i(lm)", "i(vsup)", "v(vdd)", f"v({GAIN_SOURCE})",
                f"@{GAIN_DEVICE}[id]", f"@{GAIN_DEVICE}[vdsat]"]
     start_ma = motional_current(amplitude_mv * 1e-3) * 1e3
-    columns, _ = simulate("settled", start_ma, FINAL_STEP, FINAL_STOP_US, vectors, rm)
+    columns = simulate("settled", start_ma, FINAL_STEP, FINAL_STOP_US, vectors, rm)
 
     # envelope over the search window
     settling = window(columns, GROWTH_FROM_US)

@@ -13,7 +13,7 @@ LAST_SPAN_S = 20e-6
 
 def cycle_means(t, xi, current):
     """Mean of the current over each crystal cycle, with the cycle mid-times."""
-    starts = measure.crossings(t, xi - measure.time_mean(t, xi), 0.0, rising=True)
+    starts = measure.cycle_starts(t, xi)
     if starts.size < 3:
         raise measure.MeasureError(f"only {starts.size} XI cycles in the record")
     area = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))))
@@ -39,11 +39,7 @@ def icore_drift(t, xi, current):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"screen_settle: SIGNOFF_VDD is missing or unreadable ({error})", file=sys.stderr)
-        return 1
-    try:
+        vdd = edges_post.supply_voltage()
         edges = measure.read_wrdata(folder / "edges.txt", 4)
         core = measure.read_wrdata(folder / "icore.txt", 4)
         print("screen_settle: counting CLK edges", flush=True)
