@@ -200,3 +200,15 @@ Crossing search that did not advance
 Measurement error reported as a missing supply
    MeasureError is a ValueError, so edges_post caught a garbled edge file in the clause meant for
    a missing SIGNOFF_VDD and named the wrong cause. The supply is now read in its own try.
+
+Crossings record read the wrong folder
+   The first ``make crossings`` took the configuration's name from every ``name =`` line of the
+   sweeps file, which also names its benches and corners, so it looked for the logs in a folder
+   that did not exist and recorded no figures. The target now runs one ``signoff sim`` call with
+   ``--out build/crossings`` and reads the logs from there.
+
+Development decks rejected the kit's models
+   Copies of the generated decks run with ngspice directly stopped on BSIM4 parameter errors
+   (Pclm on XMpu at ss, Vsat on a pfet of two fingers), because the sign-off command starts
+   ngspice with its own start-up file (``ngbehavior=hsa`` and no model check). Development runs
+   now go through ``signoff sim`` with a configuration of their own.

@@ -26,17 +26,19 @@ five corners.
        0.8 V.
      - The osc bench prints XO's extremes and mean and the gain device's VDS - VDSAT at the
        current peak (``xo_min_v``, ``xo_max_v``, ``vds_margin_v``) at every corner, including
-       ff_125C_1v98 and ss_n40C_1v62. The margin is at least 0.17 V (ss_125C_1v62) and XO stays
-       within 0.23-1.21 V. The dcloop bench gives the row dc_loop.
+       ff_125C_1v98 and ss_n40C_1v62. In the CI run that the README names, the margin is at least
+       0.17 V (ss_125C_1v62) and XO stays within 0.24-1.20 V. The dcloop bench gives the row
+       dc_loop.
    * - 2
      - A set point made of IBIAS across res_high_po spreads 1.40x and a plain n Ut threshold 1.71x,
        against a 1.33x window between 250 mV and the 80 uW drive cap.
      - serious
      - The regulator drops the core to a mirror of IBIAS once the swing is near, and the class-C
-       limit of the core at that current sets the amplitude. The rectifier threshold only switches.
+       limit of the core at that current sets the amplitude. The rectifier only removes the boost and,
+       past an upper level, cuts the settled current (R3-1, R3-6).
      - ``make regsweep`` sweeps the regulator alone at the five corners (recorded in
-       ``doc/results/regsweep.txt``): the settled current stays within 24.3-25.0 uA, while the
-       threshold moves over 159-247 mV and the start-up current over 26-52 uA. Rows amplitude
+       ``doc/results/regsweep.txt``): the plateau stays within 24.3-25.0 uA, while the end of the
+       boost moves over 92-327 mV and the start-up current over 26.7-49.0 uA. Rows amplitude
        and drive_level at every corner, with eight mismatch samples for amplitude and for the
        drive level (R2-3).
    * - 3
@@ -55,7 +57,7 @@ five corners.
        effective start-up gm 5.0-8.5 mS at every corner, with a start-up current that rises with
        temperature.
      - The zcore bench at the five corners (rows rneg and screen_ratio) prints the gain device's
-       gm and gm/gds (80-87 at the corners).
+       gm and gm/gds (80.7-86.9 at the corners in the CI run).
    * - 5
      - A dead crystal after a passing window leaves a stale pass in the counter, or hangs the
        tester.
@@ -125,8 +127,8 @@ five corners.
      - The project's rows screen_settle and screen_settle_clock (SCREEN high from 200 mV, every
        corner), envelope_slope and envelope_slope_hunting (crystals of Rm 50 and 120 ohm, every
        corner). The envelope loop's margin at the five corners is recorded in
-       ``doc/results/envelope_loop.txt``. The Rm 85 ohm case was run once at ff_125C_1v98 and
-       settled with 0.15 % of ICORE drift.
+       ``doc/results/envelope_loop.txt``. The Rm 85 ohm case was run once with the screen_settle
+       deck at ff_125C_1v98, outside CI, and settled with 0.15 % of ICORE drift.
    * - R3-2
      - Ten res_high_po used widths of 0.5 or 1 um, which the kit cannot draw, so no layout could
        match them.
@@ -167,8 +169,8 @@ five corners.
      - In a fresh clone, CI ended SIGNOFF FAIL because four 600 us envelope runs passed their
        30-minute time-out on a loaded machine, and osc took about 8 CPU-minutes a run.
      - serious
-     - osc narrows its search and reads edges over fewer cycles. The envelope run lasts 200 us at
-       0.5 ns.
+     - osc narrows its search and reads edges over fewer cycles (187-274 s a run). The envelope
+       run lasts 200 us at 0.5 ns, and at 334-419 s it stays over the 5 CPU-minute budget.
      - The CI wall time and each bench's time in the README.
    * - R3-8
      - Comments claimed that XMPULL draws under 1 uA and that the MIM bottom plates sit on the
@@ -176,7 +178,8 @@ five corners.
      - minor
      - The comments give the measured 7.0-7.4 uA, and every coupling MIM is turned so that its
        bottom plate sits on XI.
-     - Reading, and a run of the pull-down at tt and ff_125C_1v98.
+     - Reading, and a 2 us transient of xosc_top with SCREEN driven high at tt and ff_125C_1v98,
+       outside CI.
    * - R3-9
      - osc reported the window mean of its last run, which drifts 1.4 % above the zero of the
        growth rate.

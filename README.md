@@ -77,6 +77,8 @@ The regulator averages the rectified drain current of XM1 in a PMOS diode whose 
 capacitor, so the average follows the swing on XI with about 1 us of delay and no integration.
 Copies of that average act in two places:
 
+The table gives the regions at tt from `make regsweep`.
+
 | region | XI amplitude at tt | ICORE |
 |---|---|---|
 | boost | 0-205 mV | from I_start (35.3 uA at tt, 26.7-49.0 uA over the corners) down to I_settle, slowly at first, as three times the average cancels the PTAT excess |
@@ -188,7 +190,8 @@ with the crystal's own 2 Lm / Rm, about 230 us, because the class-C Gm falls as 
 to the 5 CPU-minute budget cannot reach 2 %. A slope steep enough to speed it makes the amplitude
 follow the rectifier's n Ut level, which broke the gate row at ff_n40C_1v98. A Vgs/R upper level
 put the settled point on the cut at four corners within the amplitude window, but from 200 mV the
-envelope still grows on the plateau first and ended 14.9 % short at tt. The design notes keep the
+envelope still grows on the plateau first and ended 14.9 % short at tt (osc and envelope runs on a
+copy of the regulator, in the design notes). The design notes keep the
 three attempts.
 
 The run starts at 200 mV, below the upper cut at every corner. The boost ends below that at three
@@ -197,7 +200,7 @@ only. Even at 200 us the run takes 334-419 s on a loaded CI machine, over the ar
 of 5 CPU-minutes a corner, though under a third of its 30-minute time-out.
 
 The upper cut is a level of the rectified current, so its amplitude moves with n Ut like the
-boost's end (about 290 mV at ff_n40C_1v98, 420 mV at ss_125C_1v62). `make rmsweep` shows what that
+boost's end (about 290 mV at ff_n40C_1v98, 420 mV at ss_125C_1v62, by `make regsweep`). `make rmsweep` shows what that
 means for crystals other than the bench's (`doc/results/rmsweep.txt`):
 
 | crystal | XI amplitude over the corners | drive level | gain device at its current peak |
@@ -212,18 +215,20 @@ settled value. A crystal of Rm 150 ohm is weaker than the
 3x margin admits (about 117 ohm at the worst corner), and it settles under 250 mV at four corners
 because on the plateau the amplitude scales with 1/Rm.
 
-With IBIAS at zero after a supply ramp, the core leaves its bias loop slowly. At ff_125C_1v98 the
-supply current is 1.06 uA 10 us after a 1 us ramp and 0.93 uA at 40-300 us, and falls to 0.07 uA by
+With IBIAS at zero after a supply ramp, the core leaves its bias loop slowly. In a 2 ms transient
+of the whole circuit on a 1 us ramp at ff_125C_1v98, made outside CI while the off_current deck was
+written, the supply current is 1.06 uA 10 us after a 1 us ramp and 0.93 uA at 40-300 us, and falls to 0.07 uA by
 2 ms. The row off_current reads the static current, from a transient started at the operating
 point.
 
-The comparator alone (cmpchar) misses two budgets of the plan, though no row:
+The comparator alone misses two budgets of the plan, though no row
+(`signoff sim sweeps/xosc_sweeps.toml cmpchar --corner CORNER` at the five corners):
 
 - Its hysteresis is 2.7-4.1 mV over the corners, just above the 4 mV aimed at, at ss_n40C_1v62
   and ss_125C_1v62 (4.03 and 4.07 mV).
 - At 20 mV on XI its rise and fall delays differ by 1.61 ns at ss_125C_1v62 (duty 52.8 %), against
   1.5 ns aimed at. At 250 mV they differ by 0.9 ns at most.
 
-XO rests at 4/9 of VDD, so at 1.62 V it sits at 0.67-0.68 V once settled, 0.12 V under the 0.8 V of
-the plan. The
+XO rests at 4/9 of VDD, so at 1.62 V it sits at 0.67-0.68 V once settled (osc in the CI run), 0.12 V
+under the 0.8 V of the plan. The
 gain device still keeps 0.17 V of VDS above VDSAT at its current peak there.
