@@ -1,16 +1,51 @@
 # xosc
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := xosc_core xosc_reg
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98 ff_125C_1v98
 
-.PHONY: test unit signoff pending run regsweep crossings rmsweep clean
+.PHONY: test unit layout extracted png signoff pending run regsweep crossings rmsweep clean
 
-test: unit signoff pending
+test: unit layout extracted signoff pending
 
 unit:
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+# Magic returns 0 after a failed script, so its log is read and the GDS is removed first and checked after.
+# The logs stay out of build/layout, which the scripts clear.
+layout:
+	@mkdir -p build/layout build/magic
+	@for cell in $(DRAWN); do \
+		echo "== magic layout/$$cell.tcl"; \
+		log=build/magic/$$cell.log; \
+		rm -f build/layout/$$cell.gds; \
+		$(MAGIC) layout/$$cell.tcl < /dev/null > $$log 2>&1 \
+			|| { tail -20 $$log; echo "layout: magic failed on layout/$$cell.tcl"; exit 1; }; \
+		if grep -E '^Error' $$log; then echo "layout: layout/$$cell.tcl stopped on an error, see $$log"; exit 1; fi; \
+		[ -s build/layout/$$cell.gds ] \
+			|| { tail -20 $$log; echo "layout: layout/$$cell.tcl wrote no build/layout/$$cell.gds"; exit 1; }; \
+	done
+
+# Magic's extraction through signoff, then each set of parallel fingers as one device for the
+# whole-circuit benches of signoff/xosc.toml.
+extracted: layout
+	@mkdir -p build/merged
+	@for cell in $(DRAWN); do \
+		echo "== signoff extract signoff/$$cell.toml $$cell"; \
+		rm -f build/extracted/$$cell.spice build/merged/$$cell.spice; \
+		signoff extract signoff/$$cell.toml $$cell || exit 1; \
+		$(PYTHON) -m xosc.merge build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+
+png: layout
+	@for cell in $(DRAWN); do \
+		$(PYTHON_EXE) layout/png.py build/layout/$$cell.gds doc/$$cell.png || exit 1; \
+	done
+
+signoff: extracted
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -20,7 +55,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-run:
+run: extracted
 	signoff sim signoff/xosc.toml zcore --corner tt
 	signoff sim signoff/xosc.toml osc --corner tt --samples 0
 

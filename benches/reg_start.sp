@@ -10,6 +10,9 @@ xosc_reg start-up on a supply ramp
 .csparam vrest={4*vdd/9}
 .csparam v90={0.9*vdd}
 .include cells/xosc_top.sp
+.include cells/xosc_core.sp
+.include cells/xosc_reg.sp
+.include cells/xosc_cmp.sp
 .include benches/fixture.sp
 .include benches/crystal.sp
 
@@ -34,10 +37,16 @@ xtop xi xo screen ibias clk vdd 0 xosc_top
 .control
 set num_threads=1
 
+* name the fingers of the core's diode
+* Extraction renumbers the core's devices and splits them into fingers, so they are looked up in
+* the netlist of this run by their nets.
+shell python3 $ROOT/xosc/probes.py probes.ctl xtop.xcore xosc_core icore_id=XMD:id --netlist cells.spice --netlist run.sp
+source probes.ctl
+
 * start-up current at the final supply
 * ICORE is read at the core's diode, so the figure does not depend on the regulator's devices.
 op
-let icore_op = @m.xtop.xcore.xmd.msky130_fd_pr__pfet_01v8[id]
+let icore_op = $icore_id
 let xo_op = v(xo)
 let icore_op_ua = icore_op*1e6
 echo "operating point at the final supply:"
@@ -45,9 +54,9 @@ print icore_op_ua xo_op
 set icore_ref = "$&icore_op"
 
 * supply ramp, then the swing
-save v(vdd) v(xo) v(xi) @m.xtop.xcore.xmd.msky130_fd_pr__pfet_01v8[id]
+save v(vdd) v(xo) v(xi) $icore_id_vectors
 tran 1n $&tstop 0 5n
-let icore = @m.xtop.xcore.xmd.msky130_fd_pr__pfet_01v8[id]
+let icore = $icore_id
 let vstart = v(vdd)[0]
 
 * levels over the last 10 us before the release

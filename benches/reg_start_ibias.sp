@@ -46,10 +46,16 @@ Cpace2 pace2 0 1p
 .control
 set num_threads=1
 
+* name the fingers of the core's diode
+* Extraction renumbers the core's devices and splits them into fingers, so they are looked up in
+* the netlist of this run by their nets.
+shell python3 $ROOT/xosc/probes.py probes.ctl xtop.xcore xosc_core icore_id=XMD:id --netlist cells.spice --netlist run.sp
+source probes.ctl
+
 * start-up current with IBIAS on
 * ICORE is read at the core's diode, so the figure does not depend on the regulator's devices.
 op
-let icore_op = @m.xtop.xcore.xmd.msky130_fd_pr__pfet_01v8[id]
+let icore_op = $icore_id
 let xo_op = v(xo)
 let icore_op_ua = icore_op*1e6
 echo "operating point with IBIAS on:"
@@ -58,9 +64,9 @@ set icore_ref = "$&icore_op"
 
 * IBIAS step, then the swing
 * The step stays coarse until the release, because nothing moves before the IBIAS edge and the start window reads only DC levels.
-save v(xo) v(xi) v(clk) @m.xtop.xcore.xmd.msky130_fd_pr__pfet_01v8[id] i(vsup)
+save v(xo) v(xi) v(clk) $icore_id_vectors i(vsup)
 tran 10n $&tstop 0 20n
-let icore = @m.xtop.xcore.xmd.msky130_fd_pr__pfet_01v8[id]
+let icore = $icore_id
 
 * idle levels with IBIAS at zero
 let tidle = tstep - 10u

@@ -22,7 +22,13 @@ xreg xi ibias icore enable vdd 0 xosc_reg
 .control
 set num_threads=1
 option method=trap
-save i(vmeas) @m.xreg.xmo.msky130_fd_pr__nfet_01v8[id]
+
+* name the fingers of the settled-current mirror
+* Extraction renumbers the regulator's devices and splits them into fingers, so they are looked up
+* in the netlist of this run by their nets.
+shell python3 $ROOT/xosc/probes.py probes.ctl xreg xosc_reg mirror_id=XMo:id --netlist cells.spice --netlist run.sp
+source probes.ctl
+save i(vmeas) $mirror_id_vectors
 
 * sweep the XI amplitude, 16 MHz ripple by demodulation over 16 cycles
 let npoints = 51
@@ -36,7 +42,8 @@ while k < npoints
   alter @vsig[sin] = [ 0.8 $&av 15.915meg ]
   tran 0.5n 12u 0 0.5n
   meas tran iavg avg i(vmeas) from=9u to=12u
-  meas tran imirror avg @m.xreg.xmo.msky130_fd_pr__nfet_01v8[id] from=9u to=12u
+  let mirror = $mirror_id
+  meas tran imirror avg mirror from=9u to=12u
   let ysin = i(vmeas)*sin(2*pi*15.915e6*time)
   let ycos = i(vmeas)*cos(2*pi*15.915e6*time)
   meas tran isin avg ysin from=10.99u to=11.99534u

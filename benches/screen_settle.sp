@@ -16,10 +16,18 @@ Istart xi xm1 pwl(0 0.76m 1n 0)
 
 .control
 set num_threads=1
-save v(xi) v(clk) @m.xtop.xcore.xmd.msky130_fd_pr__pfet_01v8[id]
+
+* name the fingers of the core's diode
+* Extraction renumbers the core's devices and splits them into fingers, so they are looked up in
+* the netlist of this run by their nets.
+shell python3 $ROOT/xosc/probes.py probes.ctl xtop.xcore xosc_core icore_id=XMD:id --netlist cells.spice --netlist run.sp
+source probes.ctl
+
+save v(xi) v(clk) $icore_id_vectors
 tran 0.5n 110u 0 0.5n
 wrdata edges.txt v(xi) v(clk)
-wrdata icore.txt v(xi) @m.xtop.xcore.xmd.msky130_fd_pr__pfet_01v8[id]
+let icore = $icore_id
+wrdata icore.txt v(xi) icore
 quit
 .endc
 .end

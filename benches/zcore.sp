@@ -1,5 +1,8 @@
 xosc core impedance at start-up bias
 .include cells/xosc_top.sp
+.include cells/xosc_core.sp
+.include cells/xosc_reg.sp
+.include cells/xosc_cmp.sp
 .include benches/fixture.sp
 
 xtop xi xo screen ibias clk vdd 0 xosc_top
@@ -14,17 +17,20 @@ Itest xo xi dc 0 ac 1
 
 .control
 set num_threads=1
-save xi xo @m.xtop.xcore.xmd.msky130_fd_pr__pfet_01v8[id]
-+ @m.xtop.xcore.xmg1.msky130_fd_pr__nfet_01v8[gm] @m.xtop.xcore.xmg2.msky130_fd_pr__nfet_01v8[gm]
-+ @m.xtop.xcore.xmg3.msky130_fd_pr__nfet_01v8[gm] @m.xtop.xcore.xmg1.msky130_fd_pr__nfet_01v8[gds]
+
+* name the gain fingers
+* Extraction renumbers the core's devices and splits them into fingers, so they are looked up in
+* the netlist of this run by their nets. Only labelled nets keep their names under a layout fault.
+shell python3 $ROOT/xosc/probes.py probes.ctl xtop.xcore xosc_core gain_gm=XMG1+XMG2+XMG3:gm unit_gm=XMG1:gm unit_gds=XMG1:gds --netlist cells.spice --netlist run.sp
+source probes.ctl
+save xi xo $gain_gm_vectors $unit_gm_vectors $unit_gds_vectors
 
 * operating point, SCREEN low
 op
-let gm_ms = 1e3*(@m.xtop.xcore.xmg1.msky130_fd_pr__nfet_01v8[gm] + @m.xtop.xcore.xmg2.msky130_fd_pr__nfet_01v8[gm] + @m.xtop.xcore.xmg3.msky130_fd_pr__nfet_01v8[gm])
-let gm_gds = @m.xtop.xcore.xmg1.msky130_fd_pr__nfet_01v8[gm]/@m.xtop.xcore.xmg1.msky130_fd_pr__nfet_01v8[gds]
+let gm_ms = 1e3*$gain_gm
+let gm_gds = $unit_gm/$unit_gds
 let xo_dc_v = v(xo)
-let icore_ua = 1e6*abs(@m.xtop.xcore.xmd.msky130_fd_pr__pfet_01v8[id])
-print gm_ms gm_gds xo_dc_v icore_ua
+print gm_ms gm_gds xo_dc_v
 
 * impedance, SCREEN low
 ac lin 101 15.85meg 15.98meg

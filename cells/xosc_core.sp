@@ -24,21 +24,25 @@ XMS3 xs3 ICORE xw3 VDD sky130_fd_pr__pfet_01v8 w=160 l=1 nf=10 ad=46.4 as=46.4 p
 XMC3 XO pcas xs3 VDD sky130_fd_pr__pfet_01v8 w=160 l=0.5 nf=10 ad=46.4 as=46.4 pd=321.2 ps=321.2
 
 * NMOS gain units
-XMG1 XO gate xn1 VSS sky130_fd_pr__nfet_01v8 w=120 l=0.35 nf=24 ad=34.8 as=34.8 pd=241.2 ps=241.2 $ gm/Id near 20 at 120 uA, gm/gds over 80
-XMN1 xn1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=29 as=29 pd=201.2 ps=201.2 $ Ron x gm under 0.03
-XMG2 XO gate xn2 VSS sky130_fd_pr__nfet_01v8 w=120 l=0.35 nf=24 ad=34.8 as=34.8 pd=241.2 ps=241.2
-XMN2 xn2 SCREEN_B VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=29 as=29 pd=201.2 ps=201.2
-XMG3 XO gate xn3 VSS sky130_fd_pr__nfet_01v8 w=120 l=0.35 nf=24 ad=34.8 as=34.8 pd=241.2 ps=241.2
-XMN3 xn3 SCREEN_B VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=29 as=29 pd=201.2 ps=201.2
+XMG1 XO gate xn1 VSS sky130_fd_pr__nfet_01v8 w=120 l=0.35 nf=12 ad=34.8 as=34.8 pd=241.2 ps=241.2 $ 10 um fingers, gm/Id near 20 at 120 uA, gm/gds over 80
+XMN1 xn1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=201.2 ps=201.2 $ Ron x gm under 0.03
+XMG2 XO gate xn2 VSS sky130_fd_pr__nfet_01v8 w=120 l=0.35 nf=12 ad=34.8 as=34.8 pd=241.2 ps=241.2
+XMN2 xn2 SCREEN_B VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=201.2 ps=201.2
+XMG3 XO gate xn3 VSS sky130_fd_pr__nfet_01v8 w=120 l=0.35 nf=12 ad=34.8 as=34.8 pd=241.2 ps=241.2
+XMN3 xn3 SCREEN_B VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=29 as=29 pd=201.2 ps=201.2
 
 * coupling and feedback
-* The metal3 bottom plates of XCC1-4 (5,000 um2 in all) are placed on XI. Their substrate
+* The metal3 bottom plates of XCC1-8 (5,000 um2 in all) are placed on XI. Their substrate
 * capacitance, which the model leaves out, then loads the pin and not the gate, and is part of
 * the wire load that the top level puts on XI.
-XCC1 gate XI sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4 $ 10 pF in all, 14x the gate load
-XCC2 gate XI sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
-XCC3 gate XI sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
-XCC4 gate XI sky130_fd_pr__cap_mim_m3_1 w=35.4 l=35.4
+XCC1 gate XI sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 10 pF in all, 14x the gate load
+XCC2 gate XI sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCC3 gate XI sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCC4 gate XI sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCC5 gate XI sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCC6 gate XI sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCC7 gate XI sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCC8 gate XI sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XRF XI XO VSS sky130_fd_pr__res_high_po w=0.69 l=317.2 $ 150k
 XRB amp gate VSS sky130_fd_pr__res_high_po w=0.69 l=210.8 $ 100k, 100x the reactance of Cc at fs
 

@@ -43,9 +43,11 @@ XCa G1 VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ small gate swing, so the avera
 * rectified current average
 * Average the pulses in a diode whose gate cannot follow them. A diode node that follows 16 MHz averages their logarithm.
 XMa C C VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 0.5-2 uA over the working range
-XCc C VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ bottom plate on VDD, the diode's own reference
+XCc1 C VDD sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57 $ bottom plate on VDD, the diode's own reference
+XCc2 C VDD sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57 $ two units, since the MIM unit is at most 30 um square
 XRf C CF VSS sky130_fd_pr__res_high_po w=0.35 l=500
-XCf CF VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ about 1 us with XRf, far above the envelope crossover
+XCf1 CF VDD sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57 $ about 1 us with XRf, far above the envelope crossover
+XCf2 CF VDD sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57
 XMa1 R CF VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 1:1 copy of XMa
 XMrd R R VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ unit of XMr1 and XMr2
 XCr R VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ one more ripple pole

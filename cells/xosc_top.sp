@@ -16,14 +16,14 @@ xclk1 cmp_out VSS VSS VDD VDD clk_n sky130_fd_sc_hd__inv_2
 xclk2 clk_n VSS VSS VDD VDD CLK sky130_fd_sc_hd__inv_4
 
 * estimated wire loads
-* XI carries the metal3 bottom plates of the coupling caps (core, regulator, comparator), which the kit's model leaves out.
-* At 12.4 aF/um2 over substrate their 5,500 um2 add about 70 fF of the 150 fF on XI.
-Cwire_xi XI VSS 150f
-Cwire_xo XO VSS 60f
-Cwire_xixo XI XO 10f
-Cwire_icore icore VSS 20f
-Cwire_cmp cmp_out VSS 10f
-Cwire_clkn clk_n VSS 5f
-Cwire_screen screen_b VSS 5f
-Cwire_enable enable VSS 5f
+* The drawn core and regulator bring their own wiring and MIM bottom plates in their extracted
+* netlists. What stays here is the comparator's share and the routing between the blocks and to the pins.
+Cwire_xi XI VSS 30f $ comparator's MIM bottom plate (250 um2 at 12.4 aF/um2) and about 350 um of routing to the pin and three blocks
+Cwire_xo XO VSS 15f $ about 200 um of routing from the core to the pin
+Cwire_xixo XI XO 2f $ the pin routes where they leave the core side by side
+Cwire_icore icore VSS 20f $ route from the regulator to the core
+Cwire_cmp cmp_out VSS 10f $ comparator output and its route to the clock driver
+Cwire_clkn clk_n VSS 5f $ between the two clock inverters
+Cwire_screen screen_b VSS 5f $ route from the SCREEN buffer to the core
+Cwire_enable enable VSS 5f $ route from the regulator to the comparator
 .ends xosc_top

@@ -72,6 +72,13 @@ def test_phase_margin_without_crossover_fails():
 
 # loop break in the core netlist
 
+SCHEMATIC = """* core
+.subckt xosc_core XI XO ICORE SCREEN SCREEN_B VDD VSS
+XMSENSE tail sense mirror VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=2
+XMREF out ref mirror VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+.ends xosc_core
+"""
+
 CORE = """* cells
 .subckt xosc_other a b
 XMSENSE a sense b b sky130_fd_pr__nfet_01v8 w=1 l=1
@@ -83,9 +90,20 @@ XMREF out ref mirror VSS sky130_fd_pr__nfet_01v8 w=2 l=1
 """
 
 
+# Extraction renumbers the fingers and may turn one around.
+EXTRACTED = """* cells
+.subckt xosc_core XI XO ICORE SCREEN SCREEN_B VDD VSS
+X0 tail sense mirror VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+X1 out ref mirror VSS sky130_fd_pr__nfet_01v8 w=2 l=1
+X2 mirror sense tail VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+Cw0 sense VSS 2e-15
+.ends xosc_core
+"""
+
+
 def test_break_moves_only_the_sense_gate():
     from xosc import dcloop
-    text = dcloop.break_loop(CORE)
+    text = dcloop.break_loop(CORE, SCHEMATIC)
     assert "XMSENSE tail sense_loop mirror VSS" in text
     assert "XMSENSE a sense b b" in text
     assert "Vprobe sense_loop sense dc 0 ac {probe_v}" in text
@@ -93,9 +111,21 @@ def test_break_moves_only_the_sense_gate():
     assert core.index("Vprobe") < core.index(".ends xosc_core")
 
 
+def test_break_moves_every_extracted_finger():
+    from xosc import dcloop
+    text = dcloop.break_loop(EXTRACTED, SCHEMATIC)
+    assert "X0 tail sense_loop mirror VSS" in text
+    assert "X2 mirror sense_loop tail VSS" in text
+    assert "X1 out ref mirror VSS" in text
+    assert "Cw0 sense VSS" in text
+    assert text.count("Vprobe sense_loop sense") == 1
+
+
 def test_break_without_sense_device_fails():
     from xosc import dcloop
     with pytest.raises(dcloop.SimulationError):
-        dcloop.break_loop(CORE.replace("XMSENSE tail sense", "XMSENSE tail other"))
+        dcloop.break_loop(CORE.replace("XMSENSE tail sense", "XMSENSE tail other"), SCHEMATIC)
     with pytest.raises(dcloop.SimulationError):
-        dcloop.break_loop(CORE.replace("XMSENSE tail", "XMINPUT tail"))
+        dcloop.break_loop(EXTRACTED.replace("sense mirror", "other mirror").replace("mirror sense", "mirror other"), SCHEMATIC)
+    with pytest.raises(dcloop.SimulationError):
+        dcloop.break_loop(CORE, SCHEMATIC.replace("XMSENSE", "XMINPUT"))

@@ -156,3 +156,26 @@ def test_envelope_point_of_known_run(sigma):
 def test_envelope_point_of_missing_vector_fails():
     with pytest.raises(KeyError):
         osc.envelope_point(synthetic_run(0.3, 0.0), "v(xo)")
+
+
+# gain device over its fingers
+
+def test_gain_device_peak_sums_fingers_and_takes_largest_vdsat():
+    straight = osc.probes.Transistor("x3", "xo", "gate", "xn1", "vss", "sky130_fd_pr__nfet_01v8")
+    turned = osc.probes.Transistor("x4", "xn1", "gate", "xo", "vss", "sky130_fd_pr__nfet_01v8")
+    found = [straight, turned]
+    columns = {
+        "@m.xtop.xcore.x3.msky130_fd_pr__nfet_01v8[id]": np.array([1e-3, 2e-3]),
+        "@m.xtop.xcore.x4.msky130_fd_pr__nfet_01v8[id]": np.array([1e-3, 2e-3]),
+        "@m.xtop.xcore.x3.msky130_fd_pr__nfet_01v8[vdsat]": np.array([0.10, 0.30]),
+        "@m.xtop.xcore.x4.msky130_fd_pr__nfet_01v8[vdsat]": np.array([0.20, 0.25]),
+    }
+    current, vdsat = osc.gain_device_peak(columns, found)
+    assert np.allclose(current, [2e-3, 4e-3])
+    assert np.allclose(vdsat, [0.20, 0.30])
+
+
+def test_gain_device_peak_without_a_finger_column_fails():
+    straight = osc.probes.Transistor("x3", "xo", "gate", "xn1", "vss", "sky130_fd_pr__nfet_01v8")
+    with pytest.raises(KeyError):
+        osc.gain_device_peak({"@m.xtop.xcore.x3.msky130_fd_pr__nfet_01v8[id]": np.ones(2)}, [straight])

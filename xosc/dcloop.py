@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from xosc import loopgain, measure, spice
+from xosc import loopgain, measure, probes, spice
 
 BREAK_DEVICE = "XMSENSE"
 BREAK_NET = "sense"
@@ -14,34 +14,39 @@ BREAK_NET = "sense"
 SimulationError = spice.SimulationError
 
 
-def break_loop(netlist_text):
+def break_loop(netlist_text, schematic_text):
     """Copy of the netlist with the DC loop opened at the sense amplifier's gate.
 
-    Only the gate of BREAK_DEVICE moves to a new net, which a zero-volt probe
+    Only the gates of BREAK_DEVICE's fingers move to a new net, which a zero-volt probe
     and a current probe join back to the filter, so the circuit is unchanged
-    at every operating point.
+    at every operating point. The fingers are found by their nets, since extraction
+    renumbers them.
     """
-    lines = netlist_text.splitlines()
-    inside = False
-    done = False
+    try:
+        found = {finger.name for finger in probes.fingers(netlist_text, "xosc_core", BREAK_DEVICE, schematic_text)}
+    except probes.ProbeError as error:
+        raise SimulationError(str(error)) from None
+    inside = done = False
+    moved = 0
     out = []
-    for line in lines:
+    for line in netlist_text.splitlines():
         fields = line.split()
         if fields and fields[0].lower() == ".subckt":
-            inside = fields[1].lower() == "xosc_core"
-        if inside and fields and fields[0].upper() == BREAK_DEVICE:
+            inside = fields[1].lower() == "xosc_core" and not done
+        if inside and fields and fields[0].lower() in found:
             if len(fields) < 6 or fields[2].lower() != BREAK_NET:
-                raise SimulationError(f"{BREAK_DEVICE} does not have its gate on {BREAK_NET}: {line}")
+                raise SimulationError(f"{fields[0]} of {BREAK_DEVICE} does not have its gate on {BREAK_NET}: {line}")
             fields[2] = f"{BREAK_NET}_loop"
             line = " ".join(fields)
-            done = True
+            moved += 1
         if inside and fields and fields[0].lower().startswith(".ends"):
             out.append(f"Vprobe {BREAK_NET}_loop {BREAK_NET} dc 0 ac {{probe_v}}")
             out.append(f"Iprobe 0 {BREAK_NET}_loop dc 0 ac {{probe_i}}")
             inside = False
+            done = True
         out.append(line)
-    if not done:
-        raise SimulationError(f"no {BREAK_DEVICE} with its gate on {BREAK_NET} in xosc_core")
+    if moved != len(found):
+        raise SimulationError(f"moved {moved} of the {len(found)} fingers of {BREAK_DEVICE} in xosc_core")
     return "\n".join(out) + "\n"
 
 
@@ -64,7 +69,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         netlist = folder / "cells_broken.spice"
-        netlist.write_text(break_loop(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+        schematic = (spice.ROOT / "cells" / "xosc_core.sp").read_text()
+        netlist.write_text(break_loop(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), schematic))
         freq, v_driven, v_input, _ = simulate(folder, netlist, "inject_voltage", 1, 0)
         _, _, _, i_probe = simulate(folder, netlist, "inject_current", 0, 1)
         loop = loopgain.return_ratio(v_driven, v_input, i_probe)

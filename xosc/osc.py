@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from xosc import measure, spice
+from xosc import measure, probes, spice
 
 LM, CM, RM = spice.LM, spice.CM, spice.RM
 C1 = 24e-12 + 1.5e-12 + 1.5e-12
@@ -35,9 +35,10 @@ FINAL_STEP = "0.15n"
 FINAL_STOP_US = 14.0
 EDGES_FROM_US = 10.0
 
-GAIN_DEVICE = "m.xtop.xcore.xmg1.msky130_fd_pr__nfet_01v8"
+GAIN_DEVICE = "XMG1"
 GAIN_SOURCE = "xtop.xcore.xn1"
 GAIN_GATE = "xtop.xcore.gate"
+CORE_PATH = "xtop.xcore"
 
 
 SimulationError = spice.SimulationError
@@ -183,10 +184,25 @@ def growth_point(name, amplitude_mv, rm):
     return amplitude, rate
 
 
+def gain_fingers():
+    """The gain device's fingers in the simulated netlist, which extraction renumbers."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    schematic = (spice.ROOT / "cells" / "xosc_core.sp").read_text()
+    return probes.fingers(netlist, "xosc_core", GAIN_DEVICE, schematic)
+
+
+def gain_device_peak(columns, found):
+    """Drain current of the gain device, summed over its fingers, and the largest VDSAT among them."""
+    current = sum(columns[probes.vector(CORE_PATH, finger, "id")] for finger in found)
+    vdsat = np.max([columns[probes.vector(CORE_PATH, finger, "vdsat")] for finger in found], axis=0)
+    return current, vdsat
+
+
 def settled_run(amplitude_mv, rm):
     """Envelope point and raw figures of one 0.15 ns run started at amplitude_mv."""
-    vectors = ["v(xi)", f"v({GAIN_GATE})", "v(xo)", "v(clk)", "i(lm)", "i(vsup)", "v(vdd)", f"v({GAIN_SOURCE})",
-               f"@{GAIN_DEVICE}[id]", f"@{GAIN_DEVICE}[vdsat]"]
+    found = gain_fingers()
+    vectors = ["v(xi)", f"v({GAIN_GATE})", "v(xo)", "v(clk)", "i(lm)", "i(vsup)", "v(vdd)", f"v({GAIN_SOURCE})"]
+    vectors += [probes.vector(CORE_PATH, finger, parameter) for finger in found for parameter in ("id", "vdsat")]
     start_ma = motional_current(amplitude_mv * 1e-3) * 1e3
     columns = simulate("settled", start_ma, FINAL_STEP, FINAL_STOP_US, vectors, rm)
 
@@ -207,9 +223,9 @@ def settled_run(amplitude_mv, rm):
     cycles = (t[-1] - t[0]) * fs
     if abs(rising.size - cycles) > 2:
         raise SimulationError(f"CLK gave {rising.size} rising edges in {cycles:.1f} crystal cycles")
-    drain_current = late[f"@{GAIN_DEVICE}[id]"]
+    drain_current, vdsat = gain_device_peak(late, found)
     peak = drain_current >= 0.9 * drain_current.max()
-    headroom = late["v(xo)"] - late[f"v({GAIN_SOURCE})"] - late[f"@{GAIN_DEVICE}[vdsat]"]
+    headroom = late["v(xo)"] - late[f"v({GAIN_SOURCE})"] - vdsat
     figures = {
         "duty_pct": 100 * measure.duty(rising, falling),
         "idd_ua": -1e6 * measure.time_mean(t, late["i(vsup)"]),
@@ -263,7 +279,7 @@ def main(argv=None):
         points = [p for p in points if abs(p[0] - point[0]) > 0.01] + [point]
         zero = measure.zero_of_rate([p[0] for p in points], [p[1] for p in points])
         amplitude_figures = settled_figures(zero, point[0], gate, motional, options.rm)
-    except (SimulationError, measure.MeasureError) as error:
+    except (SimulationError, measure.MeasureError, probes.ProbeError, OSError) as error:
         print(f"osc: {error}", file=sys.stderr)
         return 1
     print(f"osc: growth rate is zero at {zero:.1f} mV, {len(points)} runs, "
