@@ -8,10 +8,8 @@ xosc_reg start-up on an IBIAS step
 .csparam tkick={tkick}
 .csparam tfinal={tstep+140u}
 .csparam tswing={tstep+154u}
-.csparam tcheck={tstep+151u}
 .csparam tstop={tstep+156u}
 .csparam vrest={4*vdd/9}
-.csparam vhalf={vdd/2}
 .include cells/xosc_top.sp
 .include benches/fixture.sp
 .include benches/crystal.sp
@@ -113,42 +111,9 @@ if t_start_us < 0
   let t_start_us = 0
 end
 
-* check every crystal cycle from 1 us after the release
-* A cycle is good when CLK rises once and falls once between two rising XI crossings.
-* Each edge time is cleared first, because a failed meas keeps its old value.
-meas tran ximean avg v(xi) from=$&tcheck to=$&tstop
-let tend = tstop - 150n
-meas tran x0 when v(xi)=$&ximean rise=1 td=$&tcheck
-let ncycles = 0
-let nbad = 0
-while x0 < tend
-  let tnext = x0 + 10n
-  let x1 = tstop
-  meas tran x1 when v(xi)=$&ximean rise=1 td=$&tnext
-  if x1 <= x0
-    let x1 = tstop
-  end
-  let r1 = tstop
-  let f1 = tstop
-  let r2 = 0
-  let f2 = 0
-  meas tran r1 when v(clk)=$&vhalf rise=1 td=$&x0
-  meas tran r2 when v(clk)=$&vhalf rise=2 td=$&x0
-  meas tran f1 when v(clk)=$&vhalf fall=1 td=$&x0
-  meas tran f2 when v(clk)=$&vhalf fall=2 td=$&x0
-  if (r1 > x1) | (r2 < x1) | (f1 > x1) | (f2 < x1)
-    let nbad = nbad + 1
-  end
-  let ncycles = ncycles + 1
-  let x0 = x1
-end
-
-* count cycles lost when XI stops crossing
-let expected = floor((tend - tcheck)*15.915e6) - 1
-if ncycles < expected
-  let nbad = nbad + expected - ncycles
-end
-let clk_missing_edges = nbad
+* write XI and CLK for the edge check
+* xosc.edges_post reads them from 1 us after the release (1151 us).
+wrdata edges.txt v(xi) v(clk)
 
 let ifinal_ua = ifinal*1e6
 let iswing_ua = iswing*1e6
@@ -157,8 +122,5 @@ print icore_off_ua idd_off_ua
 print ifinal_ua xofinal xi_pp_mv
 print xi_swing_mv iswing_ua icore_drop_pct
 print t_start_us
-echo "crystal cycles checked after the release:"
-print ncycles
-print clk_missing_edges
 .endc
 .end

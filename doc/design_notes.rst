@@ -212,3 +212,73 @@ Development decks rejected the kit's models
    (Pclm on XMpu at ss, Vsat on a pfet of two fingers), because the sign-off command starts
    ngspice with its own start-up file (``ngbehavior=hsa`` and no model check). Development runs
    now go through ``signoff sim`` with a configuration of their own.
+
+Layout
+------
+
+Stacked fingers in the regulator
+   The first regulator layout gave 1,398 Magic DRC errors, most of them overlapping contacts.
+   Tcl's ``$l / 2`` is an integer division when l is written as an integer, so l = 1 placed the
+   fingers on a 1 um pitch instead of 2 um. Every halving in the script is now ``/ 2.0``.
+
+Finger offsets from the generator's cell box
+   With the pitch fixed, 1,464 met1.2 errors remained between gate straps and gate pads. The kit's
+   MOSFET generator centres its cell on a box that includes the bottom gate contact, so the
+   diffusion sits 0.155 um (nfet) or 0.18 um (pfet) above the cell's origin. The placement offsets
+   now take that into account.
+
+Averaging node shorted to VSS
+   The first regulator extraction had 17 nets against the schematic's 18, with C merged into VSS.
+   The resistor ring's VSS tie ran on metal2 at the height of XRf's C end track. The tie now runs
+   between XRp and XRf.
+
+Cells placed on themselves
+   Magic refused some placements ("Can't place a cell on an exact copy of itself") and tried to
+   write an unnamed cell. ``box values x y 0 0`` draws a box down to the origin rather than a
+   point, and the start-up cell stays unnamed. The scripts now use a point box and rename the
+   start-up cell to the block's name first.
+
+Latch-up spacing in the source rows
+   One n-tap ring round the core's PMOS source group left p-diffusion in the 16 um middle rows more
+   than 15 um from an n-tap (LU.3, 100 places). A tap strip in local interconnect only, tied to
+   the ring, now runs between the rows, so column and gate wiring in metal1 can still cross it.
+
+Tap ring corners and via enclosures
+   The painted tap rings gave their contacts too little diffusion and local-interconnect surround at
+   the strip ends (licon.7, li.5), the ring ties and the dummy resistor heads had via1 with too
+   little metal2 round it (met2.5), and trunks of nets with a single landing were under the metal3
+   minimum area (met3.6). Contact strips now carry 0.12 um of tap and 0.08 um of local
+   interconnect, tracks run past their last via, and every trunk runs 0.5 um past its outer
+   landings.
+
+Divider tap next to a resistor head
+   The vref tap stub came within 0.09 um of a resistor head pad (met1.2), because the head-to-head
+   join covered only part of the pad. Joins now cover the whole head.
+
+Alternating gate contacts on short multi-finger devices
+   For nf above 1 and l under 0.26 um, the kit's MOSFET generator alternates top and bottom poly
+   contacts, which block the drain and source drops below the row. The l = 0.15 um switches are
+   drawn as single-finger units, and every device is generated without bottom gate contacts.
+
+MIM units over the generator's limit
+   cap_mim_m3_1 can be drawn at most 30 x 30 um, but Cc used four 35.4 um units and XCc and XCf one
+   32 um unit each. Cc is now eight 25 x 25 um units (10.15 pF against 10.13 pF), and XCc and XCf
+   are two 22.57 um units each (2,071.9 fF against 2,072.3 fF), in the schematics as well.
+
+Extracted netlists four to six times slower
+   Magic writes every finger as a device of its own, so the extracted core has 197 transistors and
+   the regulator 175, against 36 and 29 transistors in the schematics. A 1 us core transient took 4.7
+   times as long as on the schematic, and regsweep 6 times (17.7 CPU-minutes). ``make extracted``
+   now merges the fingers that share model, size and all four nets into one device of nf fingers
+   (``xosc.merge``), leaving every parasitic capacitor, and signoff/xosc.toml simulates that
+   netlist, which signoff matches to the schematic and to Magic's capacitance. The gain units and
+   their switches are drawn with 10 um fingers (nf = 12 and 10, also in the schematic) to halve
+   their count. With the merge, osc takes 181 s and envelope 310-315 s at tt, as on the schematic.
+
+Probes lost on extracted devices
+   Benches read ICORE at the core's diode and gm, gds and VDSAT at the gain device by device name,
+   which extraction renumbers. ``xosc.probes`` now finds a schematic device's fingers in the
+   simulated netlist by model, gate, body and channel nets, and writes the probe expressions into
+   the run. Under signoff/xosc_reg.toml the core is not listed, so the first reg_start runs found
+   no xosc_core in the sign-off netlist and stopped. The probes now fall back to the schematic
+   that the deck includes.

@@ -55,7 +55,7 @@ def test_garbled_file_reports_the_file_not_the_supply(tmp_path, monkeypatch, cap
     (tmp_path / "edges.txt").write_text("0 0.8 0 0\nnot numbers\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert edges_post.main() == 1
+    assert edges_post.main([]) == 1
     error = capsys.readouterr().err
     assert "not a number row" in error
     assert "SIGNOFF_VDD" not in error
@@ -64,4 +64,23 @@ def test_garbled_file_reports_the_file_not_the_supply(tmp_path, monkeypatch, cap
 def test_missing_supply_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    assert edges_post.main() == 1
+    assert edges_post.main([]) == 1
+
+
+def test_window_start_leaves_out_earlier_cycles():
+    missing, cycles, _ = edges_post.missing_edges(*waves(drop=100), 1.8, 120 * PERIOD)
+    assert missing == 0
+    assert 70 < cycles < 82
+    missing, _, _ = edges_post.missing_edges(*waves(drop=150), 1.8, 120 * PERIOD)
+    assert missing >= 1
+
+
+def test_main_reads_the_window_start(tmp_path, monkeypatch, capsys):
+    t, xi, clk = waves(drop=100)
+    np.savetxt(tmp_path / "edges.txt", np.column_stack([t, xi, t, clk]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert edges_post.main(["--from-us", f"{120 * PERIOD * 1e6}"]) == 0
+    assert "missing_edges = 0" in capsys.readouterr().out
+    assert edges_post.main([]) == 0
+    assert "missing_edges = 0" not in capsys.readouterr().out

@@ -1,5 +1,6 @@
 """CLK edges against crystal cycles"""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -11,13 +12,13 @@ from xosc import measure
 SKIP_S = 4e-6
 
 
-def missing_edges(t, xi, clk, vdd):
-    """Crystal cycles after SKIP_S that CLK does not follow with one edge pair.
+def missing_edges(t, xi, clk, vdd, skip_s=SKIP_S):
+    """Crystal cycles after skip_s that CLK does not follow with one edge pair.
 
     CLK must alternate rising and falling edges, repeat at the XI period
     within a quarter, and give as many rising edges as XI has cycles.
     """
-    keep = t >= SKIP_S
+    keep = t >= skip_s
     t, xi, clk = t[keep], xi[keep], clk[keep]
     cycles = measure.cycle_starts(t, xi)
     if cycles.size < 10:
@@ -42,12 +43,15 @@ def supply_voltage():
         raise measure.MeasureError(f"SIGNOFF_VDD is missing or unreadable ({error})") from None
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m xosc.edges_post", description="CLK edges against crystal cycles")
+    parser.add_argument("--from-us", type=float, default=SKIP_S * 1e6, help="start of the checked window")
+    options = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd = supply_voltage()
         data = measure.read_wrdata(folder / "edges.txt", 4)
-        missing, cycles, amplitude = missing_edges(data[:, 0], data[:, 1], data[:, 3], vdd)
+        missing, cycles, amplitude = missing_edges(data[:, 0], data[:, 1], data[:, 3], vdd, options.from_us * 1e-6)
     except measure.MeasureError as error:
         print(f"edges: {error}", file=sys.stderr)
         return 1

@@ -116,21 +116,69 @@ of VDS margin, so every row still holds there.
 | xosc_core | cells/xosc_core.sp | Cc, three gain units with source switches, three PMOS cascode source units, Rf, Rb, the DC loop and its reference |
 | xosc_reg | cells/xosc_reg.sp | IBIAS mirror (settled current), Vittoz PTAT pair (boost), rectifier pair, averaging diode and filter, boost removal and upper cut, IBIAS detector with the ENABLE output, start-up from IBIAS |
 | xosc_cmp | cells/xosc_cmp.sp | coupling caps, self-biased PMOS preamplifier with output-steered hysteresis, gain stage, output inverter, power-down from ENABLE |
-| xosc_top | cells/xosc_top.sp | the three blocks, SCREEN pull-down and buffers, CLK inverters (sky130_fd_sc_hd), estimated wire loads |
+| xosc_top | cells/xosc_top.sp | the three blocks, SCREEN pull-down and buffers, CLK inverters (sky130_fd_sc_hd), estimated wire loads of the comparator and of the routing between the blocks and to the pins |
 
 Each block is a hand-written SPICE subcircuit. xosc_top does not include its children, so a testbench
 includes the leaf cells, or lets the sign-off command supply them.
 
+## Layout
+
+xosc_core and xosc_reg are drawn, each by one Magic Tcl script (`layout/xosc_core.tcl`,
+`layout/xosc_reg.tcl`) that places the kit's own device generators and wires them with straight
+metal. `make layout` builds the .mag and GDS under `build/layout/`, and `make png` draws the two
+pictures below from the GDS (`layout/png.py`, KLayout's Python module). The comparator is still a
+schematic, with its wire loads estimated in xosc_top.
+
+| block | area | wiring capacitance | transistors as drawn (fingers) | after the finger merge |
+|---|---|---|---|---|
+| xosc_core | 52,695 um2 | 2,932 fF | 197 | 38 |
+| xosc_reg | 30,760 um2 | 1,384 fF | 175 | 33 |
+
+Area and wiring capacitance are the sign-off figures `xosc_core.area_um2`, `xosc_reg.area_um2` and
+the extracted wiring of each block (`signoff run signoff/xosc_core.toml` and `signoff/xosc_reg.toml`).
+
+![xosc_core](doc/xosc_core.png) ![xosc_reg](doc/xosc_reg.png)
+
+Every net has a metal3 trunk in a channel on the left of its block, rows reach the trunks in
+metal2, and the MIM arrays are strapped in metal4. The matching drawn is:
+
+- Core: the three gain units side by side with a shorted dummy at each side and at the end of the
+  switches. The PMOS switch, source and cascode rows use single fingers in the same order, ten
+  groups of one finger of each source unit with the ICORE diode's three fingers between them, so
+  the 1:10 ratio comes from finger count. The DC loop's pair and its loads are in ABBA order, the
+  reference divider is eleven equal segments with a dummy at each end, and Cc is a 2 x 4 array of
+  25 um units.
+- Regulator: the rectifier pair XM1/XM2 in ABBA order four times with dummies at the ends, the PTAT
+  pair with XMn1 as a 2 x 2 block at the centre of XMn2's 32 units, and every mirror (IBIAS, the Q
+  and M copies, the rectified-average copies) from equal units round a common centre.
+- Each transistor row sits in its own tap ring, and VSS is the only ground. The MIM arrays,
+  which hold no diffusion, have no ring of their own.
+
+XI and XO are kept apart. In the extracted core the two pins couple by 0.13 fF, XI has 102 fF to
+VSS (mostly Cc's bottom plates) and the regulator adds 4.6 fF, and XO has 32 fF to VSS and about
+220 fF to the core's own nets. That is far inside the budget of 1.5 pF on each pin and 0.3 pF
+between them. The wiring from XI to the gate adds 451 fF in parallel with Cc (4.4 %).
+
+Magic writes every finger as a transistor of its own, which made whole-circuit runs four to six
+times slower. `make extracted` therefore takes Magic's netlist from `signoff extract` and merges the
+fingers that share model, size and all four nets into one device of nf fingers (`xosc.merge`),
+keeping every parasitic capacitor. signoff/xosc.toml simulates that netlist, which signoff matches to
+the schematic and to Magic's capacitance. The two analog configurations judge their rows (rneg,
+screen_ratio and reg_start) on Magic's own netlist.
+
 ## Using it
 
-You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Python 3 with NumPy and pytest, and the
-sign-off command `signoff`, which is a tool this project needs and does not contain. Only a run whose
+You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout with its Python module
+(`$PYTHON_EXE`), Python 3 with NumPy and pytest, and the sign-off command `signoff`, which is a tool this project needs and does not contain. Only a run whose
 last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the list
 in `signoff/pending`, which the test command prints.
 
 | command | what it does |
 |---|---|
-| `make test` | the measurement tests, then `signoff run` on every configuration in `signoff/`, then the pending list (the CI command) |
+| `make test` | the measurement tests, the layouts and their merged netlists, then `signoff run` on every configuration in `signoff/`, then the pending list (the CI command) |
+| `make layout` | runs the two Magic scripts into `build/layout/` |
+| `make extracted` | `signoff extract` of both drawn blocks, then the finger merge into `build/merged/` |
+| `make png` | redraws `doc/xosc_core.png` and `doc/xosc_reg.png` from the built GDS |
 | `make run` | simulates the whole oscillator at typical and prints its negative resistance, amplitude, drive level, duty, supply current and CLK frequency |
 | `make regsweep` | the regulator alone at the five corners, recorded in `doc/results/regsweep.txt` |
 | `make crossings` | zcore, regsweep and cmpchar at the four crossings of process, supply, temperature and passives that CI does not run, recorded in `doc/results/crossings.txt` |
