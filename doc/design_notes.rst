@@ -270,7 +270,8 @@ Extracted netlists four to six times slower
    the regulator 175, against 36 and 29 transistors in the schematics. A 1 us core transient took 4.7
    times as long as on the schematic, and regsweep 6 times (17.7 CPU-minutes). ``make extracted``
    now merges the fingers that share model, size and all four nets into one device of nf fingers
-   (``xosc.merge``), leaving every parasitic capacitor, and signoff/xosc.toml simulates that
+   (``xosc.merge``) and folds the couplings under 1 fF into capacitance to ground, which were three
+   fifths of the capacitors and most of the remaining cost. signoff/xosc.toml simulates that
    netlist, which signoff matches to the schematic and to Magic's capacitance. The gain units and
    their switches are drawn with 10 um fingers (nf = 12 and 10, also in the schematic) to halve
    their count. With the merge, osc takes 181 s and envelope 310-315 s at tt, as on the schematic.
@@ -282,3 +283,27 @@ Probes lost on extracted devices
    the run. Under signoff/xosc_reg.toml the core is not listed, so the first reg_start runs found
    no xosc_core in the sign-off netlist and stopped. The probes now fall back to the schematic
    that the deck includes.
+
+Probe scripts that ngspice misread
+   ``shell cmd > file`` inside .control lets ngspice take the redirection itself, so the probe file
+   came out empty, and a sourced file of control lines was loaded as a new circuit, so the
+   analyses ran on nothing. ``xosc.probes`` now writes its own file, removing any stale one first,
+   and the file begins with ``*ng_script``.
+
+Sign of a turned finger
+   Extraction writes some fingers with drain and source exchanged. Subtracting their drain
+   current made osc fail, because BSIM4 reports id, gm and gds in the orientation that it picks
+   from the terminal voltages. The fingers are now summed with no sign.
+
+Magic's exit status
+   Magic exits with 0 after a script that stopped on an error, so a failed layout could pass.
+   ``make layout`` removes each GDS first, keeps the log in build/magic, fails on an error line and
+   checks that the GDS exists afterwards.
+
+Missed CLK edge after the IBIAS start
+   On the extracted blocks, reg_start_ibias counted one missed CLK cycle at ff_n40C_1v98 (of 78).
+   A rerun with CLK and XI written out showed 80 rising and 79 falling edges with periods of
+   62.45-63.20 ns and no gap, while ``meas ... when v(clk)=vhalf rise=1 td=x0`` returned the rise
+   after the one 5.4 ns past x0 (the step there is 0.4-1.7 ns). The deck now writes XI and CLK,
+   and ``xosc.edges_post`` checks the cycles from 1 us after the release, as in cmp_screen and
+   screen_settle. It gives 0 missed cycles at ff_n40C_1v98 and tt.

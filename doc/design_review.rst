@@ -5,7 +5,8 @@ The plan of xosc was reviewed before any circuit was drawn, by reviewers who had
 requirements and the plan. Each finding below was worked through a concrete failing case, and the
 plan was fixed before the blocks were sized. A second set of cases came from a later reading of
 the plan and the specification (numbered R2-1 to R2-3), and a third from a review of the first
-circuit's netlists and benches, with two runs of the whole circuit (R3-1 to R3-10). The last column
+circuit's netlists and benches, with two runs of the whole circuit (R3-1 to R3-10). The layout risks
+were reviewed before the core and the regulator were drawn (L-1 to L-4). The last column
 names the test or run that covers each case. A run named "signoff run" is the whole sign-off of ``signoff/xosc.toml`` at its
 five corners.
 
@@ -27,7 +28,7 @@ five corners.
      - The osc bench prints XO's extremes and mean and the gain device's VDS - VDSAT at the
        current peak (``xo_min_v``, ``xo_max_v``, ``vds_margin_v``) at every corner, including
        ff_125C_1v98 and ss_n40C_1v62. In the CI run that the README names, the margin is at least
-       0.17 V (ss_125C_1v62) and XO stays within 0.24-1.20 V. The dcloop bench gives the row
+       0.17 V (ss_125C_1v62) and XO stays within 0.23-1.20 V. The dcloop bench gives the row
        dc_loop.
    * - 2
      - A set point made of IBIAS across res_high_po spreads 1.40x and a plain n Ut threshold 1.71x,
@@ -57,7 +58,8 @@ five corners.
        effective start-up gm 5.0-8.5 mS at every corner, with a start-up current that rises with
        temperature.
      - The zcore bench at the five corners (rows rneg and screen_ratio) prints the gain device's
-       gm and gm/gds (80.7-86.9 at the corners in the CI run).
+       gm and gm/gds (83.2-91.7 at the corners on the extracted core in the CI run that the README
+       names, 80.7-86.9 on the schematic).
    * - 5
      - A dead crystal after a passing window leaves a stale pass in the counter, or hangs the
        tester.
@@ -191,3 +193,34 @@ five corners.
      - minor
      - osc prints the gate amplitude.
      - The project's row gate_amplitude at every corner.
+   * - L-1
+     - Coupling between XI and XO adds to C3 and compresses Re Z at high gm. screen_ratio was
+       already 0.408 at ff_n40C_1v98 on the schematic against 0.42, and the first review's
+       estimate gives about +0.018 for each pF between the pins.
+     - serious
+     - XI and XO trunks at the two ends of the core's wiring channel, with the XO wiring short.
+     - Extraction gives 0.13 fF between the pins in the core. screen_ratio on the extracted core
+       is 0.373-0.408 in both configurations in the CI run that the README names.
+   * - L-2
+     - rneg rests on Cc and on the gain device. Wiring on the gate and on XI, and the MIM bottom
+       plates on XI, could lower it below 300 ohm at ss_125C_1v62, where the schematic gave
+       352.5 ohm.
+     - serious
+     - Cc's bottom plates on XI, the gain units in one row next to the Cc array.
+     - rneg in ``signoff/xosc_core.toml`` on Magic's own netlist and in ``signoff/xosc.toml``:
+       348.8-436.0 ohm in the CI run that the README names.
+   * - L-3
+     - The architecture's pin budget (at most 1.5 pF on-chip on each pin and 0.3 pF between them)
+       could be used up by Cc's 5,000 um2 of bottom plate and the wiring.
+     - minor
+     - Plates and wiring measured from the extracted netlists.
+     - The extracted core has 102 fF from XI to VSS, the regulator 4.6 fF, and XO 32 fF to VSS
+       with about 220 fF to the core's own nets (``signoff extract``, README "Layout").
+   * - L-4
+     - The regulator's set points rest on the rectifier pair and on the PTAT ratio K = 8. A
+       gradient across unmatched devices moves the boost's end and the upper cut.
+     - serious
+     - The rectifier pair in ABBA order four times with dummies, XMn1 as a 2 x 2 block at the
+       centre of XMn2's units, and every mirror from equal units round a common centre.
+     - reg_start on the extracted regulator at every corner (``signoff/xosc_reg.toml``), every
+       whole-circuit row on it, and LVS, which the planted strap fault fails.

@@ -26,49 +26,62 @@ core's gm to one third so that a production tester can reject parts with little 
 
 ## Results
 
-All figures below come from one run of `.ci/run` in a fresh clone of this tree's schematic design
-(`make test`: 97 unit tests passed, then `signoff run signoff/xosc.toml`, verdict SIGNOFF OPEN,
-1,495 s), since no block is drawn yet. It covers the five corners of the specification and eight
-fixed-seed mismatch samples at tt. Worst is the value nearest its limit. The source of every figure
-is the schematic.
+All figures below come from one run of `.ci/run` in a fresh clone of commit 830b739, which took 1,593 s (`make test`:
+138 unit tests, the layouts, then `signoff run` on `signoff/xosc.toml`, `signoff/xosc_core.toml`
+and `signoff/xosc_reg.toml`). It covers the five corners of the specification and eight
+fixed-seed mismatch samples at tt. Worst is the value nearest its limit. The core and the
+regulator are simulated from their extracted layouts in every row, and the comparator and the
+kit's inverters from their schematics. signoff's own table marks the rows of `signoff/xosc.toml`
+"on the schematic", since those two cells have no layout (its notes say so), and the rows of the
+two analog configurations "on the layout". The last column gives the schematic's figure from the
+previous CI run (commit bd8c3e3), where extraction moved it.
 
-| row | limit | typical | worst |
-|---|---|---|---|
-| rneg (-Re Z at fs, start-up bias) | at least 300 ohm | 398.0 ohm | 352.5 ohm (ss_125C_1v62) |
-| screen_ratio | 0.25-0.42 | 0.389 | 0.408 (ff_n40C_1v98) |
-| amplitude (XI, peak, settled) | 250-450 mV | 310.1 mV | 286.0 mV (ff_n40C_1v98) |
-| amplitude_mismatch | 250-450 mV | | 303.9-318.0 mV over 8 samples |
-| gate_amplitude (project) | 250-450 mV | 290.1 mV | 265.1 mV (ff_n40C_1v98) |
-| drive_level | at most 80 uW | 67.5 uW | 70.0 uW (ff_125C_1v98) |
-| drive_level_mismatch (project) | at most 80 uW | | 71.0 uW (sample 2) |
-| drive_level_rm50 (project, Rm 50 ohm, tt) | at most 80 uW | 45.1 uW | |
-| duty, duty_mismatch | 45-55 % | 49.9 % | 50.8 % (ss_125C_1v62); samples 49.3-50.4 % |
-| idd (settled, tt only) | at most 400 uA | 329.1 uA | |
-| clock_typ, clock (CLK above fs) | 0-1000 ppm | 258.5 ppm | 254.2-266.4 ppm |
-| envelope (overshoot) | 0-10 % | 0 % | 0 % at every corner |
-| envelope_slope, envelope_slope_hunting (project, Rm 50 and 120 ohm) | overshoot 0-10 %, no extrema | 0 %, 0 | 0 %, 0 at every corner |
-| envelope_hunting (project) | no extrema | 0 | 0 at every corner |
-| envelope_end (project) | at most 2 % | 14.9 % | 15.0 % (ff_n40C_1v98), unmet, listed in `signoff/pending` |
-| screen_settle (project, ICORE drift, SCREEN high) | at most 5 % | 0.89 % | 1.39 % (ff_n40C_1v98) |
-| screen_settle_clock, cmp_screen (project) | 0 missed cycles | 0 | 0 |
-| dc_loop (phase margin) | at least 60 deg | 128.1 deg | 119.3 deg (ss_n40C_1v62) |
-| reg_start (1 us and 100 us ramps) | at most 50 us | 14.0 us | 23.8 us (ss_n40C_1v62, 1 us) |
-| reg_start_ibias (project) | at most 50 us | 16.5 us | 21.3 us (ss_125C_1v62) |
-| reg_start_ibias_clock (project) | 0 missed cycles | 0 | 0 |
-| cmp_start (20 mV input) | at most 20 us | 0 us | 0 us |
-| off_current (project, IBIAS at zero) | at most 1 uA | 0.0002 uA | 0.072 uA (ff_125C_1v98) |
-| off_clock (project) | CLK low | low | low |
-| pulling (stretch) | at most 5 ppm | 0.063 ppm | 0.067 ppm (ss corners) |
-| phase_noise, model_agreement | | not built | listed in `signoff/pending` |
-| phase_noise_1k (stretch) | | not built | |
-| counter rows | | not built | listed in `signoff/pending` |
+| row | limit | typical | worst | source | schematic, worst |
+|---|---|---|---|---|---|
+| rneg (-Re Z at fs, start-up bias) | at least 300 ohm | 395.1 ohm | 348.8 ohm (ss_125C_1v62) | extracted (both configurations) | 352.5 ohm |
+| screen_ratio | 0.25-0.42 | 0.389 | 0.408 (ff_n40C_1v98) | extracted (both configurations) | 0.408 |
+| amplitude (XI, peak, settled) | 250-450 mV | 305.6 mV | 290.5 mV (ff_n40C_1v98) | extracted | 286.0 mV (tt 310.1) |
+| amplitude_mismatch | 250-450 mV | | 298.7-308.4 mV over 8 samples | extracted | 303.9-318.0 mV |
+| gate_amplitude (project) | 250-450 mV | 283.7 mV | 267.0 mV (ff_n40C_1v98) | extracted | 265.1 mV (tt 290.1) |
+| drive_level | at most 80 uW | 65.9 uW | 71.3 uW (ff_125C_1v98) | extracted | 70.0 uW (tt 67.5) |
+| drive_level_mismatch (project) | at most 80 uW | | 67.2 uW (sample 1) | extracted | 71.0 uW |
+| drive_level_rm50 (project, Rm 50 ohm, tt) | at most 80 uW | 46.6 uW | | extracted | 45.1 uW |
+| duty, duty_mismatch | 45-55 % | 49.9 % | 50.8 % (ss_125C_1v62); samples 49.6-50.4 % | extracted | 50.8 % |
+| idd (settled, tt only) | at most 400 uA | 328.3 uA | | extracted | 329.1 uA |
+| clock_typ, clock (CLK above fs) | 0-1000 ppm | 249.9 ppm | 249.9-260.8 ppm | extracted | 254.2-266.4 ppm |
+| envelope (overshoot) | 0-10 % | 0 % | 0 % at every corner | extracted | |
+| envelope_slope, envelope_slope_hunting (project, Rm 50 and 120 ohm) | overshoot 0-10 %, no extrema | 0 %, 0 | 0 %, 0 at every corner | extracted | |
+| envelope_hunting (project) | no extrema | 0 | 0 at every corner | extracted | |
+| envelope_end (project) | at most 2 % | 14.5 % | 14.5 % (tt), 3.1 % at best (ff_125C_1v98), unmet, listed in `signoff/pending` | extracted | 15.0 % |
+| screen_settle (project, ICORE drift, SCREEN high) | at most 5 % | 0.84 % | 1.38 % (ff_n40C_1v98) | extracted | 1.39 % |
+| screen_settle_clock, cmp_screen (project) | 0 missed cycles | 0 | 0 | extracted | |
+| dc_loop (phase margin) | at least 60 deg | 133.8 deg | 129.4 deg (ff_n40C_1v98) | extracted | 119.3 deg |
+| reg_start (1 us and 100 us ramps) | at most 50 us | 15.2 us | 24.9 us (ss_n40C_1v62, 1 us) | extracted (both configurations) | 23.8 us |
+| reg_start_ibias (project) | at most 50 us | 18.4 us | 23.7 us (ss_125C_1v62) | extracted | 21.3 us |
+| reg_start_ibias_clock (project) | 0 missed cycles | 0 | 0 | extracted | |
+| cmp_start (20 mV input) | at most 20 us | 0 us | 0 us | extracted regulator, comparator schematic | |
+| off_current (project, IBIAS at zero) | at most 1 uA | 0.0002 uA | 0.073 uA (ff_125C_1v98) | extracted | 0.072 uA |
+| off_clock (project) | CLK low | low | low | extracted | |
+| pulling (stretch) | at most 5 ppm | 0.053 ppm | 0.053 ppm at every corner | extracted core | 0.067 ppm |
+| xosc_core.area_um2, xosc_reg.area_um2 | | 52,695 um2, 30,760 um2 | | layout | |
+| phase_noise, model_agreement | | not built | listed in `signoff/pending` | | |
+| phase_noise_1k (stretch) | | not built | | | |
+| counter rows | | not built | listed in `signoff/pending` | | |
 
-The planted fault `tests/faults/core_screen_source_unit.patch` (a source unit's switch gated as the
-always-on unit) turns screen_ratio from met to failed (0.665 at tt in a run of zcore on a copy).
+Extraction takes about 1 % off rneg and amplitude at tt (398.0 to 395.1 ohm, 310.1 to 305.6 mV),
+2.4 % off the drive level at tt (67.5 to 65.9 uW), and leaves screen_ratio within 0.001. Cc is
+4.4 % larger in the extracted core, because the wiring from XI to the gate adds 451 fF across it.
+
+Both drawn blocks pass DRC (KLayout's deck and Magic's full rules, zero errors), LVS (60 devices and
+7 ports for the core, 41 devices and 6 ports for the regulator) and extraction in their analog
+configurations, which end SIGNOFF PASS. Two planted layout faults are caught there:
+`tests/faults/core_screen_source_unit.patch` (a source unit's switch strapped to VSS, as the
+always-on unit) turns screen_ratio to 0.649-0.689, and `tests/faults/reg_rectifier_strap.patch`
+(the rectifier's XM1 drains strapped to G2's rail) fails LVS.
 
 The CLK frequency is read with 0.15 ns steps, which lower it by about 19 ppm (see the ringing
 test). At the settled point the gain device keeps at least 0.17 V of VDS above VDSAT at its
-current peak (ss_125C_1v62), and XO swings between 0.24 V (ss_n40C_1v62) and 1.20 V
+current peak (ss_125C_1v62), and XO swings between 0.23 V (ss_n40C_1v62) and 1.20 V
 (ff_125C_1v98).
 
 ## Regulator
@@ -161,8 +174,9 @@ between them. The wiring from XI to the gate adds 451 fF in parallel with Cc (4.
 
 Magic writes every finger as a transistor of its own, which made whole-circuit runs four to six
 times slower. `make extracted` therefore takes Magic's netlist from `signoff extract` and merges the
-fingers that share model, size and all four nets into one device of nf fingers (`xosc.merge`),
-keeping every parasitic capacitor. signoff/xosc.toml simulates that netlist, which signoff matches to
+fingers that share model, size and all four nets into one device of nf fingers (`xosc.merge`), and
+folds each coupling capacitor under 1 fF into capacitance to ground on both of its nets (three
+fifths of the capacitors, which moved XI by 0.02 mV). signoff/xosc.toml simulates that netlist, which signoff matches to
 the schematic and to Magic's capacitance. The two analog configurations judge their rows (rneg,
 screen_ratio and reg_start) on Magic's own netlist.
 
@@ -186,11 +200,12 @@ in `signoff/pending`, which the test command prints.
 | `python3 -m xosc.envelope_loop doc/results/regsweep.txt tt=MV ...` | the envelope loop's gain and margin at the settled and mid-cut points, from the regulator sweep and osc's settled amplitudes, recorded in `doc/results/envelope_loop.txt` |
 | `signoff sim sweeps/xosc_sweeps.toml cmpchar --corner tt` | the comparator alone: duty at 250 mV and 20 mV, delays, hysteresis and current |
 
-CI (`.ci/run`) installs what it uses and runs `make test`. Its last run took 1,495 s on 8 cores,
-while one more simulation shared the machine. Each bench's time a run in that CI run, one ngspice
-thread each, is in the table below. Every bench stays under a third of its time-out (30 minutes
-for osc, osc_rm50, envelope and screen_settle). The envelope run (334-419 s) is over the
-architecture's budget of 5 CPU-minutes a corner, and osc (187-274 s) is within it.
+CI (`.ci/run`) installs what it uses and runs `make test`. The run that the results come from took
+1,593 s on 8 cores (commit 830b739). The bench times in the table below come from the CI run before it
+(commit e0775a4, the same circuit and benches but for the reg_start_ibias CLK check), one ngspice
+thread each, while one more simulation shared the machine. Every bench stays under a third of its
+time-out (30 minutes for osc, osc_rm50, envelope and screen_settle). The envelope run (313-368 s)
+is over the architecture's budget of 5 CPU-minutes a corner, and osc (154-235 s) is within it.
 
 ## Testbenches
 
@@ -202,18 +217,18 @@ and an inv_4 input with 100 fF on CLK. Runs use trapezoidal integration with one
 
 | bench | kind | figures | CPU a run |
 |---|---|---|---|
-| zcore | .ac across XI-XO in place of the motional arm, at start-up bias, SCREEN low and high | rneg_ohm, screen_ratio, gm_ms, gm_gds | 1 s |
-| osc | command (`xosc/osc.py`): 18 us transients started at several motional currents, the XI envelope's growth rate from 8 us, its zero by false position, then a 14 us run there at 0.15 ns with edges read over its last 4 us | amp_mv, gate_mv, drive_uw, duty_pct, idd_ua, fclk_ppm, XO extremes, vds_margin_v | 187-274 s |
-| osc_rm50 | osc with a crystal of Rm 50 ohm (`--rm 50`) | as osc | 187-274 sRM |
-| envelope | the whole circuit from 200 mV, below the upper cut at every corner, 200 us at 0.5 ns; an exponential fit to the last 80 us gives the final value | overshoot_pct, hunting_cycles, final_gap_pct, settled_mv, tail_tau_us, loop_gain, phase_margin_deg | 334-419 s |
-| screen_settle | the whole circuit with SCREEN high from 200 mV, 110 us | icore_drift_pct, missing_edges | 173-181 s |
+| zcore | .ac across XI-XO in place of the motional arm, at start-up bias, SCREEN low and high | rneg_ohm, screen_ratio, gm_ms, gm_gds | 2-3 s |
+| osc | command (`xosc/osc.py`): 18 us transients started at several motional currents, the XI envelope's growth rate from 8 us, its zero by false position, then a 14 us run there at 0.15 ns with edges read over its last 4 us | amp_mv, gate_mv, drive_uw, duty_pct, idd_ua, fclk_ppm, XO extremes, vds_margin_v | 154-235 s |
+| osc_rm50 | osc with a crystal of Rm 50 ohm (`--rm 50`) | as osc | 215 s |
+| envelope | the whole circuit from 200 mV, below the upper cut at every corner, 200 us at 0.5 ns; an exponential fit to the last 80 us gives the final value | overshoot_pct, hunting_cycles, final_gap_pct, settled_mv, tail_tau_us, loop_gain, phase_margin_deg | 313-368 s |
+| screen_settle | the whole circuit with SCREEN high from 200 mV, 110 us | icore_drift_pct, missing_edges | 204-217 s |
 | dcloop | command (`xosc/dcloop.py`): double injection at the DC loop's sense input, in a copy of the netlist | pm_deg, crossover_khz | 1-2 s |
-| reg_start | VDD ramp of 1 us and 100 us, IBIAS rising with it, then a released Lm current | t_start_us | 24-45 s |
-| reg_start_ibias | VDD steady, IBIAS at zero for 1 ms, then stepped, then a released Lm current | t_start_us, clk_missing_edges | 53-64 s |
-| cmp_start | comparator, its inverters and the regulator (for ENABLE) on a VDD ramp, 20 mV at XI | t_start_us | 14-107 s |
-| cmp_screen | the whole circuit with SCREEN high, started at 20 mV | missing_edges | 29-33 s |
+| reg_start | VDD ramp of 1 us and 100 us, IBIAS rising with it, then a released Lm current | t_start_us | 18-32 s |
+| reg_start_ibias | VDD steady, IBIAS at zero for 1 ms, then stepped, then a released Lm current; CLK checked by `xosc/edges_post.py` from 1 us after the release | t_start_us, missing_edges | 44-51 s |
+| cmp_start | comparator, its inverters and the regulator (for ENABLE) on a VDD ramp, 20 mV at XI | t_start_us | 10-85 s |
+| cmp_screen | the whole circuit with SCREEN high, started at 20 mV | missing_edges | 25-27 s |
 | off_current | the whole circuit with IBIAS at zero, 40 us from the operating point | idd_off_ua, clk_high | 2 s |
-| pull | command (`xosc/pull.py`): the core alone, ICORE searched to Re Z = -Rm at fs, at 1.62/1.8/1.98 V and -40/27/125 C | pull_ppm, fl_nominal_ppm | 12-13 s |
+| pull | command (`xosc/pull.py`): the core alone, ICORE searched to Re Z = -Rm at fs, at 1.62/1.8/1.98 V and -40/27/125 C | pull_ppm, fl_nominal_ppm | 8 s |
 
 reg_start and reg_start_ibias judge ICORE against the start-up value of an operating point of the
 same deck at the final supply (within 10 %) and XO against 4/9 of VDD (within 50 mV), with XI still.
@@ -222,7 +237,10 @@ They then release a current in Lm and require ICORE to fall, so a regulator that
 The pull bench is the only one that feeds a block from a bench source: it sets the core's ICORE
 from a current source with 10 Mohm, because no block of the IP biases the core at gm_crit in
 small signal. The regulator's and comparator's coupling capacitors are estimated there as 0.45 pF
-on XI.
+on XI, with the earlier top-level estimates of 60 fF on XO and 10 fF between the pins. Those two
+still stand for wiring that the extracted core now carries itself, so the pull bench partly counts it
+twice. At the row's 0.053 ppm against 5 ppm this does not matter, and the estimates were not
+changed in this release.
 
 The osc bench gives the crystal its starting current from an operating point: a current source
 across Lm carries the current at DC, where Lm is a short, and steps to zero in 1 ns. Every bias is
@@ -244,7 +262,7 @@ three attempts.
 
 The run starts at 200 mV, below the upper cut at every corner. The boost ends below that at three
 corners (92-205 mV), so there the run shows the envelope loop on the upper cut and the plateau
-only. Even at 200 us the run takes 334-419 s on a loaded CI machine, over the architecture's budget
+only. Even at 200 us the run takes 313-368 s on a loaded CI machine, over the architecture's budget
 of 5 CPU-minutes a corner, though under a third of its 30-minute time-out.
 
 The upper cut is a level of the rectified current, so its amplitude moves with n Ut like the
