@@ -4,29 +4,14 @@ from pathlib import Path
 
 import pytest
 
+from xosc.probes import logical_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = sorted((ROOT / "cells").glob("*.sp"))
 CASES = Path(__file__).parent / "cases"
 
 KIT_RESISTOR = "sky130_fd_pr__res_high_po"
 KIT_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
-
-
-def logical_lines(text):
-    """Netlist lines with comments dropped and continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise ValueError(f"continuation with nothing to continue: {raw!r}")
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
 
 
 def parameters(fields):
