@@ -7,7 +7,7 @@ DRAWN := xosc_core xosc_reg
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98 ff_125C_1v98
 
-.PHONY: test unit layout extracted png signoff pending run regsweep crossings rmsweep clean
+.PHONY: test unit layout extracted png signoff pending run counter datasheet regsweep crossings rmsweep clean
 
 test: unit layout extracted signoff pending
 
@@ -45,11 +45,23 @@ png: layout
 		$(PYTHON_EXE) layout/png.py build/layout/$$cell.gds doc/$$cell.png || exit 1; \
 	done
 
+# The configurations run side by side, since the drawn blocks' own runs would otherwise wait
+# for the long whole-circuit run. Each log is printed once all have ended.
 signoff: extracted
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@pids=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config, log build/logs/signoff-$$name.log"; \
+		signoff run $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	failed=0; \
+	for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/logs/signoff-$$(basename $$config .toml).log; \
+	done; \
+	exit $$failed
 
 pending:
 	@echo "== signoff/pending"
@@ -58,6 +70,15 @@ pending:
 run: extracted
 	signoff sim signoff/xosc.toml zcore --corner tt
 	signoff sim signoff/xosc.toml osc --corner tt --samples 0
+
+counter:
+	signoff sim signoff/xosc.toml counter_tb counter_flow --corner tt
+
+# RUN is a finished signoff run of signoff/xosc.toml; LABEL names it in the table
+RUN ?= build/signoff/xosc
+datasheet:
+	@[ -n "$(LABEL)" ] || { echo 'datasheet: give LABEL="CI run of commit ..."'; exit 1; }
+	$(PYTHON) -m xosc.datasheet $(RUN) --label "$(LABEL)"
 
 regsweep:
 	@mkdir -p doc/results

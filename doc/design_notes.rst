@@ -307,3 +307,57 @@ Missed CLK edge after the IBIAS start
    after the one 5.4 ns past x0 (the step there is 0.4-1.7 ns). The deck now writes XI and CLK,
    and ``xosc.edges_post`` checks the cycles from 1 us after the release, as in cmp_screen and
    screen_settle. It gives 0 missed cycles at ff_n40C_1v98 and tt.
+
+Model
+-----
+
+Gain device counted twice
+   The first model settled at 270.4 mV against the transistors' 305.8 mV at tt (11.6 %). Its Gm
+   runs read the gain device's current at the real XO swing, so they already hold the drain
+   conductance and the coupling from XO back to the gate, and the whole-circuit .ac counted that
+   current again in the pin network. The .ac now runs on a copy of the netlist in which the gain
+   fingers' drains reach XO through a 0 V source, and the admittances of that current are taken out
+   of the network. The error fell to 0.1-3.1 % over the corners.
+
+Filter time read on the plateau
+   The regulator's filter time was first read on the 120 to 150 mV step. At ss_n40C_1v62 the
+   regulator is on its plateau there, ICORE moved by less than 2 % and the bench stopped. The time
+   is now read on the largest step below 300 mV.
+
+Negative noise of fully-on switches
+   At ff_n40C_1v98 .noise gave the always-on source switches (XMN1-3) a thermal density of nan, so
+   the noise sums failed. Those generators are now left out of the sums and named in the log, and
+   the rest must still add up to ngspice's own total within 2 %.
+
+Gm swinging with the DC loop
+   The small-signal Gm at 20 mV varied between 4.2 and 5.1 mS because the DC loop's slow settling
+   leaked into an 8-cycle Fourier window. The fit now removes a linear trend and reads 16 whole
+   cycles.
+
+Screen counter
+--------------
+
+Reset test with no reset edge
+   The first reset test counted 28 unknown output bits. The testbench set rst_n to 0 in its
+   declaration, which gives an asynchronous reset no edge, so every output stayed unknown until the
+   first reference edge. The testbench now drives rst_n from X to 0 at time zero.
+
+Reference model one cycle late
+   The testbench's model first read the count one reference cycle late and was off by one count in
+   15 cases, because the two-flop synchroniser delivers a value captured two edges before it is
+   used. The model now samples at the same edges as the counter.
+
+Saturated count inside the band
+   A CLK fast enough to saturate the CLK-domain counter could still pass, because the end sample
+   minus the begin sample landed in the band (1.18 GHz read 317 counts on a small instance). The
+   counter now never passes when the end sample is saturated, and the testbench has that case.
+
+Clock groups hid the Gray bound
+   With set_clock_groups -asynchronous, OpenSTA found no path for the max-delay bound on the Gray
+   bus. The constraints now declare the path from ref_clk to CLK false, and bound the Gray bus from
+   CLK to the first synchroniser stage with a max delay and a false hold path.
+
+Routing against the pins
+   With a core margin of 1 um, eight metal3 spacing violations between the right-edge pins and VDD
+   survived over 20 detailed-routing iterations. A margin of 4 um routes clean.
+

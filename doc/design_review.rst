@@ -66,8 +66,10 @@ five corners.
      - serious
      - Window and decision in the reference domain, asynchronous clear of the CLK counter at every
        start, Gray-coded crossing, and a window without CLK toggles fails.
-     - Not built yet: the counter bench (dead clock, clock stopping mid-window, stale count). Listed
-       in signoff/pending.
+     - counter_tb (rows counter_bench and counter_reset): a dead clock, a clock that stops
+       mid-window, a pass followed by a dead clock with the product's parameters, and a restart
+       after a pass, each against the testbench's own model of the counter. The planted fault
+       ``tests/faults/counter_gray_decode.patch`` is caught there.
    * - 6
      - A part at exactly 3x margin settles at 25-40 mV in SCREEN mode, under a 40 mV comparator
        floor.
@@ -92,12 +94,16 @@ five corners.
        fails a correct function.
      - minor
      - The test holds -111.8 within 0.1 dB.
-     - Not built yet: the model's Leeson test. Listed in signoff/pending.
+     - ``tests/test_model.py::test_leeson_known_answer`` holds -111.8 dBc/Hz within 0.1 dB, and
+       ``test_leeson_doubles_with_f_and_falls_with_offset`` catches a factor of 2.
    * - 10
      - The growth time constant over the gm window is 47-92 us, not 67-100 us.
      - minor
      - Text corrected.
-     - Not built yet: the model's start-up time. Listed in signoff/pending.
+     - The model bench prints the start-up time from noise in normal and SCREEN mode
+       (``t_start_us``, ``t_start_screen_ms``) at the five corners, and
+       ``tests/test_model.py::test_envelope_grows_with_its_time_constant`` checks the envelope
+       equation on a known time constant.
    * - R2-1
      - IBIAS normally rises while VDD is already steady. A start-up pulse from the VDD edge is
        spent by then, and the self-biased pair can stay at zero current.

@@ -1,0 +1,265 @@
+xosc datasheet
+==============
+
+xosc is an amplitude-regulated Pierce crystal oscillator for SKY130 (1.8 V devices). It is the
+system clock source of an automotive microcontroller and runs from 1.62 to 1.98 V over -40 to
+125 C. One NMOS gain device with a cascoded PMOS current source drives the crystal. A Vittoz
+regulator rectifies the swing on XI and lowers the core current once the swing is reached, so the
+amplitude and the crystal's drive level are set by the regulator and not by clipping at the rails.
+A self-biased comparator and two kit inverters square the XI sine into CLK. For production test,
+the SCREEN pin cuts the core's gm to one third, so that you can reject parts with little start-up
+margin.
+
+The IP is the subcircuit ``xosc_top`` (``cells/xosc_top.sp``), which instantiates three blocks:
+the core (``xosc_core``), the regulator (``xosc_reg``) and the comparator (``xosc_cmp``). The core
+and the regulator are drawn in Magic and signed off on their extracted layouts. The comparator is
+still a schematic with estimated wire loads.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - XI
+     - analog
+     - Crystal pin, input of the gain device through Cc.
+   * - XO
+     - analog
+     - Crystal pin, drain of the gain device.
+   * - IBIAS
+     - input
+     - Bias reference. The IP sinks 10 uA here. With no current the core, the regulator and the
+       comparator are off and CLK rests low.
+   * - SCREEN
+     - input
+     - Test only, active high, with a weak pull-down. Cuts the core's gm to one third.
+   * - CLK
+     - output
+     - 1.8 V CMOS clock at the crystal frequency.
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V.
+
+Operating conditions
+--------------------
+
+Every figure of this datasheet was simulated under the conditions below. You must keep your
+crystal, load capacitors and pad capacitance close to them, because the negative resistance, the
+amplitude and the drive level all depend on the capacitance at the pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Condition
+   * - Supply voltage
+     - 1.62 to 1.98 V, through 1 ohm
+   * - Temperature
+     - -40 to 125 C
+   * - Corners
+     - tt at 1.8 V and 27 C, ss at 1.62 V with high R and C at -40 and 125 C, ff at 1.98 V with
+       low R and C at -40 and 125 C
+   * - Crystal
+     - Lm 10 mH, Cm 10 fF, Rm 100 ohm, C0 5 pF (fs 15.915 MHz)
+   * - Load capacitors
+     - 24 pF from each pin to VSS, off chip
+   * - Pad and bond capacitance
+     - 1.5 pF from each pin to VSS, 0.2 pF between XI and XO
+   * - IBIAS
+     - 10 uA, constant over temperature, with a source impedance of 10 Mohm and 1 pF
+   * - CLK load
+     - one sky130_fd_sc_hd__inv_4 input and 100 fF
+   * - SCREEN
+     - low in the application, driven high only on a tester
+
+The negative resistance limit of 300 ohm is three times the Rm of the bench crystal. A crystal with
+a higher Rm has less than three times the margin, and one with a much lower Rm settles at a larger
+amplitude (see Known limits).
+
+Characteristics
+---------------
+
+The table below is generated from one sign-off run, named in its last column. Every row holds at
+every corner that it lists, and the mismatch rows hold over eight fixed-seed samples at tt.
+Typical is the value at tt, or the worst of them where a row has several settings. Worst is the value nearest its limit, and Where gives the corner,
+sample or bench setting at which it occurs (``tramp`` is the supply ramp time and ``rm`` the
+crystal's Rm in ohm). Source tells you which netlists the figure comes from. Rows named with a
+block in parentheses are judged on that block's own extracted netlist, with the other blocks as
+schematics. A row listed as pending is not yet measured or not yet met, with the reason given.
+
+.. include:: datasheet_table.rst
+
+Characteristic curves
+---------------------
+
+The plots are generated from the same run as the table.
+
+.. figure:: datasheet_impedance.png
+
+   Real part of the core's impedance across XI and XO at start-up bias, at the five corners, with
+   SCREEN low (solid) and high (dashed). The crystal starts wherever the solid curve lies below
+   -Rm. The dotted line is the limit of the row rneg.
+
+.. figure:: datasheet_settled.png
+
+   Settled XI amplitude and settled supply current against temperature, one point a corner. The
+   dotted lines are the amplitude limits and the supply current limit, which applies at tt only.
+
+.. figure:: datasheet_startup.png
+
+   Start-up at tt. The left panel is the XI envelope of the whole circuit on transistors, started
+   at about 200 mV, with the final value of an exponential fit to its last 80 us. The right panel
+   is the model's start-up with SCREEN low and high.
+
+.. figure:: datasheet_phase_noise.png
+
+   Phase noise from the model at the five corners (Leeson's equation with the noise factor and
+   flicker corner from ngspice .noise). This is an estimate, since ngspice has no periodic noise
+   analysis. The triangles mark the limits at 10 kHz and at 1 kHz (the latter a stretch goal,
+   drawn hollow).
+
+Layout
+------
+
+The core and the regulator are drawn from the kit's device generators. Their areas are given in the
+table above (rows ``xosc_core.area_um2`` and ``xosc_reg.area_um2``).
+
+.. figure:: xosc_core.png
+
+   xosc_core.
+
+.. figure:: xosc_reg.png
+
+   xosc_reg.
+
+Keep XI and XO apart in your own routing. The core's margin and screen ratio were simulated with
+1.5 pF on each pin and 0.2 pF between them, and extra capacitance between the pins lowers the
+negative resistance.
+
+Production screen
+-----------------
+
+With SCREEN high, two of the three gain units and two of the three current source units are off,
+so the core's negative resistance falls to 0.25 to 0.42 of its normal value (row screen_ratio). A
+part that starts and keeps oscillating with SCREEN high therefore has at least 1/0.42 = 2.4 times
+Rm of margin with SCREEN low. A part whose negative resistance with SCREEN high is below Rm does
+not start, and CLK stays still.
+
+The screen counter (``rtl/xosc_counter.sv``) makes the decision on the tester. It waits for the
+crystal to start, counts CLK edges over a window of N cycles of a reference clock, and flags pass
+when the count lies within its band. The window and the decision are timed by the reference clock,
+and a window in which CLK never toggles fails, so a dead crystal never passes on an old count. Its
+ports and settings are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 18 58
+
+   * - Port
+     - Direction
+     - Clock
+     - Function
+   * - ref_clk
+     - input
+     -
+     - Tester reference clock, 10 MHz.
+   * - rst_n
+     - input
+     - asserted at once, released on the second ref_clk edge
+     - Reset, active low.
+   * - start
+     - input
+     - ref_clk
+     - Starts or restarts a measurement and clears done, pass and count. The wait begins after
+       the last cycle in which start is high.
+   * - clk
+     - input
+     - CLK
+     - The oscillator's CLK.
+   * - busy
+     - output
+     - ref_clk
+     - High from start until the decision.
+   * - done
+     - output
+     - ref_clk
+     - Decision made, held until the next start or reset.
+   * - pass
+     - output
+     - ref_clk
+     - The count lies in the band and the CLK counter never saturated. Valid while done is high.
+   * - count[11:0]
+     - output
+     - ref_clk
+     - CLK rising edges counted in the window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - WAIT_CYCLES
+     - 500,000
+     - Start-up wait, 50 ms at 10 MHz.
+   * - SETTLE_CYCLES
+     - 8
+     - Reference cycles from the release of the CLK counter's clear to the first sample.
+   * - WINDOW_CYCLES
+     - 1,000
+     - Counting window N, 100 us at 10 MHz.
+   * - COUNT_MIN, COUNT_MAX
+     - 1,576, 1,608
+     - Band of the count, 15.76 to 16.08 MHz (plus or minus 1 %). The bench crystal gives 1,592.
+   * - COUNT_WIDTH
+     - 12
+     - Width of the CLK counter, which saturates at 4,095.
+
+A half-rate clock reads 796 and a comparator that chatters twice a cycle about 3,184, so both
+fail. The decision comes 501,008 reference cycles (about 50.1 ms) after start is sampled.
+
+To screen a part, follow these steps:
+
+1. Apply VDD and drive SCREEN high before IBIAS is applied, so that the crystal must start on the
+   reduced gm.
+2. Apply IBIAS and start the counter.
+3. Wait until the counter reports that it is done, and read its pass flag. Reject the part if it
+   does not pass.
+4. Release SCREEN. The pull-down holds it low in the application.
+
+Start-up in SCREEN mode is much slower than in normal operation, because the crystal grows with
+little excess negative resistance, and the counter waits for it before it counts. CLK follows
+every crystal cycle in SCREEN mode from 20 mV on XI (row cmp_screen) and over 110 us from about
+200 mV (rows screen_settle and screen_settle_clock).
+
+Known limits
+------------
+
+The following limits are known in this release:
+
+- The start-up envelope does not settle within the 200 us transient run. Where the crystal settles
+  on the regulator's plateau, the last part of the envelope closes about as slowly as the
+  crystal's own time constant 2 Lm/Rm, which is 200 us for the bench crystal. The row
+  envelope_end is therefore unmet and listed as pending. The envelope shows no overshoot and no
+  hunting at any corner (rows envelope and envelope_hunting).
+- Every other row that the table lists as pending is not yet signed off. In the CI run of commit
+  830b739 these are the model's rows (phase noise and agreement with the transistors) and the
+  screen counter's rows.
+- The comparator has no layout. Its figures come from its schematic with estimated wire loads.
+- Crystals other than the bench crystal were run at the five corners outside CI, on the schematic
+  (``make rmsweep``). With Rm 50 ohm the drive level stays under 80 uW, but at ss_125C_1v62 the
+  gain device leaves saturation at its current peak and XO falls to 14 mV. With Rm 150 ohm the
+  crystal settles below 250 mV at four corners and the start-up margin is under three times Rm.
+- With IBIAS at zero right after a supply ramp, the core leaves its bias loop slowly. In a 2 ms
+  transient at ff_125C_1v98 run outside CI, the supply current was 1.06 uA 10 us after the ramp
+  and fell to 0.07 uA by 2 ms. The row off_current reads the static current.
+- The comparator's hysteresis reaches 4.1 mV at the slow corners and its rise and fall delays
+  differ by up to 1.61 ns at 20 mV on XI (comparator alone, ``cmpchar`` outside CI). Duty cycle is
+  specified at the settled amplitude only.

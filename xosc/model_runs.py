@@ -1,0 +1,363 @@
+"""Block runs behind the oscillator model"""
+
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from xosc import measure, probes, spice
+
+F0 = measure.crystal_fs(spice.LM, spice.CM)
+CYCLE = 1.0 / F0
+WINDOW_CYCLES = 16
+RAMP_US = 0.2
+
+# The current drive stands in for the motional arm. Its amplitude is set from the peak XI
+# amplitude aimed at with Im = w (C1 + 2 C3) A, and the run reads back what XI really did.
+DRIVE_CAPACITANCE = 27e-12 + 2 * 5.5e-12
+OMEGA_DRIVE = 2 * math.pi * F0 * DRIVE_CAPACITANCE
+
+# loads of the blocks left out, as in the pull bench
+BLOCK_LOADS = """Cblocks_xi xi 0 0.45p
+Cblocks_xo xo 0 0.06p
+Cblocks_pins xi xo 0.01p"""
+
+# Gm runs: each step settles for its length less the last 16 cycles, which are read. After an
+# amplitude step the gain device's Gm is within 1 % in 1.5 us at tt, while XO's mean keeps moving.
+GM_STEP_US = 3.5
+GM_FIRST_US = 5.0
+
+# I(A) run: at tt ICORE is within 0.6 % of its final value 5 us after a step
+REGULATOR_STEP_US = 5.0
+REGULATOR_AMPLITUDES_MV = (0, 40, 80, 120, 150, 180, 210, 240, 270, 300, 330, 350, 370, 400, 440)
+FILTER_SPAN_MV = 300
+
+GAIN_DEVICES = ["XMG1", "XMG2", "XMG3"]
+CORE_PINS = {"normal": "0 vdd", "screen": "vdd 0"}
+
+
+class RunError(spice.SimulationError):
+    pass
+
+
+def fundamental(t, v, frequency, start, stop):
+    """Complex peak amplitude of the fundamental of v over [start, stop], a linear trend removed."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    keep = (t >= start) & (t <= stop)
+    if t.shape != v.shape or np.count_nonzero(keep) < 20:
+        raise measure.MeasureError(f"too few samples for a fundamental between {start:.4g} and {stop:.4g} s")
+    t, v = t[keep], v[keep]
+    span = t[-1] - t[0]
+    if abs(span * frequency - round(span * frequency)) > 0.05 or round(span * frequency) < 1:
+        raise measure.MeasureError(f"a fundamental needs whole cycles, not {span * frequency:.2f}")
+    v = v - np.polyval(np.polyfit(t - t[0], v, 1), t - t[0])
+    phasor = np.exp(-2j * np.pi * frequency * t)
+    return complex(2 * np.trapezoid(v * phasor, t) / span)
+
+
+def window_mean(t, v, start, stop):
+    keep = (np.asarray(t) >= start) & (np.asarray(t) <= stop)
+    return measure.time_mean(np.asarray(t)[keep], np.asarray(v)[keep])
+
+
+def steps_pwl(values, first_us, step_us, ramp_us=RAMP_US):
+    """PWL text that holds each value for a step, with a short ramp into it, and each step's end in s."""
+    points = [(0.0, values[0]), (first_us, values[0])]
+    ends = [first_us]
+    for value in values[1:]:
+        start = ends[-1]
+        ends.append(start + step_us)
+        points += [(start + ramp_us, value), (ends[-1], value)]
+    text = " ".join(f"{t:.4f}u {v:.6g}" for t, v in points)
+    return f"pwl({text})", [end * 1e-6 for end in ends]
+
+
+def block_deck(title, body, control, sparse=False, netlist=None):
+    """A deck of blocks of the simulated netlist, without the top level."""
+    option = ".option sparse\n" if sparse else ".option method=trap\n"
+    return f"""{title}
+.include {os.environ["SIGNOFF_HEADER"]}
+.include {netlist or os.environ["SIGNOFF_NETLIST"]}
+
+{body}
+{option}.control
+set num_threads=1
+{control}
+quit
+.endc
+.end
+"""
+
+
+def core_fixture(mode, icore):
+    """The core alone in the bench fixture, ICORE fed from the bench through 10 Mohm."""
+    return f""".include {spice.ROOT}/benches/fixture.sp
+xcore xi xo icore {CORE_PINS[mode]} vdd 0 xosc_core
+Vsup vsup 0 {{vdd}}
+Vref vref 0 {{vdd}}
+Ibias vref ibias 0
+Rclk clk 0 1meg
+Iicore icore 0 {icore}
+Ricore icore 0 10meg
+{BLOCK_LOADS}"""
+
+
+# whole circuit at rest
+
+def admittance_run(folder):
+    """Y matrix across XI and XO of the whole circuit in its fixture, at rest, at f0.
+
+    Returns the passive pi network (C1, C2, C3, g1, gds, Rf), the small-signal gm and the gain
+    device's current per volt on XI and on XO. The network counts the fixture (load capacitors,
+    pads and C0), the extracted core, the top level's wire loads and the inputs of the regulator
+    and the comparator, all at their bias at rest. The gain device's own terminal current at XO
+    is taken out of it, because the Gm runs read that current whole (drain conductance and the
+    gate's coupling from XO included) at the real XO swing.
+    """
+    netlist = probed_netlist(folder)
+    body = """* injections at f0, one pin at a time
+Ixi 0 xi dc 0 ac 1
+Ixo 0 xo dc 0 ac 0"""
+    control = f"""ac lin 1 {F0:.6e} {F0:.6e}
+wrdata y_xi.txt v(xi) v(xo) i(v.xtop.xcore.vgain)
+alter @ixi[acmag] = 0
+alter @ixo[acmag] = 1
+ac lin 1 {F0:.6e} {F0:.6e}
+wrdata y_xo.txt v(xi) v(xo) i(v.xtop.xcore.vgain)"""
+    print("model: .ac of the whole circuit at rest", flush=True)
+    spice.run(folder, "admittance", spice.top_deck("xosc pin admittance at rest", netlist, body, control))
+    columns = [_read_ac(folder / f"{name}.txt") for name in ("y_xi", "y_xo")]
+    voltages = np.array([[columns[0][0], columns[1][0]], [columns[0][1], columns[1][1]]])
+    drain = -np.array([columns[0][2], columns[1][2]])
+    gain = np.linalg.solve(voltages.T, drain)
+    return passive_network(np.linalg.inv(voltages), gain)
+
+
+def _read_ac(path):
+    """V(xi), V(xo) and the gain device's probe current of a one-point .ac wrdata file."""
+    text = Path(path).read_text().split() if Path(path).exists() else []
+    if len(text) != 9:
+        raise measure.MeasureError(f"{path}: expected one .ac point of three complex vectors")
+    values = [float(field) for field in text]
+    return tuple(complex(values[index + 1], values[index + 2]) for index in (0, 3, 6))
+
+
+def passive_network(y, gain=(0.0, 0.0), omega=2 * math.pi * F0):
+    """Pi network of a two-port Y matrix without the gain device's current gain[0] V(xi) + gain[1] V(xo).
+
+    Y11 = y1 + y3, Y12 = -y3, Y21 = gm - y3 and Y22 = y2 + y3, where the gain device makes
+    up gm and part of Y22.
+    """
+    y1 = y[0, 0] + y[0, 1]
+    y2 = y[1, 1] - gain[1] + y[0, 1]
+    y3 = -y[0, 1]
+    if y3.real <= 0:
+        raise measure.MeasureError(f"the conductance across the pins is not positive ({y3.real:.3g} S)")
+    return {
+        "c1": y1.imag / omega,
+        "c2": y2.imag / omega,
+        "c3": y3.imag / omega,
+        "g1": y1.real,
+        "gds": y2.real,
+        "rf": 1 / y3.real,
+    }, complex(y[1, 0] - y[0, 1]), complex(gain[0]), complex(gain[1])
+
+
+# regulator
+
+def regulator_run(folder):
+    """ICORE against the XI amplitude, with the regulator's filter time from one step."""
+    amplitudes = [a * 1e-3 for a in REGULATOR_AMPLITUDES_MV]
+    envelope, ends = steps_pwl(amplitudes, REGULATOR_STEP_US + 3.0, REGULATOR_STEP_US)
+    stop = ends[-1] * 1e6
+    body = f"""* supply and bias as in the fixture
+Vsupply vsrc 0 {{vdd}}
+Rsupply vsrc vdd 1
+Vref vref 0 {{vdd}}
+Ibias vref ibias 10u
+Rbias ibias 0 10meg
+Cbias ibias 0 1p
+
+* stepped swing at XI through a source resistance
+Venv env 0 {envelope}
+Bsig xs 0 v = 0.8 + v(env)*sin(2*pi*{F0:.6e}*time)
+Rsig xs xi 300
+
+* core input stand-in, as in the regulator sweep
+Xload dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=41.2 ps=41.2
+Vmeas dn icore 0
+
+xreg xi ibias icore enable vdd 0 xosc_reg
+Cenable enable 0 5f"""
+    control = f"""save v(xi) i(vmeas)
+tran 0.5n {stop:.4f}u 0 0.5n
+wrdata regulator.txt v(xi) i(vmeas)"""
+    print(f"model: regulator alone, {len(amplitudes)} XI amplitudes, {stop:.0f} us", flush=True)
+    cpu = spice.run(folder, "regulator", block_deck("xosc_reg ICORE against the XI amplitude", body, control))
+    print(f"model: regulator run took {cpu:.1f} CPU-s", flush=True)
+    data = measure.read_wrdata(folder / "regulator.txt", 4)
+    t, xi, icore = data[:, 0], data[:, 1], data[:, 3]
+    measured, currents = [], []
+    for end in ends:
+        start = end - WINDOW_CYCLES * CYCLE
+        measured.append(abs(fundamental(t, xi, F0, start, end)))
+        currents.append(window_mean(t, icore, start, end))
+    # time the filter on the largest step below the upper cut
+    lower = [index for index, a in enumerate(REGULATOR_AMPLITUDES_MV[1:], 1) if a <= FILTER_SPAN_MV]
+    index = max(lower, key=lambda k: abs(currents[k] - currents[k - 1]))
+    filter_tau = step_time(t, icore, ends[index - 1], ends[index])
+    return np.array(measured), np.array(currents), filter_tau
+
+
+def step_time(t, current, before_end, after_end):
+    """Time from the middle of a step's ramp until the cycle mean has moved 63 % of the way."""
+    before = window_mean(t, current, before_end - WINDOW_CYCLES * CYCLE, before_end)
+    after = window_mean(t, current, after_end - WINDOW_CYCLES * CYCLE, after_end)
+    if abs(after - before) < 0.02 * abs(before):
+        raise measure.MeasureError("the filter step moved ICORE by under 2 %")
+    keep = (t >= before_end) & (t <= after_end)
+    smooth = measure.local_mean(t[keep], current[keep], CYCLE)
+    level = before + 0.632 * (after - before)
+    crossed = np.nonzero((smooth - level) * np.sign(after - before) >= 0)[0]
+    if crossed.size == 0:
+        raise measure.MeasureError("ICORE never moved 63 % of its step")
+    return float(t[keep][crossed[0]] - before_end - RAMP_US * 1e-6 / 2)
+
+
+# core
+
+def gain_fingers():
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    schematic = (spice.ROOT / "cells" / "xosc_core.sp").read_text()
+    return probes.fingers(netlist, "xosc_core", GAIN_DEVICES, schematic)
+
+
+def split_drain(netlist_text, found):
+    """Copy of the netlist with the gain fingers' XO terminals joined to XO through Vgain.
+
+    The probe then reads the gain device's whole terminal current at XO, in .ac as well as in
+    a transient, and the circuit is unchanged.
+    """
+    names = {finger.name for finger in found}
+    inside = done = False
+    moved = 0
+    out = []
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == "xosc_core" and not done
+        if inside and fields and fields[0].lower() in names:
+            terminals = [index for index in (1, 3) if fields[index].lower() == "xo"]
+            if len(terminals) != 1:
+                raise RunError(f"{fields[0]} of the gain device has no single channel terminal on XO: {line}")
+            fields[terminals[0]] = "xo_gain"
+            line = " ".join(fields)
+            moved += 1
+        if inside and fields and fields[0].lower().startswith(".ends"):
+            out.append("Vgain xo_gain XO 0")
+            inside, done = False, True
+        out.append(line)
+    if moved != len(names):
+        raise RunError(f"moved {moved} of the {len(names)} gain fingers onto the probe")
+    return "\n".join(out) + "\n"
+
+
+def probed_netlist(folder):
+    path = Path(folder) / "cells_probed.spice"
+    path.write_text(split_drain(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), gain_fingers()))
+    return path
+
+
+def transconductance_run(folder, mode, currents, amplitudes):
+    """Gm of the gain device, fundamental of its current at XO over XI's, on a grid of ICORE and amplitude.
+
+    The amplitudes run up at the first current, down at the next, and so on, so that no step
+    jumps far.
+    """
+    schedule = []
+    for index, current in enumerate(currents):
+        order = amplitudes if index % 2 == 0 else amplitudes[::-1]
+        schedule += [(current, amplitude) for amplitude in order]
+    drive, ends = steps_pwl([1e3 * OMEGA_DRIVE * a for _, a in schedule], GM_FIRST_US, GM_STEP_US)
+    icore, _ = steps_pwl([current for current, _ in schedule], GM_FIRST_US, GM_STEP_US)
+    stop = ends[-1] * 1e6
+    netlist = probed_netlist(folder)
+    body = f"""{core_fixture(mode, icore)}
+
+* current drive across the pins in place of the motional arm, amplitude in mA
+Venv env 0 {drive}
+Bport xo xi i = 1e-3*v(env)*sin(2*pi*{F0:.6e}*time)"""
+    control = f"""save v(xi) i(v.xcore.vgain)
+tran 0.5n {stop:.4f}u 0 0.5n
+let drain = -i(v.xcore.vgain)
+wrdata gm_{mode}.txt v(xi) drain"""
+    print(f"model: core alone, SCREEN {mode}, {len(schedule)} steps, {stop:.0f} us", flush=True)
+    cpu = spice.run(folder, f"gm_{mode}", block_deck(f"xosc_core large-signal Gm, SCREEN {mode}", body, control, netlist=netlist))
+    print(f"model: Gm run took {cpu:.1f} CPU-s", flush=True)
+    data = measure.read_wrdata(folder / f"gm_{mode}.txt", 4)
+    t, xi, drain = data[:, 0], data[:, 1], data[:, 3]
+    sweeps = {}
+    for (current, _), end in zip(schedule, ends):
+        start = end - WINDOW_CYCLES * CYCLE
+        v = fundamental(t, xi, F0, start, end)
+        i = fundamental(t, drain, F0, start, end)
+        sweeps.setdefault(current, ([], []))
+        sweeps[current][0].append(abs(v))
+        sweeps[current][1].append(i / v)
+    return sweeps
+
+
+# noise
+
+def noise_run(folder, icore):
+    """Open-circuit noise across the pins at f0, with the core at a settled ICORE.
+
+    Returns the white and 1/f parts of the port noise (V^2/Hz) and the resistors' share.
+    """
+    body = f"""{core_fixture("normal", f"dc {icore:.6e}")}
+
+* port in place of the motional arm
+Iport xo xi dc 0 ac 1"""
+    control = f"""noise v(xi,xo) iport lin 1 {F0:.6e} {F0:.6e} 1
+print all > noise_parts.txt"""
+    print(f"model: .noise of the core at ICORE {icore * 1e6:.2f} uA", flush=True)
+    spice.run(folder, "noise", block_deck("xosc_core noise across the pins", body, control, sparse=True))
+    log = (folder / "noise.log").read_text(errors="replace")
+    if "Using SPARSE" not in log:
+        raise RunError("the .noise run did not use the sparse solver; see noise.log")
+    return noise_parts((folder / "noise_parts.txt").read_text(errors="replace"))
+
+
+def noise_parts(text):
+    """White, 1/f and res_high_po parts of a noise run's `print all`, checked against its total.
+
+    Each generator's value is a noise density (V/sqrt(Hz)), and the leaves (the names that no
+    other name extends) add in power. A density printed as nan is left out and named: .noise
+    gives a fully-on switch a small negative thermal power, whose root cannot be printed.
+    """
+    values = {}
+    for name, value in re.findall(r"^\s*(\S+)\s*=\s*(\S+)\s*$", text, re.MULTILINE):
+        try:
+            values[name.lower()] = float(value)
+        except ValueError:
+            raise measure.MeasureError(f"noise value of {name} is not a number: {value}") from None
+    total = values.get("onoise_spectrum")
+    if total is None or not math.isfinite(total) or total <= 0:
+        raise measure.MeasureError("the noise run gave no usable onoise_spectrum")
+    generators = sorted(name for name in values if name.startswith("onoise.") or name.startswith("onoise_r."))
+    if not generators:
+        raise measure.MeasureError("the noise run listed no noise generators")
+    leaves = [name for name in generators
+              if not any(other != name and (other.startswith(name + ".") or other.startswith(name + "_")) for other in generators)]
+    skipped = [name for name in leaves if math.isnan(values[name])]
+    leaves = [name for name in leaves if name not in skipped]
+    flicker = sum(values[name] ** 2 for name in leaves if name.endswith("1overf"))
+    white = sum(values[name] ** 2 for name in leaves if not name.endswith("1overf"))
+    resistors = sum(values[name] ** 2 for name in leaves if name.startswith("onoise_r.") and name.endswith("thermal"))
+    if not all(math.isfinite(x) for x in (flicker, white)) or abs(flicker + white - total ** 2) > 0.02 * total ** 2:
+        raise measure.MeasureError(f"the generators add to {math.sqrt(flicker + white):.4g} V/rtHz, "
+                                   f"not the total {total:.4g} V/rtHz")
+    return white, flicker, resistors, skipped

@@ -252,7 +252,7 @@ The measurement code is in `xosc/` and is tested on known answers in `tests/`.
 
 The envelope run of 200 us ends short of its settled value wherever the bench crystal settles on
 the plateau (row envelope_end, listed in `signoff/pending`). There the envelope closes its last gap
-with the crystal's own 2 Lm / Rm, about 230 us, because the class-C Gm falls as 1/A, so a run held
+with the crystal's own 2 Lm / Rm (200 us, and 226-234 us by the tail fit where it settles on the plateau), because the class-C Gm falls as 1/A, so a run held
 to the 5 CPU-minute budget cannot reach 2 %. A slope steep enough to speed it makes the amplitude
 follow the rectifier's n Ut level, which broke the gate row at ff_n40C_1v98. A Vgs/R upper level
 put the settled point on the cut at four corners within the amplitude window, but from 200 mV the
