@@ -249,9 +249,12 @@ The following limits are known in this release:
   crystal's own time constant 2 Lm/Rm, which is 200 us for the bench crystal. The row
   envelope_end is therefore unmet and listed as pending. The envelope shows no overshoot and no
   hunting at any corner (rows envelope and envelope_hunting).
-- Every other row that the table lists as pending is not yet signed off. In the CI run of commit
-  830b739 these are the model's rows (phase noise and agreement with the transistors) and the
-  screen counter's rows.
+- The phase noise at 1 kHz offset misses its stretch goal of -135 dBc/Hz at every corner. The
+  model's flicker corner is 1.2 to 2.1 MHz, set by the gain device's 1/f noise, and it rules
+  Leeson's equation at both 1 kHz and 10 kHz. Phase noise is an estimate from .noise, because
+  ngspice has no periodic noise analysis.
+- The screen counter is timed with the kit's standard-cell Liberty, which stops at 100 C and at
+  1.60 and 1.95 V.
 - The comparator has no layout. Its figures come from its schematic with estimated wire loads.
 - Crystals other than the bench crystal were run at the five corners outside CI, on the schematic
   (``make rmsweep``). With Rm 50 ohm the drive level stays under 80 uW, but at ss_125C_1v62 the

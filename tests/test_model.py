@@ -270,6 +270,14 @@ def test_transistor_zero_far_from_the_model(monkeypatch):
     assert len(calls) <= model.TRANSISTOR_RUNS
 
 
+def test_next_run_halves_where_the_secant_points_below_zero():
+    # rates of the swapped-SCREEN case at ss_n40C_1v62, where the secant points below 0 mV
+    assert model.next_amplitude([(292.1, -3264.0), (144.8, -1759.0)]) == pytest.approx(72.4)
+    assert model.next_amplitude([(400.0, 900.0), (500.0, 2000.0)]) > 500.0
+    with pytest.raises(measure.MeasureError):
+        model.next_amplitude([(45.0, -1000.0), (90.0, -2000.0)])
+
+
 def test_transistor_zero_that_never_comes_fails(monkeypatch):
     monkeypatch.setattr(model.osc, "growth_point", lambda name, start, rm: (start, 500.0))
     with pytest.raises((measure.MeasureError, model.spice.SimulationError)):

@@ -22,32 +22,19 @@ def break_loop(netlist_text, schematic_text):
     at every operating point. The fingers are found by their nets, since extraction
     renumbers them.
     """
+    def move(fields):
+        if len(fields) < 6 or fields[2].lower() != BREAK_NET:
+            raise SimulationError(f"{fields[0]} of {BREAK_DEVICE} does not have its gate on {BREAK_NET}: {' '.join(fields)}")
+        fields[2] = f"{BREAK_NET}_loop"
+        return fields
+
+    closing = [f"Vprobe {BREAK_NET}_loop {BREAK_NET} dc 0 ac {{probe_v}}",
+               f"Iprobe 0 {BREAK_NET}_loop dc 0 ac {{probe_i}}"]
     try:
-        found = {finger.name for finger in probes.fingers(netlist_text, "xosc_core", BREAK_DEVICE, schematic_text)}
+        found = probes.fingers(netlist_text, "xosc_core", BREAK_DEVICE, schematic_text)
+        return probes.rewired(netlist_text, "xosc_core", found, move, closing)
     except probes.ProbeError as error:
         raise SimulationError(str(error)) from None
-    inside = done = False
-    moved = 0
-    out = []
-    for line in netlist_text.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() == ".subckt":
-            inside = fields[1].lower() == "xosc_core" and not done
-        if inside and fields and fields[0].lower() in found:
-            if len(fields) < 6 or fields[2].lower() != BREAK_NET:
-                raise SimulationError(f"{fields[0]} of {BREAK_DEVICE} does not have its gate on {BREAK_NET}: {line}")
-            fields[2] = f"{BREAK_NET}_loop"
-            line = " ".join(fields)
-            moved += 1
-        if inside and fields and fields[0].lower().startswith(".ends"):
-            out.append(f"Vprobe {BREAK_NET}_loop {BREAK_NET} dc 0 ac {{probe_v}}")
-            out.append(f"Iprobe 0 {BREAK_NET}_loop dc 0 ac {{probe_i}}")
-            inside = False
-            done = True
-        out.append(line)
-    if moved != len(found):
-        raise SimulationError(f"moved {moved} of the {len(found)} fingers of {BREAK_DEVICE} in xosc_core")
-    return "\n".join(out) + "\n"
 
 
 def simulate(folder, netlist, name, probe_v, probe_i):

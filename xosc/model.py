@@ -359,6 +359,30 @@ def start_up(model, mode, settled, start):
     return rise_time(times, amplitudes, 0.9 * settled), overshoot_pct(amplitudes, final), (times, amplitudes)
 
 
+def next_amplitude(points):
+    """Amplitude of the next search run: osc's secant step, or a halving or a step up by half.
+
+    Class-C operation bends the growth rate so much that the secant can point below zero
+    amplitude while the zero lies well above it, so such a step is replaced by half the
+    lowest amplitude (all runs decaying) or one and a half times the highest (all growing).
+    """
+    try:
+        return osc.next_amplitude(points)
+    except osc.SimulationError:
+        rates = [rate for _, rate in points]
+        if all(rate <= 0 for rate in rates):
+            target = min(points)[0] / 2
+        elif all(rate > 0 for rate in rates):
+            target = max(points)[0] * 1.5
+        else:
+            raise
+    low, high = osc.SEARCH_LIMIT_MV
+    if not low <= target <= high:
+        raise measure.MeasureError(f"no zero of the growth rate between {low:.0f} and {high:.0f} mV; points: "
+                                   f"{osc.described(sorted(points))}")
+    return target
+
+
 def transistor_amplitude(model_mv):
     """Zero of the whole circuit's growth rate near the model's amplitude, by secant.
 
@@ -374,7 +398,7 @@ def transistor_amplitude(model_mv):
             if len(points) >= TRANSISTOR_RUNS:
                 raise measure.MeasureError(f"no zero of the growth rate in {len(points)} runs: {osc.described(sorted(points))}")
         ratio = float(np.mean([p[0] / s for p, s in zip(points, starts)]))
-        starts.append(osc.next_amplitude(points) / ratio)
+        starts.append(next_amplitude(points) / ratio)
         points.append(osc.growth_point(f"growth{len(points)}", starts[-1], RM))
 
 

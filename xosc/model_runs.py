@@ -241,28 +241,17 @@ def split_drain(netlist_text, found):
     The probe then reads the gain device's whole terminal current at XO, in .ac as well as in
     a transient, and the circuit is unchanged.
     """
-    names = {finger.name for finger in found}
-    inside = done = False
-    moved = 0
-    out = []
-    for line in netlist_text.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() == ".subckt":
-            inside = len(fields) > 1 and fields[1].lower() == "xosc_core" and not done
-        if inside and fields and fields[0].lower() in names:
-            terminals = [index for index in (1, 3) if fields[index].lower() == "xo"]
-            if len(terminals) != 1:
-                raise RunError(f"{fields[0]} of the gain device has no single channel terminal on XO: {line}")
-            fields[terminals[0]] = "xo_gain"
-            line = " ".join(fields)
-            moved += 1
-        if inside and fields and fields[0].lower().startswith(".ends"):
-            out.append("Vgain xo_gain XO 0")
-            inside, done = False, True
-        out.append(line)
-    if moved != len(names):
-        raise RunError(f"moved {moved} of the {len(names)} gain fingers onto the probe")
-    return "\n".join(out) + "\n"
+    def move(fields):
+        terminals = [index for index in (1, 3) if fields[index].lower() == "xo"]
+        if len(terminals) != 1:
+            raise RunError(f"{fields[0]} of the gain device has no single channel terminal on XO: {' '.join(fields)}")
+        fields[terminals[0]] = "xo_gain"
+        return fields
+
+    try:
+        return probes.rewired(netlist_text, "xosc_core", found, move, ["Vgain xo_gain XO 0"])
+    except probes.ProbeError as error:
+        raise RunError(str(error)) from None
 
 
 def probed_netlist(folder):

@@ -114,6 +114,32 @@ def fingers(netlist_text, cell, devices, schematic_text):
     return found
 
 
+def rewired(netlist_text, cell, found, move, closing):
+    """Copy of the netlist in which move(fields) reconnects each found finger of cell.
+
+    move returns the finger's fields with one terminal on a new net, or raises. The closing
+    lines go in just before the cell's .ends, where they join the new net back.
+    """
+    names = {transistor.name.lower() for transistor in found}
+    inside = done = False
+    moved = 0
+    out = []
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == cell and not done
+        if inside and fields and fields[0].lower() in names:
+            line = " ".join(move(fields))
+            moved += 1
+        if inside and fields and fields[0].lower().startswith(".ends"):
+            out.extend(closing)
+            inside, done = False, True
+        out.append(line)
+    if moved != len(names):
+        raise ProbeError(f"moved {moved} of the {len(names)} fingers in {cell}")
+    return "\n".join(out) + "\n"
+
+
 def vector(path, transistor, parameter):
     """ngspice's name of a parameter of a transistor inside the instance path (xtop.xcore)."""
     return f"@m.{path}.{transistor.name}.m{transistor.model}[{parameter}]".lower()

@@ -64,9 +64,12 @@ previous CI run (commit bd8c3e3), where extraction moved it.
 | off_clock (project) | CLK low | low | low | extracted | |
 | pulling (stretch) | at most 5 ppm | 0.053 ppm | 0.053 ppm at every corner | extracted core | 0.067 ppm |
 | xosc_core.area_um2, xosc_reg.area_um2 | | 52,695 um2, 30,760 um2 | | layout | |
-| phase_noise, model_agreement | | not built | listed in `signoff/pending` | | |
-| phase_noise_1k (stretch) | | not built | | | |
-| counter rows | | not built | listed in `signoff/pending` | | |
+| model_agreement (settled amplitude, model against transistors) | at most 10 % | 0.14 % | 3.11 % (ff_n40C_1v98) | model, extracted | |
+| phase_noise (10 kHz) | at most -120 dBc/Hz | -124.5 dBc/Hz | -123.2 dBc/Hz (ff_n40C_1v98) | model, from .noise of the extracted core | |
+| phase_noise_1k (stretch, 1 kHz) | at most -135 dBc/Hz | -112.3 dBc/Hz | -110.9 dBc/Hz (ff_n40C_1v98), unmet | model, from .noise of the extracted core | |
+| counter_bench, counter_reset | 0 failures, 0 unknown bits | 0, 0 | | RTL in Icarus | |
+| counter_routed | 0 violations | 0 | | routed counter | |
+| counter_slack_slow, counter_slack_fast | at least 0 ns | | 0.741 ns, 0.096 ns (hold) | routed counter | |
 
 Extraction takes about 1 % off rneg and amplitude at tt (398.0 to 395.1 ohm, 310.1 to 305.6 mV),
 2.4 % off the drive level at tt (67.5 to 65.9 uW), and leaves screen_ratio within 0.001. Cc is
@@ -111,6 +114,103 @@ plateau amplitude (ff_125C_1v62 and ss_125C_1v62 with R and C low), so osc was r
 bench crystal settles at 321.2 and 324.2 mV with 72.2 and 73.4 uW, duty 50.3 and 50.8 %, and 0.15 V
 of VDS margin, so every row still holds there.
 
+## Model
+
+The model (`xosc/model.py`) predicts what the transistor runs are too slow to give: the settled
+amplitude from the core's impedance, the phase noise, the start-up time from noise and the
+pulling. The `model` bench takes every parameter from block runs of the extracted core and
+regulator at the corner of the run (`xosc/model_runs.py`), and shares nothing with the other benches.
+
+| parameter | block run |
+|---|---|
+| C1, C2, C3, Rf and the remaining pin conductances | .ac of the whole circuit at rest in its fixture, with the gain device's own current taken out through a 0 V source in a copy of the netlist |
+| Gm(A, I), normal and SCREEN | the core alone, a stepped sine current across the pins at 3 x 7 (normal) and 2 x 6 (SCREEN) points, the fundamental of the gain device's current over that of XI |
+| I(A) and the filter time | the regulator alone, 15 stepped XI amplitudes |
+| F and fc | .noise of the core alone at ICORE = I(A) of the settled point, with `.option sparse`, since KLU breaks .noise |
+
+The settled amplitude is where Rm + Re Zc(A, I(A)) turns positive. The bench then runs the whole
+circuit from 0.96 and 1.04 times that amplitude, as the osc bench's growth runs, and finds the
+transistors' settled amplitude at the zero of the growth rate by secant (a third run only when the
+zero lies outside). model_agreement is the difference over the transistors' figure.
+
+Phase noise follows Leeson's equation with 2FkT/Ps at 290 K, Ps = Rm Im^2/2, QL = wLm/(Rm + Re Zc)
+with no signal current in the gain device, and F and fc from .noise. F is the white noise referred
+in series with Rm at f0 (the core's open-circuit noise across the pins plus 4kTRm) over 4kTRm, and
+fc is the offset where the 1/f part of that referred noise equals its white part. This is an
+estimate from .noise, because ngspice has no periodic noise analysis. The res_high_po resistors
+appear in the noise summary (`res_noise_pct`, 0.65-0.93 % of the pin noise), and the bench fails
+if they do not.
+
+The envelope follows dA/dt = -(A / 2Lm)(Rm + Re Zc(A, I)), with ICORE following I(A) through the
+regulator's filter, from the tank's thermal amplitude sqrt(kT/C1) to 90 % of the settled value.
+The pulling figure is f_L = fs[1 + Cm/(2(C0 + CL))] with CL from Im Zc at the settled point.
+
+| corner | model, mV | transistors, mV | error | F | fc | QL | 10 kHz | 1 kHz | start-up | SCREEN start-up | f_L |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 306.3 | 305.9 | 0.14 % | 12.5 dB | 1.62 MHz | 9,661 | -124.5 dBc/Hz | -112.3 dBc/Hz | 1.05 ms | 4.1 ms | 278 ppm |
+| ss_n40C_1v62 | 304.3 | 305.4 | 0.37 % | 12.1 dB | 2.14 MHz | 9,662 | -123.7 dBc/Hz | -111.5 dBc/Hz | 1.16 ms | 5.6 ms | 279 ppm |
+| ss_125C_1v62 | 299.5 | 299.8 | 0.11 % | 12.6 dB | 1.17 MHz | 9,696 | -125.7 dBc/Hz | -113.5 dBc/Hz | 1.02 ms | 7.2 ms | 277 ppm |
+| ff_n40C_1v98 | 278.4 | 287.3 | 3.11 % | 12.0 dB | 2.07 MHz | 9,624 | -123.2 dBc/Hz | -110.9 dBc/Hz | 0.85 ms | 2.9 ms | 279 ppm |
+| ff_125C_1v98 | 319.0 | 320.6 | 0.52 % | 13.1 dB | 1.23 MHz | 9,654 | -125.5 dBc/Hz | -113.3 dBc/Hz | 0.78 ms | 3.5 ms | 278 ppm |
+
+The model's envelope shows no overshoot at any corner, as the transistor envelope run does.
+ff_n40C_1v98 is the one corner that settles on the regulator's upper cut, where I(A) is steep, and
+there the model is 3.1 % low. f_L lies about 20 ppm above the osc bench's CLK frequency, which is
+the 19 ppm that the osc bench's 0.15 ns steps take off. F comes mostly from the PMOS source and the
+ICORE mirror, and fc from the gain device's 1/f noise.
+
+The planted fault `tests/faults/model_top_screen_swapped.patch` swaps the core's SCREEN and
+SCREEN_B pins at the top level, so the whole circuit runs in SCREEN mode with SCREEN low. The
+model's block runs drive the core's pins themselves and cannot see it, so model_agreement fails.
+
+## Screen counter
+
+`rtl/xosc_counter.sv` turns the SCREEN test into a pass or fail on the tester. After start, it
+holds the CLK-domain counter in an asynchronous clear for a start-up wait, then releases it,
+samples the count at the start and end of a window of N reference cycles, and flags pass when the
+difference lies in the band. The count crosses into the reference domain in Gray code through two
+flops, and nothing in the reference domain waits on CLK. A dead crystal therefore reads zero and
+fails, and never leaves an old pass or hangs the tester.
+
+| port | direction | clock | function |
+|---|---|---|---|
+| ref_clk | input | | tester reference, 10 MHz |
+| rst_n | input | asserted at once, released on the second ref_clk edge | reset, active low |
+| start | input | ref_clk | starts or restarts a measurement, clears done, pass and count |
+| clk | input | CLK | the oscillator's CLK |
+| busy | output | ref_clk | high from start until the decision |
+| done | output | ref_clk | decision made, held until the next start or reset |
+| pass | output | ref_clk | count in the band and the CLK counter not saturated, valid with done |
+| count[11:0] | output | ref_clk | CLK rising edges in the window |
+
+| parameter | default | meaning |
+|---|---|---|
+| WAIT_CYCLES | 500,000 | start-up wait, 50 ms, seven times the model's slowest SCREEN start-up (7.2 ms at ss_125C_1v62) |
+| SETTLE_CYCLES | 8 | from the release of the clear to the first sample |
+| WINDOW_CYCLES (N) | 1,000 | window, 100 us |
+| COUNT_MIN, COUNT_MAX | 1,576, 1,608 | band, 15.76-16.08 MHz; the bench crystal gives 1,592 |
+| COUNT_WIDTH | 12 | the CLK counter saturates at 4,095 |
+
+A part whose SCREEN-mode negative resistance exceeds Rm by less than about 4 ohm grows with a time
+constant 2Lm/(|Re Z| - Rm) of over 5 ms, and needs about nine of them to grow from noise to its
+SCREEN amplitude, so it fails. The wait thus sets the effective screen threshold just above Rm.
+
+The testbench `benches/counter_tb.sv` runs 32 measurement cases against its own model of the
+counter: good clocks at unrelated phases and several frequencies, a dead clock, a clock that stops
+mid-window, counts one step inside and outside the band at both ends, a chattering comparator, a
+saturated count, a restart after a pass, reset during a window, and, with the product's
+parameters, a pass followed by a dead clock. It checks the outputs for unknown bits at reset,
+before and after the first clocks. The planted fault `tests/faults/counter_gray_decode.patch`
+(the Gray decoder replaced by the encoder) is caught there.
+
+`xosc/counter_flow.py` runs the counter through the stock OpenROAD flow on sky130hd
+(`flow/counter/`) with CORNERS = slow fast (ss_100C_1v60 and ff_n40C_1v95), a hold and setup margin
+of 0.1 ns, and a derate of 0.95 early and 1.05 late in its constraints. It then times the routed
+design with its own parasitics one Liberty file at a time: slow is the worse of ss_100C_1v60 and
+ss_n40C_1v60, fast the worse of ff_n40C_1v95 and ff_100C_1v95. CLK is timed at 50 MHz, above the
+crystal's third overtone, and the Gray bus is bounded at 20 ns from CLK to the first synchroniser
+stage. The routed counter has 503 cells on 5,992 um2.
+
 ## Pins
 
 | pin | direction | function |
@@ -129,6 +229,7 @@ of VDS margin, so every row still holds there.
 | xosc_core | cells/xosc_core.sp | Cc, three gain units with source switches, three PMOS cascode source units, Rf, Rb, the DC loop and its reference |
 | xosc_reg | cells/xosc_reg.sp | IBIAS mirror (settled current), Vittoz PTAT pair (boost), rectifier pair, averaging diode and filter, boost removal and upper cut, IBIAS detector with the ENABLE output, start-up from IBIAS |
 | xosc_cmp | cells/xosc_cmp.sp | coupling caps, self-biased PMOS preamplifier with output-steered hysteresis, gain stage, output inverter, power-down from ENABLE |
+| xosc_counter | rtl/xosc_counter.sv | screen counter for the tester, SystemVerilog, not part of xosc_top |
 | xosc_top | cells/xosc_top.sp | the three blocks, SCREEN pull-down and buffers, CLK inverters (sky130_fd_sc_hd), estimated wire loads of the comparator and of the routing between the blocks and to the pins |
 
 Each block is a hand-written SPICE subcircuit. xosc_top does not include its children, so a testbench
@@ -183,9 +284,11 @@ screen_ratio and reg_start) on Magic's own netlist.
 ## Using it
 
 You need the SKY130 PDK under `$PDK_ROOT`, ngspice, Magic, netgen, KLayout with its Python module
-(`$PYTHON_EXE`), Python 3 with NumPy and pytest, and the sign-off command `signoff`, which is a tool this project needs and does not contain. Only a run whose
-last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the list
-in `signoff/pending`, which the test command prints.
+(`$PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD with OpenSTA and OpenROAD-flow-scripts under
+`$FLOW_HOME`, Python 3 with NumPy, pytest and matplotlib, and the sign-off command `signoff`, which
+is a tool this project needs and does not contain. Only a run whose last line is SIGNOFF PASS is
+signed off. A run that ends SIGNOFF OPEN has every failure on the list in `signoff/pending`, which
+the test command prints.
 
 | command | what it does |
 |---|---|
@@ -194,6 +297,8 @@ in `signoff/pending`, which the test command prints.
 | `make extracted` | `signoff extract` of both drawn blocks, then the finger merge into `build/merged/` |
 | `make png` | redraws `doc/xosc_core.png` and `doc/xosc_reg.png` from the built GDS |
 | `make run` | simulates the whole oscillator at typical and prints its negative resistance, amplitude, drive level, duty, supply current and CLK frequency |
+| `make counter` | the counter's testbench and its OpenROAD flow |
+| `make datasheet LABEL="..." [RUN=build/signoff/xosc]` | regenerates `doc/datasheet_table.rst` and the datasheet's plots from a finished sign-off run |
 | `make regsweep` | the regulator alone at the five corners, recorded in `doc/results/regsweep.txt` |
 | `make crossings` | zcore, regsweep and cmpchar at the four crossings of process, supply, temperature and passives that CI does not run, recorded in `doc/results/crossings.txt` |
 | `make rmsweep` | osc with crystals of Rm 50 and 150 ohm at the five corners, recorded in `doc/results/rmsweep.txt` |
@@ -228,6 +333,9 @@ and an inv_4 input with 100 fF on CLK. Runs use trapezoidal integration with one
 | cmp_start | comparator, its inverters and the regulator (for ENABLE) on a VDD ramp, 20 mV at XI | t_start_us | 10-85 s |
 | cmp_screen | the whole circuit with SCREEN high, started at 20 mV | missing_edges | 25-27 s |
 | off_current | the whole circuit with IBIAS at zero, 40 us from the operating point | idd_off_ua, clk_high | 2 s |
+| model | command (`xosc/model.py`): the block runs of the Model section, then two 18 us growth runs of the whole circuit | amp_err_pct, pn10k_dbc, pn1k_dbc, F_db, fc_khz, ql, t_start_us, t_start_screen_ms, overshoot_pct, fl_ppm | 167-176 s |
+| counter_tb | command (`xosc/counter_tb.py`): Icarus Verilog on `benches/counter_tb.sv`, once | failures, reset_unknown | 8-10 s |
+| counter_flow | command (`xosc/counter_flow.py`): the stock OpenROAD flow on two threads, then OpenSTA at four Liberty corners, once | violations, slack_slow_ns, slack_fast_ns, cells, area_um2 | 128-152 s |
 | pull | command (`xosc/pull.py`): the core alone, ICORE searched to Re Z = -Rm at fs, at 1.62/1.8/1.98 V and -40/27/125 C | pull_ppm, fl_nominal_ppm | 8 s |
 
 reg_start and reg_start_ibias judge ICORE against the start-up value of an operating point of the
@@ -266,7 +374,7 @@ only. Even at 200 us the run takes 313-368 s on a loaded CI machine, over the ar
 of 5 CPU-minutes a corner, though under a third of its 30-minute time-out.
 
 The upper cut is a level of the rectified current, so its amplitude moves with n Ut like the
-boost's end (about 290 mV at ff_n40C_1v98, 420 mV at ss_125C_1v62, by `make regsweep`). `make rmsweep` shows what that
+boost's end (about 290 mV at ff_n40C_1v98, 420 mV at ss_125C_1v62, by `make regsweep`). `make rmsweep` shows, on the schematics, what that
 means for crystals other than the bench's (`doc/results/rmsweep.txt`):
 
 | crystal | XI amplitude over the corners | drive level | gain device at its current peak |
@@ -298,3 +406,36 @@ The comparator alone misses two budgets of the plan, though no row
 XO rests at 4/9 of VDD, so at 1.62 V it sits at 0.67-0.68 V once settled (osc in the CI run), 0.12 V
 under the 0.8 V of the plan. The
 gain device still keeps 0.17 V of VDS above VDSAT at its current peak there.
+
+The stretch row phase_noise_1k is missed at every corner (-110.9 to -113.5 dBc/Hz against
+-135 dBc/Hz). The model puts the flicker corner at 1.2-2.1 MHz, set by the gain device's 1/f noise.
+Above the resonator's half-bandwidth f0/(2QL) of about 820 Hz, Leeson's 1/f term rules: at tt it
+adds 32 dB to the floor of -146.7 dBc/Hz at 1 kHz, and 22 dB at 10 kHz, where the row phase_noise
+holds with 3.2 dB to spare at its worst corner. Meeting the 1 kHz row at this F would need an fc
+below about 8 kHz.
+
+The model's figures rest on a linear .noise of the core at its settled bias, with the 1/f noise of
+the devices referred straight to the crystal's offset. No conversion of the core's low-frequency
+noise into phase noise by the crystal's non-linear drive is modelled, so the 1 kHz figure is the
+least certain one.
+
+The counter's flow uses the kit's sky130_fd_sc_hd Liberty, which stops at 100 C and at 1.60 and
+1.95 V. The slow corner is therefore ss at 1.60 V and -40 or 100 C, and the fast corner ff at
+1.95 V and -40 or 100 C, not the 1.62-1.98 V and 125 C of the oscillator. The counter's fast
+hold slack is 0.096 ns.
+
+## Sign-off status
+
+`make test` ends with one `signoff run` for each configuration, and each ends with one verdict line.
+For this release they mean:
+
+| configuration | verdict | meaning |
+|---|---|---|
+| `signoff/xosc_core.toml` | SIGNOFF PASS | the drawn core passes DRC, LVS and extraction, its rows hold at the five corners on its own extracted netlist, and its planted layout fault is caught |
+| `signoff/xosc_reg.toml` | SIGNOFF PASS | the same for the drawn regulator |
+| `signoff/xosc.toml` | SIGNOFF OPEN | every row of the specification and every project row holds at the five corners and over the mismatch samples, the counter is clean, and both planted faults are caught, except the project row envelope_end |
+
+SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which now holds one row:
+envelope_end, missed after three recorded attempts (Known limits, and the design notes). The
+release is not signed off while that row stands, unless the specification's owner marks it out of
+reach. Only SIGNOFF PASS on all three configurations signs off a release.
