@@ -329,6 +329,13 @@ Negative noise of fully-on switches
    the noise sums failed. Those generators are now left out of the sums and named in the log, and
    the rest must still add up to ngspice's own total within 2 %.
 
+Search step below zero amplitude
+   With the core's SCREEN pins swapped (the planted model fault), the transistors settle near
+   80 mV at ss_n40C_1v62, while the model's bracket lies near 300 mV. The growth rate is so bent
+   in class C that the secant through 145 and 292 mV pointed below 0 mV, the search stopped
+   without a value, and signoff counted the fault as not caught. The search now halves the lowest
+   amplitude where the secant leaves the range, and found 79.8 mV in four runs.
+
 Gm swinging with the DC loop
    The small-signal Gm at 20 mV varied between 4.2 and 5.1 mS because the DC loop's slow settling
    leaked into an 8-cycle Fourier window. The fit now removes a linear trend and reads 16 whole

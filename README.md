@@ -26,15 +26,16 @@ core's gm to one third so that a production tester can reject parts with little 
 
 ## Results
 
-All figures below come from one run of `.ci/run` in a fresh clone of commit 830b739, which took 1,593 s (`make test`:
-138 unit tests, the layouts, then `signoff run` on `signoff/xosc.toml`, `signoff/xosc_core.toml`
+All figures below come from one run of `.ci/run` in a fresh clone of commit 1d16e5d, which took 2,394 s (`make test`:
+218 unit tests, the layouts, then `signoff run` on `signoff/xosc.toml`, `signoff/xosc_core.toml`
 and `signoff/xosc_reg.toml`). It covers the five corners of the specification and eight
 fixed-seed mismatch samples at tt. Worst is the value nearest its limit. The core and the
 regulator are simulated from their extracted layouts in every row, and the comparator and the
 kit's inverters from their schematics. signoff's own table marks the rows of `signoff/xosc.toml`
 "on the schematic", since those two cells have no layout (its notes say so), and the rows of the
-two analog configurations "on the layout". The last column gives the schematic's figure from the
-previous CI run (commit bd8c3e3), where extraction moved it.
+two analog configurations "on the layout". Every figure of the rows that the CI run of commit 830b739 also had is the same in both runs.
+The last column gives the schematic's figure from an earlier CI run (commit bd8c3e3), where
+extraction moved it.
 
 | row | limit | typical | worst | source | schematic, worst |
 |---|---|---|---|---|---|
@@ -156,8 +157,9 @@ The pulling figure is f_L = fs[1 + Cm/(2(C0 + CL))] with CL from Im Zc at the se
 The model's envelope shows no overshoot at any corner, as the transistor envelope run does.
 ff_n40C_1v98 is the one corner that settles on the regulator's upper cut, where I(A) is steep, and
 there the model is 3.1 % low. f_L lies about 20 ppm above the osc bench's CLK frequency, which is
-the 19 ppm that the osc bench's 0.15 ns steps take off. F comes mostly from the PMOS source and the
-ICORE mirror, and fc from the gain device's 1/f noise.
+the 19 ppm that the osc bench's 0.15 ns steps take off. At tt the ICORE diode (XMD), which the 1:10
+mirror copies into XO, gives about 40 % of the core's noise power at f0 and the three gain units
+about 38 % (`noise_parts.txt` of the run), and the gain units' 1/f noise sets fc.
 
 The planted fault `tests/faults/model_top_screen_swapped.patch` swaps the core's SCREEN and
 SCREEN_B pins at the top level, so the whole circuit runs in SCREEN mode with SCREEN low. The
@@ -191,13 +193,14 @@ fails, and never leaves an old pass or hangs the tester.
 | COUNT_MIN, COUNT_MAX | 1,576, 1,608 | band, 15.76-16.08 MHz; the bench crystal gives 1,592 |
 | COUNT_WIDTH | 12 | the CLK counter saturates at 4,095 |
 
-A part whose SCREEN-mode negative resistance exceeds Rm by less than about 4 ohm grows with a time
-constant 2Lm/(|Re Z| - Rm) of over 5 ms, and needs about nine of them to grow from noise to its
-SCREEN amplitude, so it fails. The wait thus sets the effective screen threshold just above Rm.
+CLK follows every crystal cycle once XI passes 20 mV (row cmp_screen), which a part reaches about
+7.4 growth time constants after it starts from the tank's thermal noise of about 12 uV. The 50 ms
+wait therefore passes a part whose SCREEN-mode time constant 2Lm/(|Re Z| - Rm) is at most about
+6.7 ms, that is, whose negative resistance with SCREEN high exceeds Rm by about 3 ohm or more.
 
-The testbench `benches/counter_tb.sv` runs 32 measurement cases against its own model of the
+The testbench `benches/counter_tb.sv` runs 27 measurement cases against its own model of the
 counter: good clocks at unrelated phases and several frequencies, a dead clock, a clock that stops
-mid-window, counts one step inside and outside the band at both ends, a chattering comparator, a
+mid-window, counts just inside and just outside the band at both ends, a chattering comparator, a
 saturated count, a restart after a pass, reset during a window, and, with the product's
 parameters, a pass followed by a dead clock. It checks the outputs for unknown bits at reset,
 before and after the first clocks. The planted fault `tests/faults/counter_gray_decode.patch`
@@ -306,11 +309,18 @@ the test command prints.
 | `signoff sim sweeps/xosc_sweeps.toml cmpchar --corner tt` | the comparator alone: duty at 250 mV and 20 mV, delays, hysteresis and current |
 
 CI (`.ci/run`) installs what it uses and runs `make test`. The run that the results come from took
-1,593 s on 8 cores (commit 830b739). The bench times in the table below come from the CI run before it
-(commit e0775a4, the same circuit and benches but for the reg_start_ibias CLK check), one ngspice
-thread each, while one more simulation shared the machine. Every bench stays under a third of its
-time-out (30 minutes for osc, osc_rm50, envelope and screen_settle). The envelope run (313-368 s)
-is over the architecture's budget of 5 CPU-minutes a corner, and osc (154-235 s) is within it.
+2,394 s on 8 cores (commit 1d16e5d), which is over the specification's aim of 30 minutes. Its spec
+check of `signoff/xosc.toml` took 1,783 s and its two planted faults 572 s, since signoff runs a
+fault's rows four corners at a time, so the model fault's five corners take two rounds of about
+250 s. The two analog configurations ran beside it and ended within its first 4 minutes. The
+project's envelope rows with crystals of Rm 50 and 120 ohm (ten runs of about 6.5 minutes) and the
+screen_settle rows take about 11 minutes of the 8 cores between them.
+
+The bench times in the table below are the wall times of each run in that CI run, one ngspice thread
+each, with all 8 cores busy. Every bench stays under a third of its time-out (30 minutes for osc,
+osc_rm50, envelope, screen_settle, model and counter_flow). The envelope run (359-421 s) is over the
+architecture's budget of 5 CPU-minutes a corner. osc took 160-386 s of wall time, over 300 s only
+in runs made while the analog configurations also ran, and the model (202-210 s) is within it.
 
 ## Testbenches
 
@@ -320,23 +330,23 @@ on each pin and 0.2 pF between them, a 10 uA IBIAS source with 10 Mohm and 1 pF,
 and an inv_4 input with 100 fF on CLK. Runs use trapezoidal integration with one thread, at most
 0.15 ns steps where a frequency is read and 0.5 ns where only an envelope is.
 
-| bench | kind | figures | CPU a run |
+| bench | kind | figures | time a run |
 |---|---|---|---|
-| zcore | .ac across XI-XO in place of the motional arm, at start-up bias, SCREEN low and high | rneg_ohm, screen_ratio, gm_ms, gm_gds | 2-3 s |
-| osc | command (`xosc/osc.py`): 18 us transients started at several motional currents, the XI envelope's growth rate from 8 us, its zero by false position, then a 14 us run there at 0.15 ns with edges read over its last 4 us | amp_mv, gate_mv, drive_uw, duty_pct, idd_ua, fclk_ppm, XO extremes, vds_margin_v | 154-235 s |
-| osc_rm50 | osc with a crystal of Rm 50 ohm (`--rm 50`) | as osc | 215 s |
-| envelope | the whole circuit from 200 mV, below the upper cut at every corner, 200 us at 0.5 ns; an exponential fit to the last 80 us gives the final value | overshoot_pct, hunting_cycles, final_gap_pct, settled_mv, tail_tau_us, loop_gain, phase_margin_deg | 313-368 s |
-| screen_settle | the whole circuit with SCREEN high from 200 mV, 110 us | icore_drift_pct, missing_edges | 204-217 s |
-| dcloop | command (`xosc/dcloop.py`): double injection at the DC loop's sense input, in a copy of the netlist | pm_deg, crossover_khz | 1-2 s |
-| reg_start | VDD ramp of 1 us and 100 us, IBIAS rising with it, then a released Lm current | t_start_us | 18-32 s |
-| reg_start_ibias | VDD steady, IBIAS at zero for 1 ms, then stepped, then a released Lm current; CLK checked by `xosc/edges_post.py` from 1 us after the release | t_start_us, missing_edges | 44-51 s |
-| cmp_start | comparator, its inverters and the regulator (for ENABLE) on a VDD ramp, 20 mV at XI | t_start_us | 10-85 s |
-| cmp_screen | the whole circuit with SCREEN high, started at 20 mV | missing_edges | 25-27 s |
-| off_current | the whole circuit with IBIAS at zero, 40 us from the operating point | idd_off_ua, clk_high | 2 s |
-| model | command (`xosc/model.py`): the block runs of the Model section, then two 18 us growth runs of the whole circuit | amp_err_pct, pn10k_dbc, pn1k_dbc, F_db, fc_khz, ql, t_start_us, t_start_screen_ms, overshoot_pct, fl_ppm | 167-176 s |
-| counter_tb | command (`xosc/counter_tb.py`): Icarus Verilog on `benches/counter_tb.sv`, once | failures, reset_unknown | 8-10 s |
-| counter_flow | command (`xosc/counter_flow.py`): the stock OpenROAD flow on two threads, then OpenSTA at four Liberty corners, once | violations, slack_slow_ns, slack_fast_ns, cells, area_um2 | 128-152 s |
-| pull | command (`xosc/pull.py`): the core alone, ICORE searched to Re Z = -Rm at fs, at 1.62/1.8/1.98 V and -40/27/125 C | pull_ppm, fl_nominal_ppm | 8 s |
+| zcore | .ac across XI-XO in place of the motional arm, at start-up bias, SCREEN low and high | rneg_ohm, screen_ratio, gm_ms, gm_gds | 5-7 s |
+| osc | command (`xosc/osc.py`): 18 us transients started at several motional currents, the XI envelope's growth rate from 8 us, its zero by false position, then a 14 us run there at 0.15 ns with edges read over its last 4 us | amp_mv, gate_mv, drive_uw, duty_pct, idd_ua, fclk_ppm, XO extremes, vds_margin_v | 160-386 s |
+| osc_rm50 | osc with a crystal of Rm 50 ohm (`--rm 50`) | as osc | 258 s |
+| envelope | the whole circuit from 200 mV, below the upper cut at every corner, 200 us at 0.5 ns; an exponential fit to the last 80 us gives the final value | overshoot_pct, hunting_cycles, final_gap_pct, settled_mv, tail_tau_us, loop_gain, phase_margin_deg | 359-421 s |
+| screen_settle | the whole circuit with SCREEN high from 200 mV, 110 us | icore_drift_pct, missing_edges | 227-257 s |
+| dcloop | command (`xosc/dcloop.py`): double injection at the DC loop's sense input, in a copy of the netlist | pm_deg, crossover_khz | 2 s |
+| reg_start | VDD ramp of 1 us and 100 us, IBIAS rising with it, then a released Lm current | t_start_us | 20-37 s |
+| reg_start_ibias | VDD steady, IBIAS at zero for 1 ms, then stepped, then a released Lm current; CLK checked by `xosc/edges_post.py` from 1 us after the release | t_start_us, missing_edges | 61-71 s |
+| cmp_start | comparator, its inverters and the regulator (for ENABLE) on a VDD ramp, 20 mV at XI | t_start_us | 12-122 s |
+| cmp_screen | the whole circuit with SCREEN high, started at 20 mV | missing_edges | 34-41 s |
+| off_current | the whole circuit with IBIAS at zero, 40 us from the operating point | idd_off_ua, clk_high | 2-3 s |
+| model | command (`xosc/model.py`): the block runs of the Model section, then two 18 us growth runs of the whole circuit | amp_err_pct, pn10k_dbc, pn1k_dbc, F_db, fc_khz, ql, t_start_us, t_start_screen_ms, overshoot_pct, fl_ppm | 202-210 s |
+| counter_tb | command (`xosc/counter_tb.py`): Icarus Verilog on `benches/counter_tb.sv`, once | failures, reset_unknown | 9 s |
+| counter_flow | command (`xosc/counter_flow.py`): the stock OpenROAD flow on two threads, then OpenSTA at four Liberty corners, once | violations, slack_slow_ns, slack_fast_ns, cells, area_um2 | 158 s |
+| pull | command (`xosc/pull.py`): the core alone, ICORE searched to Re Z = -Rm at fs, at 1.62/1.8/1.98 V and -40/27/125 C | pull_ppm, fl_nominal_ppm | 10-14 s |
 
 reg_start and reg_start_ibias judge ICORE against the start-up value of an operating point of the
 same deck at the final supply (within 10 %) and XO against 4/9 of VDD (within 50 mV), with XI still.
@@ -370,7 +380,7 @@ three attempts.
 
 The run starts at 200 mV, below the upper cut at every corner. The boost ends below that at three
 corners (92-205 mV), so there the run shows the envelope loop on the upper cut and the plateau
-only. Even at 200 us the run takes 313-368 s on a loaded CI machine, over the architecture's budget
+only. Even at 200 us the run takes 359-421 s on a loaded CI machine, over the architecture's budget
 of 5 CPU-minutes a corner, though under a third of its 30-minute time-out.
 
 The upper cut is a level of the rectified current, so its amplitude moves with n Ut like the
