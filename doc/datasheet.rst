@@ -217,7 +217,7 @@ ports and settings are given below.
      - Counting window N, 100 us at 10 MHz.
    * - COUNT_MIN, COUNT_MAX
      - 1,576, 1,608
-     - Band of the count, 15.76 to 16.08 MHz (plus or minus 1 %). The bench crystal gives 1,592.
+     - Band of the count, 15.76 to 16.08 MHz (plus or minus 1 %). A clock at the crystal's rate gives 1,592 in the counter's testbench.
    * - COUNT_WIDTH
      - 12
      - Width of the CLK counter, which saturates at 4,095.
@@ -249,8 +249,8 @@ The following limits are known in this release:
   crystal's own time constant 2 Lm/Rm, which is 200 us for the bench crystal. The row
   envelope_end is therefore unmet and listed as pending. The envelope shows no overshoot and no
   hunting at any corner (rows envelope and envelope_hunting).
-- The phase noise at 1 kHz offset misses its stretch goal of -135 dBc/Hz at every corner. The
-  model's flicker corner is 1.2 to 2.1 MHz, set by the gain device's 1/f noise, and it rules
+- The phase noise at 1 kHz offset misses its stretch goal of -135 dBc/Hz at every corner in the run
+  that the table names. The model's flicker corner there is 1.2 to 2.1 MHz, set by the gain device's 1/f noise, and it rules
   Leeson's equation at both 1 kHz and 10 kHz. Phase noise is an estimate from .noise, because
   ngspice has no periodic noise analysis.
 - The screen counter is timed with the kit's standard-cell Liberty, which stops at 100 C and at

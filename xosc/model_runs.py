@@ -7,22 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from xosc import measure, probes, spice
+from xosc import measure, osc, probes, spice
 
 F0 = measure.crystal_fs(spice.LM, spice.CM)
 CYCLE = 1.0 / F0
 WINDOW_CYCLES = 16
 RAMP_US = 0.2
 
-# The current drive stands in for the motional arm. Its amplitude is set from the peak XI
-# amplitude aimed at with Im = w (C1 + 2 C3) A, and the run reads back what XI really did.
-DRIVE_CAPACITANCE = 27e-12 + 2 * 5.5e-12
-OMEGA_DRIVE = 2 * math.pi * F0 * DRIVE_CAPACITANCE
-
-# loads of the blocks left out, as in the pull bench
-BLOCK_LOADS = """Cblocks_xi xi 0 0.45p
-Cblocks_xo xo 0 0.06p
-Cblocks_pins xi xo 0.01p"""
 
 # Gm runs: each step settles for its length less the last 16 cycles, which are read. After an
 # amplitude step the gain device's Gm is within 1 % in 1.5 us at tt, while XO's mean keeps moving.
@@ -102,7 +93,7 @@ Ibias vref ibias 0
 Rclk clk 0 1meg
 Iicore icore 0 {icore}
 Ricore icore 0 10meg
-{BLOCK_LOADS}"""
+{spice.BLOCK_LOADS}"""
 
 
 # whole circuit at rest
@@ -270,7 +261,9 @@ def transconductance_run(folder, mode, currents, amplitudes):
     for index, current in enumerate(currents):
         order = amplitudes if index % 2 == 0 else amplitudes[::-1]
         schedule += [(current, amplitude) for amplitude in order]
-    drive, ends = steps_pwl([1e3 * OMEGA_DRIVE * a for _, a in schedule], GM_FIRST_US, GM_STEP_US)
+    # The current drive stands in for the motional arm. It is set from the XI amplitude aimed at,
+    # as osc's starting current is, and the run reads back what XI really did.
+    drive, ends = steps_pwl([1e3 * osc.motional_current(a) for _, a in schedule], GM_FIRST_US, GM_STEP_US)
     icore, _ = steps_pwl([current for current, _ in schedule], GM_FIRST_US, GM_STEP_US)
     stop = ends[-1] * 1e6
     netlist = probed_netlist(folder)

@@ -36,9 +36,7 @@ Iicore icore 0 dc 10u
 Ricore icore 0 10meg
 
 * estimated loads of the blocks and wiring left out
-Cblocks_xi xi 0 0.45p
-Cblocks_xo xo 0 0.06p
-Cblocks_pins xi xo 0.01p
+{spice.BLOCK_LOADS}
 
 * test port in place of the motional arm
 Itest xo xi dc 0 ac 1

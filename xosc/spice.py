@@ -11,6 +11,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # bench crystal, as in benches/crystal.sp
 LM, CM, RM = 10e-3, 10e-15, 100.0
 
+# estimated pin loads of the blocks that a core-alone deck leaves out
+BLOCK_LOADS = """Cblocks_xi xi 0 0.45p
+Cblocks_xo xo 0 0.06p
+Cblocks_pins xi xo 0.01p"""
+
 
 class SimulationError(RuntimeError):
     pass

@@ -139,12 +139,14 @@ with no signal current in the gain device, and F and fc from .noise. F is the wh
 in series with Rm at f0 (the core's open-circuit noise across the pins plus 4kTRm) over 4kTRm, and
 fc is the offset where the 1/f part of that referred noise equals its white part. This is an
 estimate from .noise, because ngspice has no periodic noise analysis. The res_high_po resistors
-appear in the noise summary (`res_noise_pct`, 0.65-0.93 % of the pin noise), and the bench fails
+appear in the noise summary (`res_noise_pct`, 0.65-0.93 % of the pin noise in the CI run of commit 1d16e5d), and the bench fails
 if they do not.
 
 The envelope follows dA/dt = -(A / 2Lm)(Rm + Re Zc(A, I)), with ICORE following I(A) through the
 regulator's filter, from the tank's thermal amplitude sqrt(kT/C1) to 90 % of the settled value.
 The pulling figure is f_L = fs[1 + Cm/(2(C0 + CL))] with CL from Im Zc at the settled point.
+
+The table gives the model bench's figures in the CI run of commit 1d16e5d.
 
 | corner | model, mV | transistors, mV | error | F | fc | QL | 10 kHz | 1 kHz | start-up | SCREEN start-up | f_L |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -187,10 +189,10 @@ fails, and never leaves an old pass or hangs the tester.
 
 | parameter | default | meaning |
 |---|---|---|
-| WAIT_CYCLES | 500,000 | start-up wait, 50 ms, seven times the model's slowest SCREEN start-up (7.2 ms at ss_125C_1v62) |
+| WAIT_CYCLES | 500,000 | start-up wait, 50 ms, seven times the model's slowest SCREEN start-up (7.2 ms at ss_125C_1v62, CI run of commit 1d16e5d) |
 | SETTLE_CYCLES | 8 | from the release of the clear to the first sample |
 | WINDOW_CYCLES (N) | 1,000 | window, 100 us |
-| COUNT_MIN, COUNT_MAX | 1,576, 1,608 | band, 15.76-16.08 MHz; the bench crystal gives 1,592 |
+| COUNT_MIN, COUNT_MAX | 1,576, 1,608 | band, 15.76-16.08 MHz; the testbench's crystal-rate clock gives 1,592 |
 | COUNT_WIDTH | 12 | the CLK counter saturates at 4,095 |
 
 CLK follows every crystal cycle once XI passes 20 mV (row cmp_screen), which a part reaches about
@@ -212,7 +214,7 @@ of 0.1 ns, and a derate of 0.95 early and 1.05 late in its constraints. It then 
 design with its own parasitics one Liberty file at a time: slow is the worse of ss_100C_1v60 and
 ss_n40C_1v60, fast the worse of ff_n40C_1v95 and ff_100C_1v95. CLK is timed at 50 MHz, above the
 crystal's third overtone, and the Gray bus is bounded at 20 ns from CLK to the first synchroniser
-stage. The routed counter has 503 cells on 5,992 um2.
+stage. In the CI run of commit 1d16e5d the routed counter has 503 cells on 5,992 um2.
 
 ## Pins
 
@@ -417,7 +419,7 @@ XO rests at 4/9 of VDD, so at 1.62 V it sits at 0.67-0.68 V once settled (osc in
 under the 0.8 V of the plan. The
 gain device still keeps 0.17 V of VDS above VDSAT at its current peak there.
 
-The stretch row phase_noise_1k is missed at every corner (-110.9 to -113.5 dBc/Hz against
+The stretch row phase_noise_1k is missed at every corner in the CI run of commit 1d16e5d (-110.9 to -113.5 dBc/Hz against
 -135 dBc/Hz). The model puts the flicker corner at 1.2-2.1 MHz, set by the gain device's 1/f noise.
 Above the resonator's half-bandwidth f0/(2QL) of about 820 Hz, Leeson's 1/f term rules: at tt it
 adds 32 dB to the floor of -146.7 dBc/Hz at 1 kHz, and 22 dB at 10 kHz, where the row phase_noise
@@ -432,7 +434,7 @@ least certain one.
 The counter's flow uses the kit's sky130_fd_sc_hd Liberty, which stops at 100 C and at 1.60 and
 1.95 V. The slow corner is therefore ss at 1.60 V and -40 or 100 C, and the fast corner ff at
 1.95 V and -40 or 100 C, not the 1.62-1.98 V and 125 C of the oscillator. The counter's fast
-hold slack is 0.096 ns.
+hold slack is 0.096 ns in the CI run of commit 1d16e5d.
 
 ## Sign-off status
 
