@@ -7,7 +7,7 @@ DRAWN := xosc_core xosc_reg
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98 ff_125C_1v98
 
-.PHONY: test unit layout extracted png signoff pending run counter datasheet regsweep crossings rmsweep clean
+.PHONY: test unit layout extracted png signoff pending run counter datasheet regsweep crossings dcrange clean
 
 test: unit layout extracted signoff pending
 
@@ -87,7 +87,7 @@ regsweep:
 		echo "== $$corner"; \
 		signoff sim sweeps/xosc_sweeps.toml regsweep --corner $$corner > /dev/null || exit 1; \
 		echo "== $$corner" >> doc/results/regsweep.txt; \
-		grep -E '^(istart_ua|isettle_ua|athr_mv|ripple_db|i_[0-9]+mv_ua) ' build/signoff/xosc_sweeps.sim.regsweep/spec/regsweep/$$corner/run.log >> doc/results/regsweep.txt || exit 1; \
+		grep -E '^(istart_ua|a90_mv|a50_mv|ripple_db|i_[0-9]+mv_ua) ' build/signoff/xosc_sweeps.sim.regsweep/spec/regsweep/$$corner/run.log >> doc/results/regsweep.txt || exit 1; \
 	done
 
 crossings:
@@ -100,24 +100,18 @@ crossings:
 		for bench in zcore regsweep cmpchar; do \
 			echo "== $$bench $$corner" >> doc/results/crossings.txt; \
 			cat $$out/spec/$$bench/$$corner/run.log $$out/spec/$$bench/$$corner/post.log 2>/dev/null \
-				| grep -E '^[a-z][a-z0-9_]*_(ohm|ratio|ms|gds|v|ua|mv|ns|pct|db|gain) = ' >> doc/results/crossings.txt || { echo "no figures" >> doc/results/crossings.txt; failed=1; }; \
+				| grep -E '^[a-z][a-z0-9_]*_(ohm|ratio|ms|gds|v|ua|mv|ns|pct|db|gain) = ' | grep -vE '^(i|r)_[0-9]+mv_' >> doc/results/crossings.txt || { echo "no figures" >> doc/results/crossings.txt; failed=1; }; \
 		done; \
 	done; \
 	cat doc/results/crossings.txt; exit $$failed
 
-rmsweep:
+dcrange:
 	@mkdir -p doc/results
-	@config=$${SWEEPS:-sweeps/xosc_sweeps.toml}; corners=$$(echo $(CORNERS) | tr ' ' ','); \
-	echo "# make rmsweep: osc with the bench crystal's Rm at 50 and 150 ohm at the five corners (schematic)" > doc/results/rmsweep.txt; \
-	output=$$(signoff sim $$config osc_rm50 osc_rm150 --corner $$corners --samples 0 -j $${JOBS:-6} 2>&1) || { echo "$$output" | tail -20; exit 1; }; \
-	for rm in 50 150; do \
-		for corner in $(CORNERS); do \
-			figures=$$(echo "$$output" | grep -E "^osc_rm$$rm $$corner:" | grep -oE "(amp_mv|gate_mv|drive_uw|vds_margin_v|xo_min_v|xo_max_v)=[-+0-9.e]+" | tr '\n' ' '); \
-			[ -n "$$figures" ] || { echo "osc_rm$$rm $$corner: no figures"; echo "$$output" | tail -20; exit 1; }; \
-			echo "osc_rm$$rm $$corner: $$figures" >> doc/results/rmsweep.txt; \
-		done; \
-	done; \
-	cat doc/results/rmsweep.txt
+	@config=$${SWEEPS:-sweeps/xosc_sweeps.toml}; out=build/dcrange; corners=$$(echo $(CORNERS) | tr ' ' ','); \
+	echo "# make dcrange: the core alone, XO's rest level and the gain device's headroom against ICORE (schematic)" > doc/results/dcrange.txt; \
+	output=$$(signoff sim $$config dcrange --corner $$corners --samples 0 -j $${JOBS:-5} --out $$out 2>&1) || { echo "$$output" | tail -20; exit 1; }; \
+	echo "$$output" | grep -E '^dcrange ' >> doc/results/dcrange.txt || { echo "dcrange: no figures"; exit 1; }; \
+	cat doc/results/dcrange.txt
 
 clean:
 	rm -rf build spec

@@ -1,4 +1,4 @@
-xosc envelope from below the regulator threshold to settled
+xosc envelope from below the set point to settled
 .param rm=100
 .include cells/xosc_top.sp
 .include benches/fixture.sp
@@ -11,13 +11,14 @@ Ibias vref ibias 10u
 Rscreen screen 0 100
 
 * start Lm at 0.76 mA, about 200 mV peak on XI, from the operating point
-* This lies below the upper level of the regulator, where it starts to cut I_settle, at every corner.
 Istart xi xm1 pwl(0 0.76m 1n 0)
 
+* Only the envelope is read, so the step is the largest at which the crystal's known-answer decay
+* test still holds within 2 %. Trapezoidal steps keep the envelope and only lower the frequency.
 .control
 set num_threads=1
 save v(xi)
-tran 0.5n 200u 0 0.5n
+tran 2.5n 150u 0 2.5n
 wrdata envelope.txt v(xi)
 quit
 .endc

@@ -1,7 +1,7 @@
 xosc_reg start-up on a supply ramp
 .param rm=100
 .param tramp=1u
-.param ikick=1.1m
+.param ikick=1.71m
 .param tkick={tramp+150u}
 .csparam tkick={tkick}
 .csparam tfinal={tramp+140u}
@@ -26,8 +26,9 @@ Ibias vref ibias dc 10u pwl(0 0 {tramp} 10u)
 * screen off
 Rscreen screen 0 100
 
-* Lm current for about 300 mV on XI, released after the start-up window
+* Lm current for about 450 mV on XI, released after the start-up window
 * The source carries it from the operating point on, so the crystal holds it until the release.
+* The swing starts above the regulator's set point at every corner, since ICORE falls only near it.
 Istart xi xm1 pwl(0 {ikick} {tkick} {ikick} {tkick+1n} 0)
 
 xtop xi xo screen ibias clk vdd 0 xosc_top

@@ -2,7 +2,7 @@ xosc_reg start-up on an IBIAS step
 .param rm=100
 .param tstep=1m
 .param tedge=1u
-.param ikick=1.1m
+.param ikick=1.71m
 .param tkick={tstep+150u}
 .csparam tstep={tstep}
 .csparam tkick={tkick}
@@ -26,8 +26,9 @@ Rscreen screen 0 100
 
 xtop xi xo screen ibias clk vdd 0 xosc_top
 
-* Lm current for about 300 mV on XI, released after the start-up window
+* Lm current for about 450 mV on XI, released after the start-up window
 * The source carries it from the operating point on, so the crystal holds it until the release.
+* The swing starts above the regulator's set point at every corner, since ICORE falls only near it.
 Istart xi xm1 pwl(0 {ikick} {tkick} {ikick} {tkick+1n} 0)
 
 * time step after the release

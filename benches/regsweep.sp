@@ -21,58 +21,58 @@ xreg xi ibias icore enable vdd 0 xosc_reg
 
 .control
 set num_threads=1
-option method=trap
-
-* name the fingers of the settled-current mirror
-* Extraction renumbers the regulator's devices and splits them into fingers, so they are looked up
-* in the netlist of this run by their nets.
-shell python3 $ROOT/xosc/probes.py probes.ctl xreg xosc_reg mirror_id=XMo:id --netlist cells.spice --netlist run.sp
-source probes.ctl
-save i(vmeas) $mirror_id_vectors
+option method=trap reltol=1e-4
+save i(vmeas)
 
 * sweep the XI amplitude, 16 MHz ripple by demodulation over 16 cycles
-let npoints = 51
-let alist = vector(npoints)*10
+* The first point is the start current with no swing, the rest span the cut.
+let npoints = 32
+let alist = vector(npoints)*10 + 170
+let alist[0] = 0
 let ilist = vector(npoints)*0
 let rlist = vector(npoints)*0
-let slist = vector(npoints)*0
 let k = 0
 while k < npoints
   let av = alist[k]*1e-3
   alter @vsig[sin] = [ 0.8 $&av 15.915meg ]
-  tran 0.5n 12u 0 0.5n
-  meas tran iavg avg i(vmeas) from=9u to=12u
-  let mirror = $mirror_id
-  meas tran imirror avg mirror from=9u to=12u
+  tran 0.5n 8u 0 0.5n
+  meas tran iavg avg i(vmeas) from=6u to=8u
   let ysin = i(vmeas)*sin(2*pi*15.915e6*time)
   let ycos = i(vmeas)*cos(2*pi*15.915e6*time)
-  meas tran isin avg ysin from=10.99u to=11.99534u
-  meas tran icos avg ycos from=10.99u to=11.99534u
+  meas tran isin avg ysin from=6.99u to=7.99534u
+  meas tran icos avg ycos from=6.99u to=7.99534u
   let ilist[k] = iavg*1e6
-  let slist[k] = imirror*1e6
   let rlist[k] = 20*log10((2*sqrt(isin^2 + icos^2) + 1e-15)/abs(iavg + 1e-12))
   let amv = alist[k]
   let iua = ilist[k]
   echo i_{$&amv}mv_ua = $&iua
+  let rdb = rlist[k]
+  echo r_{$&amv}mv_db = $&rdb
   destroy all
   let k = k + 1
 end
 
-* start-up and settled currents, the amplitude where ICORE falls to I_settle
+* start current, and the amplitudes where the cut has taken 10 % and 50 % of it
 let istart = ilist[0]
-let isettle = mean(slist)
-let athr = 0
-let k = 1
+let a90 = 0
+let a50 = 0
+let k = 2
 while k < npoints
-  if ilist[k] <= isettle
-    let athr = alist[k-1] + (alist[k] - alist[k-1])*(ilist[k-1] - isettle)/(ilist[k-1] - ilist[k])
-    break
+  if a90 = 0
+    if ilist[k] <= 0.9*istart
+      let a90 = alist[k-1] + (alist[k] - alist[k-1])*(ilist[k-1] - 0.9*istart)/(ilist[k-1] - ilist[k])
+    end
+  end
+  if a50 = 0
+    if ilist[k] <= 0.5*istart
+      let a50 = alist[k-1] + (alist[k] - alist[k-1])*(ilist[k-1] - 0.5*istart)/(ilist[k-1] - ilist[k])
+    end
   end
   let k = k + 1
 end
 echo istart_ua = $&istart
-echo isettle_ua = $&isettle
-echo athr_mv = $&athr
+echo a90_mv = $&a90
+echo a50_mv = $&a50
 
 * ripple where the core still runs, since it is relative to a falling mean
 let ripple = -200

@@ -23,8 +23,10 @@ set num_threads=1
 shell python3 $ROOT/xosc/probes.py probes.ctl xtop.xcore xosc_core icore_id=XMD:id --netlist cells.spice --netlist run.sp
 source probes.ctl
 
+* Neither a frequency nor a duty is read, so the step is the largest at which the crystal's
+* known-answer decay test still holds within 2 %.
 save v(xi) v(clk) $icore_id_vectors
-tran 0.5n 110u 0 0.5n
+tran 2.5n 110u 0 2.5n
 wrdata edges.txt v(xi) v(clk)
 let icore = $icore_id
 wrdata icore.txt v(xi) icore

@@ -45,6 +45,7 @@ XCC7 gate XI sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCC8 gate XI sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XRF XI XO VSS sky130_fd_pr__res_high_po w=0.69 l=317.2 $ 150k
 XRB amp gate VSS sky130_fd_pr__res_high_po w=0.69 l=210.8 $ 100k, 100x the reactance of Cc at fs
+XCA amp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, 5.5k at fs against the 100k of Rb, keeps the gate swing off the amplifier output
 
 * XO sense filter
 XRS XO sense VSS sky130_fd_pr__res_high_po w=0.69 l=634.8 $ 300k, light load on XO

@@ -79,8 +79,9 @@ amplitude and the drive level all depend on the capacitance at the pins.
      - low in the application, driven high only on a tester
 
 The negative resistance limit of 300 ohm is three times the Rm of the bench crystal. A crystal with
-a higher Rm has less than three times the margin, and one with a much lower Rm settles at a larger
-amplitude (see Known limits).
+a higher Rm has less than three times the margin. The regulator holds the amplitude of crystals
+from 50 to 115 ohm within 10 % of each other at every corner (row spread, 3.9-9.6 % in the run that
+the table names, and the curve of amplitude against Rm).
 
 Characteristics
 ---------------
@@ -111,10 +112,20 @@ The plots are generated from the same run as the table.
    Settled XI amplitude and settled supply current against temperature, one point a corner. The
    dotted lines are the amplitude limits and the supply current limit, which applies at tt only.
 
+.. figure:: datasheet_regulation.png
+
+   Settled XI amplitude against the crystal's Rm at the five corners. The lines come from the model,
+   which settles crystals of 40 to 130 ohm on the core's Gm and the regulator's ICORE measured at
+   each corner. The points are the whole circuit on transistors: crystals of 50 and 115 ohm from
+   the regulation bench, and the bench crystal of 100 ohm from the osc bench. The dotted lines are
+   the amplitude limits. The flatter a line, the stiffer the regulation, because the amplitude
+   follows Rm to the power -1/(1 + L0), where L0 = (A/I) \|dI/dA\| is the regulator's relative
+   slope at the settled point.
+
 .. figure:: datasheet_startup.png
 
    Start-up at tt. The left panel is the XI envelope of the whole circuit on transistors, started
-   at about 200 mV, with the final value of an exponential fit to its last 80 us. The right panel
+   at about 200 mV, with the final value of an exponential fit to its tail. The right panel
    is the model's start-up with SCREEN low and high.
 
 .. figure:: datasheet_phase_noise.png
@@ -208,7 +219,8 @@ ports and settings are given below.
      - Meaning
    * - WAIT_CYCLES
      - 500,000
-     - Start-up wait, 50 ms at 10 MHz.
+     - Start-up wait, 50 ms at 10 MHz, about four times the model's slowest SCREEN start-up of the
+       bench crystal.
    * - SETTLE_CYCLES
      - 8
      - Reference cycles from the release of the CLK counter's clear to the first sample.
@@ -237,18 +249,23 @@ To screen a part, follow these steps:
 Start-up in SCREEN mode is much slower than in normal operation, because the crystal grows with
 little excess negative resistance, and the counter waits for it before it counts. CLK follows
 every crystal cycle in SCREEN mode from 20 mV on XI (row cmp_screen) and over 110 us from about
-200 mV (rows screen_settle and screen_settle_clock).
+200 mV (rows screen_settle and screen_settle_clock). The crystal starts from the thermal energy of
+its motional arm, about 0.22 to 0.28 uV peak on XI from -40 to 125 C, so it reaches 20 mV at most
+11.4 growth time constants after it starts. The 50 ms wait therefore passes a part whose
+SCREEN-mode time constant 2 Lm/(\|Re Z\| - Rm) is at most about 4.4 ms, that is, whose negative
+resistance with SCREEN high exceeds Rm by about 4.6 ohm or more.
 
 Known limits
 ------------
 
 The following limits are known in this release:
 
-- The start-up envelope does not settle within the 200 us transient run. Where the crystal settles
-  on the regulator's plateau, the last part of the envelope closes about as slowly as the
-  crystal's own time constant 2 Lm/Rm, which is 200 us for the bench crystal. The row
-  envelope_end is therefore unmet and listed as pending. The envelope shows no overshoot and no
-  hunting at any corner (rows envelope and envelope_hunting).
+- The set point spreads more over mismatch than the plan allowed: 283.6-321.3 mV over the eight
+  fixed-seed samples at tt (standard deviation 13.8 mV, 4.5 %, in the CI run of commit 2df139c that
+  the table names), against 3 % aimed at. The set point
+  sits low in its window so that the largest sample stays under the 80 uW drive level.
+- The drive level of 80 uW holds for the bench crystal. A crystal of Rm 115 ohm settles a few
+  percent lower but dissipates more, which no row holds.
 - The phase noise at 1 kHz offset misses its stretch goal of -135 dBc/Hz at every corner in the run
   that the table names. The model's flicker corner there is 1.2 to 2.1 MHz, set by the gain device's 1/f noise, and it rules
   Leeson's equation at both 1 kHz and 10 kHz. Phase noise is an estimate from .noise, because
@@ -256,10 +273,8 @@ The following limits are known in this release:
 - The screen counter is timed with the kit's standard-cell Liberty, which stops at 100 C and at
   1.60 and 1.95 V.
 - The comparator has no layout. Its figures come from its schematic with estimated wire loads.
-- Crystals other than the bench crystal were run at the five corners outside CI, on the schematic
-  (``make rmsweep``). With Rm 50 ohm the drive level stays under 80 uW, but at ss_125C_1v62 the
-  gain device leaves saturation at its current peak and XO falls to 14 mV. With Rm 150 ohm the
-  crystal settles below 250 mV at four corners and the start-up margin is under three times Rm.
+- Crystals of Rm 50 and 115 ohm are held at every corner by the regulation bench, and the model's
+  curve covers 40 to 130 ohm. Crystals outside that range are not simulated.
 - With IBIAS at zero right after a supply ramp, the core leaves its bias loop slowly. In a 2 ms
   transient at ff_125C_1v98 run outside CI, the supply current was 1.06 uA 10 us after the ramp
   and fell to 0.07 uA by 2 ms. The row off_current reads the static current.

@@ -57,8 +57,120 @@ Coupling capacitor turned the wrong way
    capacitance, which the kit's model leaves out, divides the signal. The capacitors are turned so
    that the bottom plate sits on XI, whose wire-load estimate carries it.
 
+DC loop output dragged by the gate swing
+   With a strong crystal the cut takes ICORE down to about 10 uA, and XO's mean fell to about
+   0.43 V. The error amplifier's output (amp) had only junction capacitance, so through Rb it
+   followed most of the gate swing (-0.07 to +0.65 V at tt with ICORE at 8 uA and about 430 mV on
+   XI). Below 0 V, XMO4 conducted backwards, and the rectified current outweighed the amplifier's
+   own output current, which scales with ICORE through XMB1. XCA (1.8 pF, 5.5 kohm at fs against
+   Rb's 100 kohm) now holds amp still. The worst XO error over ICORE from 49 down to 6 uA fell from
+   -347 mV to -24 mV in the core-alone sweep (``make dcrange``), at a cost of about 1 % of rneg and
+   5-9 degrees of the DC loop's margin.
+
+Development drive of the core-alone sweep
+   The first core-alone sweeps drove XI through series capacitors (1 nF and 200 pF), which put the
+   DC loop into a slow ringing mode that belonged to the fixture, and a series resonator in their
+   place oscillated by itself above about 16 uA. The sweep now drives the core through a low-Q
+   crystal whose Rm follows ICORE. An ``alter`` of the ICORE source was silently ignored and ran a
+   whole sweep at 8 uA, so ICORE now comes from a controlled source on a PWL level.
+
+XO's mean at the default tolerance
+   In the core-alone sweep, XO's mean read about 30 mV low at ngspice's default reltol, because the
+   gate node balances nanoamperes against 0.3 mA of 16 MHz current in Cc. The sweep sets
+   reltol = 1e-5 as a deck option, since ``reset`` drops options set inside .control.
+
 Regulator
 ---------
+
+The entries below come first from the regulator on its slope, which is in the cells now, then from
+the first regulator, whose plateau it replaced.
+
+Set point on a plateau
+   The first regulator dropped the core to a fixed I_settle once the swing neared its level, so the
+   class-C limit at that current set the amplitude, and the amplitude scaled with 1/Rm (241.9 mV
+   with a crystal of Rm 125 ohm at tt, 451.9 mV with Rm 50 ohm at ss_125C_1v62, the drain
+   clipping). The start current is now held until the cut, and the cut takes thirty times the
+   excess of five times the rectified average over a temperature-compensated threshold, so the
+   crystal settles on a slope. The envelope runs of the CI run of commit 2df139c read a loop gain
+   of 5.5 (ff_125C_1v98, Rm 115 ohm) to 112 (ss_n40C_1v62, Rm 50 ohm) from the tail.
+
+Node name shared with the enable detector
+   The VGS/R loop's first netlist named its high-impedance node D, which the IBIAS detector
+   already used. The two circuits joined, the loop sat at zero and the start current came out at
+   1.9 uA at tt. The loop's nodes are now VD, VX and VB.
+
+Rectified current that rose with the supply
+   The first cut moved 6.5 % in amplitude from 1.62 to 1.98 V at tt (366 to 343 mV in the
+   regulator sweep), so the slow corners at 1.62 V settled above the fast ones at 1.98 V. XM1's
+   drain sits on the averaging diode at VDD minus one VSG, while XM2 was a diode at 0.46 V, and the
+   weak-inversion output conductance of nfet_01v8 is 0.18, 0.11 and 0.09 per volt at L = 2, 4 and
+   8 um, so a longer pair did not cure it. XM2 is now held at I_r by a servo with its drain on a
+   replica of the averaging diode, and the threshold is compared on an NMOS diode node (M), so that
+   every sink keeps the VDS of its own reference. XM1 and XM2 now carry equal currents at rest
+   within 0.1 % at both supplies.
+
+Threshold that followed n Ut
+   With VGS/R alone as the threshold, the hot corners settled 6-8 % above the cold ones. Half of
+   I_r is now taken back out of the threshold's diode (XMts), which steepens its fall with
+   temperature. Taking all of I_r out moved ff_125C_1v98 12 % below tt in the regulator sweep.
+
+Weak crystal below the cut at slow and cold
+   A start current of 10 Ip gave 26.3 uA at ss_n40C_1v62, where a crystal of Rm 115 ohm needs
+   about 27 uA at the set point, so it settled by the class-C limit under the cut. Half IBIAS and
+   half PTAT lifted the slow cold corner but raised screen_ratio at ff_n40C_1v98 to 0.4175. About
+   60 % IBIAS and 40 % PTAT gives 30-42 uA over the corners and 0.414 at ff_n40C_1v98 (zcore on the
+   schematic).
+
+Slow approach to the set point
+   From 200 mV the envelope grew at only 0.8-0.9 mV/us, since the class-C Gm at the start current
+   falls as 1/A, and a crystal of Rm 115 ohm reached the set point after about 150 us at tt and
+   ss_n40C_1v62, the whole length of the envelope run. Twenty times the rectified excess
+   (I_rect - I_r) is now added to ICORE as the swing grows. Five and ten times were tried first and
+   left ss_n40C_1v62 with Rm 115 ohm unsettled at 150 us (7.2 % and 28.3 % from the fitted end).
+
+Envelope ringing at the slow cold corner
+   With the cut at sixty times the excess, the envelope loop gain reached 45-50 at ss_n40C_1v62
+   and the envelope hunted twice with a 30 us period after 2.3 % of overshoot, because the DC loop
+   and the XI bias add their own lag near 30 kHz. Thirty times keeps the crossover at 4-28 kHz with
+   no hunting. Twenty times left ff_125C_1v98 2.1 % short at 150 us.
+
+VGS/R loop ringing
+   With 1 pF on VD, a current step into VX rang with 28 % undershoot. XCv is now 1.8 pF, and the
+   undershoot is 10-12 % at tt, ss_n40C_1v62 and ff_125C_1v98.
+
+Regulator sweep at the default tolerance
+   Alone, with a sine drive and regular steps, the regulator's rectifier gate (biased through
+   275 kohm) kept a steady error current at ngspice's default reltol, and the cut came out about
+   15 mV low (13.5 uA against 22.7 uA of ICORE at 299 mV, ff_125C_1v98). The regulator sweep and
+   the model's regulator runs now use reltol = 1e-4. The whole circuit reads the same at both.
+
+Mismatch of small mirrors
+   The first cut with unit mirrors of 2/1 (PMOS) and 2/2 (NMOS) spread the settled amplitude over
+   285.5-353.8 mV across the eight mismatch samples at tt (standard deviation 27.2 mV), and the
+   drive level reached 87.4 uW. An operating-point run over the samples showed the threshold's
+   ratio to I_r moving by 19 %, most of it from I_r's single PTAT unit (8 %) and the servo's mirrors
+   (10 %). The PTAT, averaging and servo mirrors now use units of 4/2, the VGS/R mirror 8/4 and the
+   NMOS threshold and servo mirrors 4/4, which halved the spread (13.8 mV in the CI run). The set
+   point was then lowered by XCa so that the largest sample stays under 80 uW.
+
+VGS/R loop running without IBIAS
+   With IBIAS at zero the PTAT pair is held off, but its PMOS gate line rests one subthreshold VSG
+   under VDD, so XMvl still fed a leakage current into VD, which nothing else pulled down. The VGS/R
+   loop then started by itself and the whole circuit drew 1.2-2.7 uA (row off_current, first CI
+   run of this regulator). XMvhold now clamps VD from the IBIAS detector, as XMhold clamps NG, and
+   the regulator alone draws 30 nA at ff_125C_1v98.
+
+Set point across the MIM corner
+   At the crossing ff_n40C_1v98 with R and C high, outside CI, the bench crystal settled at
+   259.9 mV with 245.1 mV on the gate. XM1's gate capacitance, about 0.35-0.43 pF by the set point's
+   response to XCa, is some 40 % of the divider XCx, XCa and gate, and it does not follow the MIM
+   corner. A regulator sweep of that corner with only C high moved the cut 10 % down, with only R
+   high 3.5 %. Doubling XCx (17 um) and sizing XCa for the same set point halved the C effect (4.9 %)
+   in a regulator sweep, but moved tt 5 % up, where the largest mismatch sample would reach about
+   80 uW. It was not taken, and the case is listed as pending.
+
+First regulator
+~~~~~~~~~~~~~~~
 
 Relay hunting
    The first regulator integrated the rectified current against a 2.5 uA reference on a capacitor
@@ -213,6 +325,37 @@ Development decks rejected the kit's models
    ngspice with its own start-up file (``ngbehavior=hsa`` and no model check). Development runs
    now go through ``signoff sim`` with a configuration of their own.
 
+Envelope rows that could not fail
+   The envelope post reported max(0, peak - fitted final), so a run still rising at its end read
+   0 % overshoot. Overshoot and hunting are now read only from a run that ends within 2 % of its
+   fitted final value. A fixed 80 us tail window also read a slow creep of a settled envelope as
+   the loop's time constant (78 us against 5 us); the fit now starts at the last point more than
+   5 % from the end.
+
+Hunting read from single cycle peaks
+   At ff_n40C_1v98 and 2.5 ns steps, single cycle peaks scatter by about 2 %, and the first CI run
+   of this regulator counted one envelope turn at Rm 50 and 100 ohm where the smoothed envelope
+   moved by less than 1 mV after arrival. Overshoot is now read from the smoothed envelope, and
+   hunting counts swings across a 1 % band round the settled value after the envelope first comes
+   within half of it.
+
+Settled-point search on a steep cut
+   osc's search stopped at a 50 mV bracket, which on the steep cut left the zero up to 5 mV off
+   (299.6 against 304.5 mV at Rm 50 ohm). It now narrows to 20 mV in at most six runs, and starts
+   each run from the earlier runs' ratio of start to measured amplitude. A growth window of
+   6-14 us was tried to shorten the runs and biased the rate positive (about 1 % of amplitude), so
+   the window stays at 8-18 us.
+
+Fundamental taken with a trend
+   The model's Gm runs removed a straight line before reading the sine, which takes up to
+   24/(2 pi n)^2 of the amplitude depending on phase (0.95 % over 8 cycles). The line and the sine
+   are now fitted together, and a unit test fails on the old code.
+
+CPU-time report that did not parse
+   The first CPU-time report of ``.ci/run`` broke, because its awk program used ``system`` as a
+   variable, which is a reserved word in awk. The variable is renamed, and the report fails CI when
+   the time cannot be read.
+
 Layout
 ------
 
@@ -307,6 +450,20 @@ Missed CLK edge after the IBIAS start
    after the one 5.4 ns past x0 (the step there is 0.4-1.7 ns). The deck now writes XI and CLK,
    and ``xosc.edges_post`` checks the cycles from 1 us after the release, as in cmp_screen and
    screen_settle. It gives 0 missed cycles at ff_n40C_1v98 and tt.
+
+VX shorted to VSS in the redrawn regulator
+   The first extraction of the redrawn regulator merged VX into VSS. The resistor ring's VSS tie ran
+   on metal2 0.29 um under the track that takes XRv's end to the VX trunk. The tie now runs under
+   XRp.
+
+Dummy pads too close on a short switch
+   The new end dummy of the core's l = 0.15 um switch row had both diffusions on one net, and their
+   two metal1 pads sat 0.12 um apart (met1.2). ``mosrow`` now joins the pads of a device whose
+   diffusions share a net, which also adds bars to the existing NMOS dummies.
+
+MIM unit over the generator's limit, again
+   XCA was sized at 2 pF, a 31.6 um unit, which the kit's generator cannot draw. It is one 30 um
+   unit of 1.8 pF, in the schematic as well.
 
 Model
 -----

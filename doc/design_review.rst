@@ -6,7 +6,8 @@ requirements and the plan. Each finding below was worked through a concrete fail
 plan was fixed before the blocks were sized. A second set of cases came from a later reading of
 the plan and the specification (numbered R2-1 to R2-3), and a third from a review of the first
 circuit's netlists and benches, with two runs of the whole circuit (R3-1 to R3-10). The layout risks
-were reviewed before the core and the regulator were drawn (L-1 to L-4). The last column
+were reviewed before the core and the regulator were drawn (L-1 to L-4). A review of the first
+release, with the drawn blocks, the model and the counter, gave R4-1 to R4-7. The last column
 names the test or run that covers each case. A run named "signoff run" is the whole sign-off of ``signoff/xosc.toml`` at its
 five corners.
 
@@ -28,20 +29,19 @@ five corners.
      - The osc bench prints XO's extremes and mean and the gain device's VDS - VDSAT at the
        current peak (``xo_min_v``, ``xo_max_v``, ``vds_margin_v``) at every corner, including
        ff_125C_1v98 and ss_n40C_1v62. In the CI run that the README names, the margin is at least
-       0.17 V (ss_125C_1v62) and XO stays within 0.23-1.20 V. The dcloop bench gives the row
+       0.16 V (ss_125C_1v62, row headroom) and XO stays within 0.24-1.22 V. The dcloop bench gives the row
        dc_loop.
    * - 2
      - A set point made of IBIAS across res_high_po spreads 1.40x and a plain n Ut threshold 1.71x,
        against a 1.33x window between 250 mV and the 80 uW drive cap.
      - serious
-     - The regulator drops the core to a mirror of IBIAS once the swing is near, and the class-C
-       limit of the core at that current sets the amplitude. The rectifier only removes the boost and,
-       past an upper level, cuts the settled current (R3-1, R3-6).
+     - The set point is the rectifier's n Ut term balanced by a VGS/R threshold less half of the
+       PTAT reference, with both resistors made of one bar size, and the crystal settles on a steep
+       cut (R4-1). The first fix, a plateau at a mirror of IBIAS, is described under R4-1.
      - ``make regsweep`` sweeps the regulator alone at the five corners (recorded in
-       ``doc/results/regsweep.txt``): the plateau stays within 24.3-25.0 uA, while the end of the
-       boost moves over 92-327 mV and the start-up current over 26.7-49.0 uA. Rows amplitude
-       and drive_level at every corner, with eight mismatch samples for amplitude and for the
-       drive level (R2-3).
+       ``doc/results/regsweep.txt``). Rows amplitude and drive_level at every corner, with eight
+       mismatch samples for amplitude and for the drive level (R2-3), and the regulation bench's
+       rows at Rm 50 and 115 ohm.
    * - 3
      - Trapezoidal integration lowers the crystal's frequency by (w h)^2/12, so a 2 ns step reads
        the clock about 3,400 ppm low.
@@ -59,7 +59,7 @@ five corners.
        temperature.
      - The zcore bench at the five corners (rows rneg and screen_ratio) prints the gain device's
        gm and gm/gds (83.2-91.7 at the corners on the extracted core in the CI run that the README
-       names, 80.7-86.9 on the schematic).
+       names).
    * - 5
      - A dead crystal after a passing window leaves a stale pass in the counter, or hangs the
        tester.
@@ -129,14 +129,12 @@ five corners.
        switched the boost, so the envelope loop had no stable point on the step. With SCREEN high
        and a crystal of Rm 85 ohm at ff_125C_1v98, ICORE switched every 40-50 us.
      - serious
-     - The rectified current is averaged in a capacitor-loaded diode and subtracted from the boost
-       and, past an upper level, from the settled current, so ICORE falls continuously with the XI
-       amplitude and nothing integrates.
+     - The rectified current is averaged in a capacitor-loaded diode, and ICORE follows it through a
+       continuous cut past a threshold (R4-1), so nothing integrates.
      - The project's rows screen_settle and screen_settle_clock (SCREEN high from 200 mV, every
-       corner), envelope_slope and envelope_slope_hunting (crystals of Rm 50 and 120 ohm, every
-       corner). The envelope loop's margin at the five corners is recorded in
-       ``doc/results/envelope_loop.txt``. The Rm 85 ohm case was run once with the screen_settle
-       deck at ff_125C_1v98, outside CI, and settled with 0.15 % of ICORE drift.
+       corner), and the envelope rows at Rm 50, 100 and 115 ohm (envelope, envelope_rm50_115,
+       envelope_hunting, envelope_hunting_rm50_115), every corner. The envelope loop's margin at
+       the five corners is recorded in ``doc/results/envelope_loop.txt``.
    * - R3-2
      - Ten res_high_po used widths of 0.5 or 1 um, which the kit cannot draw, so no layout could
        match them.
@@ -147,7 +145,7 @@ five corners.
        corners (rows rneg, screen_ratio, dc_loop).
    * - R3-3
      - reg_start and reg_start_ibias judged ICORE and XO against their own final values, so a
-       regulator without its boost passed at ss_n40C_1v62.
+       regulator without its start current passed at ss_n40C_1v62.
      - serious
      - ICORE is judged against the start-up value of an operating point at the final supply, XO
        against 4/9 of VDD, with no swing allowed, and ICORE must fall once XI swings.
@@ -170,15 +168,17 @@ five corners.
      - The amplitude was set by the current, so a crystal of Rm 50 ohm settled at 545 mV and
        106.6 uW at tt, with the gain device out of saturation.
      - serious
-     - The regulator's upper cut lowers ICORE past an upper level of the rectified current.
-     - The project's row drive_level_rm50 (tt). ``make rmsweep`` records Rm 50 and 150 ohm at the
-       five corners in ``doc/results/rmsweep.txt``.
+     - The regulator's cut lowers ICORE past its threshold, down to zero.
+     - The regulation bench's rows drive_rm50, amplitude_rm50, gate_amplitude_rm50 and
+       headroom_rm50 at every corner.
    * - R3-7
      - In a fresh clone, CI ended SIGNOFF FAIL because four 600 us envelope runs passed their
        30-minute time-out on a loaded machine, and osc took about 8 CPU-minutes a run.
      - serious
-     - osc narrows its search and reads edges over fewer cycles (187-274 s a run). The envelope
-       run lasts 200 us at 0.5 ns, and at 334-419 s it stays over the 5 CPU-minute budget.
+     - osc narrows its search and reads edges over fewer cycles. Envelope-only runs use 2.5 ns, at
+       which the crystal's decay test still passes, and the envelope run lasts 150 us (107-153 s a
+       run). CI prints its CPU time and fails past 210 CPU-minutes (166.1 in the CI run that the
+       README names).
      - The CI wall time and each bench's time in the README.
    * - R3-8
      - Comments claimed that XMPULL draws under 1 uA and that the MIM bottom plates sit on the
@@ -206,7 +206,7 @@ five corners.
      - serious
      - XI and XO trunks at the two ends of the core's wiring channel, with the XO wiring short.
      - Extraction gives 0.13 fF between the pins in the core. screen_ratio on the extracted core
-       is 0.373-0.408 in both configurations in the CI run that the README names.
+       is 0.371-0.412 in both configurations in the CI run that the README names.
    * - L-2
      - rneg rests on Cc and on the gain device. Wiring on the gate and on XI, and the MIM bottom
        plates on XI, could lower it below 300 ohm at ss_125C_1v62, where the schematic gave
@@ -214,7 +214,7 @@ five corners.
      - serious
      - Cc's bottom plates on XI, the gain units in one row next to the Cc array.
      - rneg in ``signoff/xosc_core.toml`` on Magic's own netlist and in ``signoff/xosc.toml``:
-       348.8-436.0 ohm in the CI run that the README names.
+       337.0-436.0 ohm in the CI run that the README names.
    * - L-3
      - The architecture's pin budget (at most 1.5 pF on-chip on each pin and 0.3 pF between them)
        could be used up by Cc's 5,000 um2 of bottom plate and the wiring.
@@ -223,10 +223,68 @@ five corners.
      - The extracted core has 102 fF from XI to VSS, the regulator 4.6 fF, and XO 32 fF to VSS
        with about 220 fF to the core's own nets (``signoff extract``, README "Layout").
    * - L-4
-     - The regulator's set points rest on the rectifier pair and on the PTAT ratio K = 8. A
-       gradient across unmatched devices moves the boost's end and the upper cut.
+     - The regulator's set point rests on the rectifier pair, on the PTAT ratio K = 8 and, since the
+       redraw, on the ratio of XRv to XRp and on the threshold's mirrors. A gradient across unmatched
+       devices moves the cut.
      - serious
      - The rectifier pair in ABBA order four times with dummies, XMn1 as a 2 x 2 block at the
-       centre of XMn2's units, and every mirror from equal units round a common centre.
+       centre of XMn2's units, XRv as thirteen bars of XRp's size beside it, and every mirror from
+       equal units round a common centre.
      - reg_start on the extracted regulator at every corner (``signoff/xosc_reg.toml``), every
        whole-circuit row on it, and LVS, which the planted strap fault fails.
+   * - R4-1
+     - The regulator did not set the amplitude: the bench crystal settled on the I_settle plateau,
+       where the amplitude scales with 1/Rm (241.9 mV with Rm 125 ohm at tt, both amplitude rows
+       failing; 451.9 mV with Rm 50 ohm at ss_125C_1v62 with the drain clipping).
+     - serious
+     - No plateau. The start current holds until a temperature-compensated threshold, then a cut of
+       thirty times the excess takes ICORE down, so the crystal settles on the slope.
+     - The regulation bench at every corner (rows amplitude_rm50, amplitude_rm115,
+       gate_amplitude_rm50, gate_amplitude_rm115, headroom_rm50, headroom_rm115, drive_rm50 and
+       spread), and the envelope rows envelope_tau and envelope_tau_rm50_115, whose fitted time
+       constant gives the loop gain, in the signoff run that the README names.
+   * - R4-2
+     - With a strong crystal the cut drops ICORE far below I_settle, and the DC loop lets XO's mean
+       fall to about 0.43 V, so the drain clips.
+     - serious
+     - The error amplifier's output (amp) followed the gate swing through Rb and was rectified by
+       XMO4 below 0 V. XCA (1.8 pF) holds amp still at fs.
+     - ``make dcrange`` (the core alone, ICORE from 49 down to 6 uA with about 300 and 450 mV on
+       XI) records XO's rest level and the headroom at the five corners; rows headroom,
+       headroom_rm50 and headroom_rm115 at every corner.
+   * - R4-3
+     - envelope_post reported max(0, peak - fitted final), so a run still rising at its end read
+       0 % overshoot and passed.
+     - serious
+     - Overshoot and hunting are printed only from a run that ends within 2 % of its fitted final
+       value, so their rows fail on an unsettled run.
+     - Unit tests ``test_still_rising_record_reads_no_overshoot_or_hunting`` and
+       ``test_linear_ramp_reads_no_overshoot_or_hunting``; rows envelope_end and
+       envelope_end_rm50_115.
+   * - R4-4
+     - phase_margin returned 270 degrees for an inverted loop, so an operating point on the unstable
+       balance of a positive-feedback loop passed dc_loop.
+     - serious
+     - phase_margin raises MeasureError unless Re T is positive at the lowest frequency.
+     - Unit test ``test_phase_margin_refuses_swapped_sign``, which expects the error.
+   * - R4-5
+     - The model started the envelope from sqrt(kT/C1) on the pin, 52 times the motional arm's own
+       thermal amplitude, so its start-up times were about 1.4x short.
+     - serious
+     - The envelope starts from the peak motional current sqrt(2kT/Lm) mapped to XI. The start-up
+       times, the counter's wait and the screen threshold are restated from it.
+     - Known-answer test in ``tests/test_model.py`` (0.2395 uV at 300 K); the model's start-up
+       figures in the README.
+   * - R4-6
+     - After a 1 us supply ramp with IBIAS at zero, the IP draws 1.06 uA at 10 us and 0.93 uA up
+       to 300 us, while off_current reads the static current.
+     - minor
+     - None. A standby figure is the static current, and the slow decay after power-up is written
+       down as a known limit.
+     - README, known limits.
+   * - R4-7
+     - The PMOS source rows of the core had no end dummies, so in SCREEN mode unit 1 sits one finger
+       pitch off the ICORE diode's centroid.
+     - minor
+     - End dummies on the switch, source and cascode rows.
+     - screen_ratio on the extracted core in ``signoff/xosc_core.toml``.

@@ -137,6 +137,14 @@ proc mosrow {y units {gap 1.0}} {
             dict set reach $net [expr {$cxk + 0.3}]
         }
 
+        # Join the pads of a device with both diffusions on one net
+        # At l 0.15 its two via1 pads on one track sit 0.12 um apart, under the metal1 spacing.
+        if {$even eq $odd} {
+            set ty [expr {$y + 0.6 + 0.6 * [lsearch $below $even]}]
+            set edge [expr {$nf * $step / 2.0 + 0.16}]
+            rect metal1 [expr {$cx - $edge}] [expr {$ty - 0.16}] [expr {$cx + $edge}] [expr {$ty + 0.16}]
+        }
+
         set gy [expr {$bottom + $w}]
         set half [expr {$nf * $step / 2.0 - 0.05}]
         rect metal1 [expr {$cx - $half}] [expr {$gy + 0.16}] \
@@ -338,18 +346,20 @@ rect metal4 [expr {$trunk(XI) - 0.2}] [expr {$by1 - 1.5}] [expr {$bx1 + 54.92}] 
 via3 $trunk(XI) [expr {$by1 - 1.25}]
 land XI [expr {$by1 - 1.25}]
 
-# Sense and reference filter capacitors, bottom plates on VSS
+# Sense, reference and amplifier output capacitors, bottom plates on VSS
+# The generator puts the bottom plate's metal4 strap 1.36 um right of the top plate.
 set xc [expr {$bx2 + 4.0}]
 set level 2.0
-foreach {name net} {XCS sense XCR vref} {
-    lassign [place $xc $by1 sky130_fd_pr__cap_mim_m3_1 $name w 15.8 l 15.8] cx1 cy1 cx2 cy2
+foreach {name net side} {XCS sense 15.8 XCR vref 15.8 XCA amp 30} {
+    lassign [place $xc $by1 sky130_fd_pr__cap_mim_m3_1 $name w $side l $side] cx1 cy1 cx2 cy2
     rect metal4 [expr {$cx1 + 1.0}] [expr {$cy2 - 1.0}] \
         [expr {$cx1 + 1.6}] [expr {$by2 + $level + 0.5}]
     rect metal4 [expr {$trunk($net) - 0.2}] [expr {$by2 + $level}] \
         [expr {$cx1 + 1.6}] [expr {$by2 + $level + 0.5}]
     via3 $trunk($net) [expr {$by2 + $level + 0.25}]
     land $net [expr {$by2 + $level + 0.25}]
-    rect metal4 [expr {$cx1 + 17.16}] [expr {$by1 - 2.5}] [expr {$cx1 + 17.64}] [expr {$cy1 + 1.0}]
+    rect metal4 [expr {$cx1 + $side + 1.36}] [expr {$by1 - 2.5}] \
+        [expr {$cx1 + $side + 1.84}] [expr {$cy1 + 1.0}]
     set level [expr {$level + 1.0}]
     set xc [expr {$cx2 + 4.0}]
 }
@@ -424,15 +434,20 @@ set y [group n $y [list $units]]
 # Every finger is a unit of its own. Each of the ten groups holds one finger of each source
 # unit, and the three diode fingers sit after groups 2, 5 and 8, so the 1:10 ratio is set by
 # finger count around a common centre. Switches and cascodes repeat the same order in the rows
-# below and above.
-set order {1 2 3 1 2 3 D 1 2 3 1 2 3 1 2 3 D 1 2 3 1 2 3 1 2 3 D 1 2 3 1 2 3}
+# below and above. A dummy at each end of the three rows, with gate and diffusions on VDD,
+# gives the outer fingers the same neighbours as the inner ones.
+set order {E 1 2 3 1 2 3 D 1 2 3 1 2 3 1 2 3 D 1 2 3 1 2 3 1 2 3 D 1 2 3 1 2 3 E}
 set switches {}
 set sources {}
 set cascodes {}
 set count 0
 foreach k $order {
     incr count
-    if {$k eq "D"} {
+    if {$k eq "E"} {
+        lappend switches [list XMEW_$count pfet 5 0.15 1 VDD VDD VDD]
+        lappend sources [list XMES_$count pfet 16 1 1 VDD VDD VDD]
+        lappend cascodes [list XMEC_$count pfet 16 0.5 1 VDD VDD VDD]
+    } elseif {$k eq "D"} {
         lappend switches [list XMWD_$count pfet 5 0.15 1 VSS VDD xd0]
         lappend sources [list XMD_$count pfet 16 1 1 ICORE xd0 xd1]
         lappend cascodes [list XMDC_$count pfet 16 0.5 1 pcas xd1 ICORE]

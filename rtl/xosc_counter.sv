@@ -1,7 +1,7 @@
 // Screen counter
 
 module xosc_counter #(
-    // 50 ms at 10 MHz, seven times the model's slowest SCREEN start-up of the bench crystal
+    // 50 ms at 10 MHz, about four times the model's slowest SCREEN start-up of the bench crystal
     parameter int WAIT_CYCLES   = 500_000,
     parameter int SETTLE_CYCLES = 8,
     parameter int WINDOW_CYCLES = 1_000,

@@ -57,6 +57,10 @@ def write_plot_inputs(run, garble_noise=False):
         if garble_noise:
             rows[1] = "1000,-1x0"
         (model / "phase_noise.csv").write_text("offset_hz,dbc_hz\n" + "\n".join(rows) + "\n")
+        shutil.copy(CASES / "datasheet_amplitude_rm.csv", model / "amplitude_rm.csv")
+        regulation = spec / "regulation" / corner
+        regulation.mkdir(parents=True)
+        shutil.copy(CASES / "datasheet_regulation.log", regulation / "command.log")
     (spec / "model" / "tt" / "startup_model.csv").write_text("time_us,normal_mv,screen_mv\n0,1,1\n500,300,20\n1000,305,150\n")
     envelope = spec / "envelope" / "tt"
     envelope.mkdir(parents=True)
@@ -172,7 +176,7 @@ def test_plots_from_known_inputs(tmp_path):
     out = tmp_path / "doc"
     out.mkdir()
     assert datasheet.main([str(run), "--label", "test run", "--root", str(root), "--out", str(out)]) == 0
-    for name in ("impedance", "settled", "startup", "phase_noise"):
+    for name in ("impedance", "settled", "regulation", "startup", "phase_noise"):
         size = (out / f"datasheet_{name}.png").stat().st_size
         print(f"datasheet test: {name} plot is {size} bytes")
         assert 5e3 < size < 60e3
@@ -185,3 +189,56 @@ def test_garbled_plot_input_fails_even_when_skipping(tmp_path):
     out.mkdir()
     arguments = [str(run), "--label", "test run", "--root", str(root), "--out", str(out), "--skip-missing-plots"]
     assert datasheet.main(arguments) == 1
+
+
+def test_regulation_curve_and_points_of_each_corner(tmp_path):
+    root, run = make_run(tmp_path, "datasheet_values_a.csv")
+    write_plot_inputs(run)
+    log = run / "spec" / "regulation" / "ss_hot" / "command.log"
+    log.write_text(log.read_text().replace("amp_rm50_mv = 321.4000", "amp_rm50_mv = 342.0")
+                   .replace("amp_rm115_mv = 287.9000", "amp_rm115_mv = 266.5"))
+    config = datasheet.load_config(root, root / "signoff" / "demo.toml")
+    data = {name: (rm, amplitude, points) for name, rm, amplitude, points in datasheet.regulation_data(config, run / "spec")}
+    print("datasheet test: regulation points", {name: value[2] for name, value in data.items()})
+    assert list(data) == CORNERS
+    rm, amplitude, points = data["tt"]
+    assert (rm[0], rm[-1], amplitude[0], amplitude[-1]) == (40, 130, 330.0, 289.5)
+    assert points == [(50.0, 321.4), (100.0, 300.0), (115.0, 287.9)]
+    assert data["ss_hot"][2] == [(50.0, 342.0), (100.0, 305.0), (115.0, 266.5)]
+    assert data["ff_cold"][2][1] == (100.0, 310.0)
+
+
+def test_regulation_plot_fails_on_a_missing_log_figure_or_column(tmp_path, capsys):
+    root, run = make_run(tmp_path, "datasheet_values_a.csv")
+    write_plot_inputs(run)
+    out = tmp_path / "doc"
+    out.mkdir()
+    arguments = [str(run), "--label", "test run", "--root", str(root), "--out", str(out)]
+    log = run / "spec" / "regulation" / "ff_cold" / "command.log"
+    text = log.read_text()
+
+    # a missing log, placeholder only when skipping
+    log.unlink()
+    assert datasheet.main(arguments) == 1
+    assert "regulation/ff_cold/command.log" in capsys.readouterr().err
+    assert datasheet.main(arguments + ["--skip-missing-plots"]) == 0
+
+    # a missing figure or column fails even when skipping
+    log.write_text(text.replace("amp_rm115_mv", "amp_rm120_mv"))
+    assert datasheet.main(arguments + ["--skip-missing-plots"]) == 1
+    assert "no amp_rm115_mv" in capsys.readouterr().err
+    log.write_text(text)
+    curve = run / "spec" / "model" / "tt" / "amplitude_rm.csv"
+    curve.write_text(curve.read_text().replace("rm_ohm,amp_mv", "rm_ohm,amplitude"))
+    assert datasheet.main(arguments + ["--skip-missing-plots"]) == 1
+    assert "header is not rm_ohm,amp_mv" in capsys.readouterr().err
+
+
+def test_regulation_curve_must_reach_the_transistor_points(tmp_path):
+    root, run = make_run(tmp_path, "datasheet_values_a.csv")
+    write_plot_inputs(run)
+    curve = run / "spec" / "model" / "ss_hot" / "amplitude_rm.csv"
+    curve.write_text("\n".join(curve.read_text().splitlines()[:9]) + "\n")
+    config = datasheet.load_config(root, root / "signoff" / "demo.toml")
+    with pytest.raises(datasheet.DatasheetError, match="does not reach the transistor points at 115 ohm"):
+        datasheet.regulation_data(config, run / "spec")

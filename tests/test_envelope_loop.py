@@ -14,13 +14,13 @@ i_100mv_ua = 20
 i_200mv_ua = 20
 i_300mv_ua = 10
 i_400mv_ua = 0
-isettle_ua = 20
+istart_ua = 30
 == ss
 i_0mv_ua = 30
 i_100mv_ua = 20
 i_200mv_ua = 10
 i_300mv_ua = 0
-isettle_ua = 20
+istart_ua = 30
 """
 
 
@@ -50,12 +50,20 @@ def test_loop_gain_on_a_linear_slope(tmp_path):
     assert gain == pytest.approx(250.0 * 0.1 / 15.0)
 
 
-def test_mid_cut_finds_the_upper_cut_at_each_corner(tmp_path):
+def test_mid_cut_finds_half_the_start_current_at_each_corner(tmp_path):
     path = tmp_path / "sweep.txt"
     path.write_text(SWEEP)
     tables = envelope_loop.read_sweep(path)
-    assert envelope_loop.mid_cut(*tables["tt"]) == pytest.approx(300.0)
-    assert envelope_loop.mid_cut(*tables["ss"]) == pytest.approx(200.0)
+    assert envelope_loop.mid_cut(*tables["tt"]) == pytest.approx(250.0)
+    assert envelope_loop.mid_cut(*tables["ss"]) == pytest.approx(150.0)
+
+
+def test_closing_time_of_the_bench_crystal():
+    assert envelope_loop.closing_time(0.0, 100.0) == pytest.approx(200e-6)
+    assert envelope_loop.closing_time(5.0, 100.0) == pytest.approx(200e-6 / 6)
+    assert envelope_loop.closing_time(5.0, 50.0) == pytest.approx(400e-6 / 6)
+    with pytest.raises(measure.MeasureError):
+        envelope_loop.closing_time(5.0, 0.0)
 
 
 def test_missing_or_garbled_sweep_fails(tmp_path):
@@ -63,6 +71,9 @@ def test_missing_or_garbled_sweep_fails(tmp_path):
         envelope_loop.read_sweep(tmp_path / "none.txt")
     path = tmp_path / "bad.txt"
     path.write_text("== tt\ni_0mv_ua = 1\n")
+    with pytest.raises(measure.MeasureError):
+        envelope_loop.read_sweep(path)
+    path.write_text(SWEEP.replace("istart_ua", "isettle_ua"))
     with pytest.raises(measure.MeasureError):
         envelope_loop.read_sweep(path)
 

@@ -55,11 +55,16 @@ def test_phase_margin_of_single_pole():
     assert abs(crossover / 1e6 - 1) < 0.01
 
 
-def test_phase_margin_catches_swapped_sign():
+def test_phase_margin_refuses_swapped_sign():
     freq = np.logspace(2, 8, 601)
-    loop = -1000 / (1 + 1j * freq / 1e3)
-    margin, _ = loopgain.phase_margin(freq, loop)
-    assert abs(margin - 90.06) > 45
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        loopgain.phase_margin(freq, -1000 / (1 + 1j * freq / 1e3))
+
+
+def test_phase_margin_refuses_a_loop_that_starts_in_quadrature():
+    freq = np.logspace(2, 8, 601)
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        loopgain.phase_margin(freq, -1j * 1000 / (1 + 1j * freq / 1e3))
 
 
 def test_phase_margin_without_crossover_fails():

@@ -91,6 +91,14 @@ def test_settled_amplitude_on_a_made_up_table():
     assert abs(built.settled("normal") - 0.22) < 1e-4
 
 
+def test_settled_amplitude_follows_the_crystal():
+    # Gm falls through Rm w^2 C1 C2 at 1.2 and 0.5 times the root for Rm 80 and 150 ohm
+    built = model.Model(lossless(), flat_regulator(), 1e-6, {"normal": straight_table()})
+    assert abs(built.settled("normal", 80.0) - 0.36) < 1e-4
+    assert abs(built.settled("normal", 150.0) - 0.15) < 1e-4
+    assert abs(built.settled("normal") - 0.3) < 1e-4
+
+
 def test_settled_amplitude_needs_a_stable_zero():
     with pytest.raises(measure.MeasureError):
         model.settled_amplitude(lambda a: -1.0, 0.01, 0.5)
@@ -149,9 +157,55 @@ def test_envelope_current_follows_the_filter():
     assert abs(currents[-1] - 20e-6) < 1e-12
 
 
+def test_thermal_amplitude_of_the_motional_arm():
+    # kT in Lm at 300 K: 0.91 nA peak, 0.24 uV on XI, 52 times under the pin's sqrt(kT/C1)
+    start = model.thermal_amplitude(300.0, 27e-12, 5.5e-12)
+    assert abs(start - 0.2395e-6) < 0.001e-6
+    pin = math.sqrt(model.BOLTZMANN * 300.0 / 27e-12)
+    assert 51 < pin / start < 53
+    assert abs(model.thermal_amplitude(1200.0, 27e-12, 5.5e-12) / start - 2) < 1e-9
+    with pytest.raises(measure.MeasureError):
+        model.thermal_amplitude(0.0, 27e-12, 5.5e-12)
+
+
+class Logistic:
+    """Loss K (A - A0) / A0, so the envelope is logistic with time constant 2 Lm / K."""
+
+    filter_tau = 1e-6
+
+    def __init__(self, gain, final):
+        self.gain, self.final = gain, final
+
+    def regulator(self, amplitude):
+        return 25e-6
+
+    def loss(self, mode):
+        return lambda amplitude, current: self.gain * (amplitude - self.final) / self.final
+
+    def start_up(self, mode, start, stop):
+        return model.envelope_run(self.loss(mode), self.regulator, self.filter_tau, start, stop)
+
+
+def test_start_up_from_thermal_amplitude_takes_about_14_time_constants():
+    # 90 % of a logistic from A_s: t = tau ln(9 (A0 / A_s - 1)), 16.24 tau from 0.24 uV to 300 mV
+    start = model.thermal_amplitude(300.0, 27e-12, 5.5e-12)
+    tau = 2 * model.LM / 200.0
+    elapsed, overshoot, _ = model.start_up(Logistic(200.0, 0.3), "normal", 0.3, start)
+    assert abs(elapsed - tau * math.log(9 * (0.3 / start - 1))) < 1e-3 * elapsed
+    assert 16.1 < elapsed / tau < 16.4
+    assert 13.9 < math.log(0.3 / start) < 14.2
+    assert overshoot == 0
+
+
 def test_overshoot():
     assert abs(model.overshoot_pct(np.array([0.1, 0.33, 0.3]), 0.3) - 10) < 1e-9
     assert model.overshoot_pct(np.array([0.1, 0.2, 0.3]), 0.3) == 0
+
+
+def test_amplitude_curve_file(tmp_path):
+    normal = (np.array([0.0, 1e-3]), np.array([1e-6, 0.3]))
+    model.write_csv(tmp_path, [1e3], [-110.0], normal, normal, [(40, 0.3512), (130.0, 0.2781)])
+    assert (tmp_path / "amplitude_rm.csv").read_text() == "rm_ohm,amp_mv\n40,351.20\n130,278.10\n"
 
 
 def test_load_frequency_from_the_reactance():
@@ -169,6 +223,17 @@ def test_fundamental_of_a_sine_on_a_ramp():
     phasor = model_runs.fundamental(t, v, f, 0, t[-1])
     assert abs(abs(phasor) - 0.3) < 1e-3
     assert abs(np.angle(phasor) + 0.5) < 1e-3
+
+
+def test_fundamental_of_a_sine_at_every_phase_over_eight_cycles():
+    # a line fitted before the sine would take up to 0.95 % of it over 8 cycles
+    f = model_runs.F0
+    t = np.cumsum(np.tile([0.5e-9, 0.2e-9, 0.5e-9, 0.1e-9], 1000))
+    for phase in np.linspace(0, np.pi, 7):
+        v = 0.8 - 4e3 * t + 0.35 * np.sin(2 * np.pi * f * t + phase)
+        amplitudes = [model_runs.fundamental(t, v, f, start, start + 8 / f) for start in (20e-9, 137e-9, 301e-9)]
+        assert all(abs(abs(value) - 0.35) < 0.35e-4 for value in amplitudes)
+        assert all(abs(np.angle(value) - (phase - np.pi / 2)) < 1e-3 for value in amplitudes)
 
 
 def test_fundamental_needs_whole_cycles():
@@ -196,6 +261,54 @@ def test_steps_end_where_they_should():
     text, ends = model_runs.steps_pwl([1, 2, 3], 5.0, 3.5)
     assert text.startswith("pwl(0.0000u 1 5.0000u 1 5.2000u 2")
     assert np.allclose(ends, [5e-6, 8.5e-6, 12e-6])
+    text, ends = model_runs.steps_pwl([1, 2, 3], 5.0, [3.5, 2.0])
+    assert text.endswith("8.7000u 3 10.5000u 3)")
+    assert np.allclose(ends, [5e-6, 8.5e-6, 10.5e-6])
+    with pytest.raises(ValueError):
+        model_runs.steps_pwl([1, 2, 3], 5.0, [3.5])
+
+
+# held start current, then a cut from 40 to 2 uA between 260 and 340 mV
+CUT_MV = [0, 100, 200, 260, 300, 340, 400]
+CUT_UA = [40, 40, 40, 40, 30, 2, 0]
+
+
+def test_fine_steps_only_where_the_current_falls():
+    fine = model_runs.fine_amplitudes(CUT_MV, CUT_UA)
+    print(f"model test: {len(fine)} fine amplitudes from {fine[0]} to {fine[-1]} mV")
+    assert (fine[0], fine[-1], len(fine)) == (260, 340, 20)
+    assert np.allclose(np.diff(fine[:6]), 8.0) and np.allclose(np.diff(fine[5:]), 40 / 14, atol=2e-3)
+    rising = model_runs.fine_amplitudes(CUT_MV, CUT_UA[::-1])
+    assert (rising[0], rising[-1]) == (100, 260)
+
+
+def test_fine_steps_widen_to_their_limit():
+    fine = model_runs.fine_amplitudes(CUT_MV, CUT_UA, most=10)
+    assert len(fine) <= 10 and (fine[0], fine[-1]) == (260, 340)
+    assert model_runs.fine_amplitudes(CUT_MV, [40] * len(CUT_MV)) == []
+
+
+def test_fine_steps_dwell_longer_after_a_jump():
+    assert model_runs.fine_lengths([260, 268, 276, 330, 335]) == [3.0, 3.0, 4.0, 3.0]
+
+
+def test_filter_timed_on_the_largest_fall_above_the_floor():
+    assert model_runs.filter_step([40, 40, 30, 2, 0]) == 2
+    assert model_runs.filter_step([40, 35, 20, 10]) == 2
+    assert model_runs.filter_step([40, 30, 25, 10]) == 3
+    assert model_runs.filter_step([40, 40, 39.5, 0, 0]) == 3
+    with pytest.raises(measure.MeasureError, match="never falls"):
+        model_runs.filter_step([10, 10, 20, 30])
+    with pytest.raises(measure.MeasureError, match="never falls"):
+        model_runs.filter_step([40, 39.9, 39.8, 39.7])
+
+
+def test_fine_points_replace_the_coarse_ones():
+    coarse = [(0, 1e-4, 40e-6), (300, 0.2995, 30e-6), (340, 0.3398, 2e-6)]
+    fine = [(320, 0.3199, 15e-6), (300, 0.2999, 30.5e-6)]
+    points = model_runs.merged_table(coarse, fine)
+    assert [point[1] for point in points] == [1e-4, 0.2999, 0.3199, 0.3398]
+    assert [point[2] for point in points] == [40e-6, 30.5e-6, 15e-6, 2e-6]
 
 
 def test_step_time_of_a_first_order_filter():

@@ -21,8 +21,9 @@ def counting(curve):
 def settled_zero(curve):
     """Search, then add the settled run's point at the estimate, as the bench does."""
     run_point, calls = counting(curve)
-    estimate, points = osc.search(run_point)
-    amplitude, rate = run_point("settled", estimate)
+    estimate, points, start = osc.search(run_point)
+    assert abs(1.015 * start - estimate) < 1e-6
+    amplitude, rate = run_point("settled", start)
     points = [point for point in points if abs(point[0] - amplitude) > 0.01] + [(amplitude, rate)]
     return measure.zero_of_rate([p[0] for p in points], [p[1] for p in points]), len(calls) - 1
 
@@ -62,6 +63,22 @@ def test_next_amplitude_rejects_a_rising_zero():
 def test_next_amplitude_stops_at_the_limit():
     with pytest.raises(osc.SimulationError):
         osc.next_amplitude([(800.0, 500.0), (880.0, 400.0)])
+
+
+# start of a run
+
+def test_start_is_interpolated_by_measured_amplitude():
+    starts, measured = [250.0, 280.0, 330.0], [270.0, 297.0, 336.0]
+    assert osc.start_for_amplitude(297.0, starts, measured) == pytest.approx(280.0)
+    assert osc.start_for_amplitude(283.5, starts, measured) == pytest.approx(265.0)
+    assert osc.start_for_amplitude(283.5, starts[::-1], measured[::-1]) == pytest.approx(265.0)
+
+
+def test_start_outside_the_runs_is_scaled_from_the_nearest():
+    starts, measured = [250.0, 330.0], [270.0, 336.0]
+    assert osc.start_for_amplitude(216.0, starts, measured) == pytest.approx(200.0)
+    assert osc.start_for_amplitude(392.0, starts, measured) == pytest.approx(385.0)
+    assert osc.start_for_amplitude(392.0, starts[::-1], measured[::-1]) == pytest.approx(385.0)
 
 
 # search on known curves
@@ -179,3 +196,45 @@ def test_gain_device_peak_without_a_finger_column_fails():
     straight = osc.probes.Transistor("x3", "xo", "gate", "xn1", "vss", "sky130_fd_pr__nfet_01v8")
     with pytest.raises(KeyError):
         osc.gain_device_peak({"@m.xtop.xcore.x3.msky130_fd_pr__nfet_01v8[id]": np.ones(2)}, [straight])
+
+
+# settled point with a fake oscillator
+
+def test_settle_without_clock_uses_the_growth_step(monkeypatch):
+    zero = 305.0
+    calls = []
+
+    def growth(name, start, rm):
+        amplitude = 1.03 * start
+        calls.append((name, rm))
+        return amplitude, -20.0 * (amplitude - zero)
+
+    def settled(name, start, rm, step, stop_us, clock):
+        calls.append((name, step, stop_us, clock))
+        amplitude = 1.03 * start
+        return (amplitude, -20.0 * (amplitude - zero)), 0.94 * amplitude, osc.motional_current(amplitude * 1e-3), {"vds_margin_v": 0.2}
+
+    monkeypatch.setattr(osc, "growth_point", growth)
+    monkeypatch.setattr(osc, "settled_run", settled)
+    figures = osc.settle(50.0, clock=False, prefix="rm50_")
+    print(figures, calls[-1])
+    assert calls[-1] == ("rm50_settled", osc.GROWTH_STEP, osc.GROWTH_STOP_US, False)
+    assert all(call[0].startswith("rm50_") for call in calls)
+    assert all(call[1] == 50.0 for call in calls[:-1])
+    assert figures["amp_mv"] == pytest.approx(zero, abs=0.05)
+    assert figures["gate_mv"] == pytest.approx(0.94 * zero, abs=0.05)
+    assert figures["drive_uw"] == pytest.approx(1e6 * 50.0 * osc.motional_current(zero * 1e-3) ** 2 / 2, rel=1e-3)
+    assert figures["vds_margin_v"] == 0.2
+
+
+def test_settle_with_clock_uses_the_final_step(monkeypatch):
+    steps = []
+    monkeypatch.setattr(osc, "growth_point", lambda name, start, rm: (start, -20.0 * (start - 290.0)))
+
+    def settled(name, start, rm, step, stop_us, clock):
+        steps.append((step, stop_us, clock))
+        return (start, -20.0 * (start - 290.0)), 270.0, 1.1e-3, {}
+
+    monkeypatch.setattr(osc, "settled_run", settled)
+    osc.settle(100.0)
+    assert steps == [(osc.FINAL_STEP, osc.FINAL_STOP_US, True)]

@@ -16,6 +16,8 @@ VALUE_HEADER = ["row", "where", "value", "unit", "netlist"]
 BLOCK_WORDS = {"xosc_core": "core", "xosc_reg": "regulator", "xosc_cmp": "comparator"}
 BENCH_SOURCES = {"model": "model", "counter_tb": "RTL", "counter_flow": "routed"}
 NOISE_OFFSETS_HZ = {"phase_noise": 10e3, "phase_noise_1k": 1e3}
+REGULATION_FIGURES = {50.0: "amp_rm50_mv", 115.0: "amp_rm115_mv"}
+OSC_RM_OHM = 100.0
 CORNER_COLOURS = ["black", "tab:blue", "tab:red", "tab:green", "tab:orange", "tab:purple", "tab:brown"]
 DPI = 100
 
@@ -572,6 +574,41 @@ def plot_startup(pyplot, config, spec_folder, path, skip_missing, log):
     save(pyplot, fig, path)
 
 
+def regulation_data(config, spec_folder):
+    """Each corner's model curve of settled amplitude against Rm, and its transistor points as
+    (Rm, mV): the regulation bench's crystals and the osc bench's."""
+    data = []
+    for corner in config.corners:
+        name = corner["name"]
+        curve_path = spec_folder / "model" / name / "amplitude_rm.csv"
+        rm, amplitude = read_columns(curve_path, ["rm_ohm", "amp_mv"])
+        figures = read_printed(spec_folder / "regulation" / name / "command.log", list(REGULATION_FIGURES.values()))
+        points = [(ohm, figures[figure]) for ohm, figure in REGULATION_FIGURES.items()]
+        points.append((OSC_RM_OHM, read_printed(spec_folder / "osc" / name / "command.log", ["amp_mv"])["amp_mv"]))
+        outside = [ohm for ohm, _ in points if not min(rm) <= ohm <= max(rm)]
+        if outside:
+            raise DatasheetError(f"{curve_path}: the curve from {min(rm):g} to {max(rm):g} ohm does not reach "
+                                 f"the transistor points at {', '.join(f'{ohm:g}' for ohm in outside)} ohm")
+        data.append((name, rm, amplitude, sorted(points)))
+    return data
+
+
+def plot_regulation(pyplot, config, spec_folder, path):
+    fig, axes = figure(pyplot)
+    for colour, (name, rm, amplitude, points) in zip(CORNER_COLOURS, regulation_data(config, spec_folder)):
+        axes.plot(rm, amplitude, color=colour, label=name)
+        axes.plot([ohm for ohm, _ in points], [mv for _, mv in points], "o", color=colour)
+    row = row_named(config, "amplitude")
+    for limit in (row.minimum, row.maximum):
+        axes.axhline(limit, color="grey", linestyle=":")
+    axes.set_xlabel("crystal Rm (ohm)")
+    axes.set_ylabel("settled XI amplitude (mV peak)")
+    axes.set_title("Settled amplitude against Rm, model (lines) and transistors (points)", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    save(pyplot, fig, path)
+
+
 def plot_phase_noise(pyplot, config, spec_folder, path):
     fig, axes = figure(pyplot)
     for colour, corner in zip(CORNER_COLOURS, config.corners):
@@ -608,6 +645,8 @@ def draw_plots(config, run_folder, out_folder, label, skip_missing, log=print):
         ("datasheet_impedance.png", "Re Z", lambda path: plot_impedance(pyplot, config, spec_folder, path)),
         ("datasheet_settled.png", "settled amplitude and current",
          lambda path: plot_settled(pyplot, config, spec_folder, path)),
+        ("datasheet_regulation.png", "amplitude against Rm",
+         lambda path: plot_regulation(pyplot, config, spec_folder, path)),
         ("datasheet_startup.png", "start-up envelope",
          lambda path: plot_startup(pyplot, config, spec_folder, path, skip_missing, log)),
         ("datasheet_phase_noise.png", "phase noise", lambda path: plot_phase_noise(pyplot, config, spec_folder, path)),

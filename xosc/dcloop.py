@@ -1,5 +1,6 @@
 """Phase margin of the core's DC loop"""
 
+import argparse
 import math
 import os
 import sys
@@ -37,18 +38,44 @@ def break_loop(netlist_text, schematic_text):
         raise SimulationError(str(error)) from None
 
 
-def simulate(folder, netlist, name, probe_v, probe_i):
+def core_deck(title, netlist, body, control, icore_ua):
+    """The core alone in the fixture, with ICORE fed from the bench in place of the regulator.
+
+    A wrapper named like the top level keeps the probe paths of the whole-circuit deck.
+    """
+    wrapper = """.subckt xosc_core_alone XI XO ICORE VDD VSS
+xcore XI XO ICORE VSS VDD VDD VSS xosc_core
+.ends xosc_core_alone"""
+    fixture = spice.core_alone("xtop xi xo icore vdd 0 xosc_core_alone", f"dc {icore_ua:g}u")
+    return spice.block_deck(title, f"{wrapper}\n{fixture}\n\n{body}", control, netlist=netlist)
+
+
+def simulate(folder, netlist, name, probe_v, probe_i, icore_ua=None):
     body = f".param probe_v={probe_v} probe_i={probe_i}\n"
     control = f"""ac dec 40 10 100meg
 wrdata {name}.txt v(xtop.xcore.{BREAK_NET}) v(xtop.xcore.{BREAK_NET}_loop) i(v.xtop.xcore.vprobe)"""
     title = f"xosc DC loop injection, voltage {probe_v}, current {probe_i}"
     print(f"dcloop: running {name}", flush=True)
-    spice.run(folder, name, spice.top_deck(title, netlist, body, control))
+    if icore_ua is None:
+        deck = spice.top_deck(title, netlist, body, control)
+    else:
+        deck = core_deck(f"{title}, ICORE {icore_ua:g} uA", netlist, body, control, icore_ua)
+    spice.run(folder, name, deck)
     data = measure.read_wrdata(folder / f"{name}.txt", 9)
     return data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5], data[:, 7] + 1j * data[:, 8]
 
 
-def main():
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m xosc.dcloop", description="phase margin of the core's DC loop")
+    parser.add_argument("--icore", type=float, help="feed the core alone with this ICORE in uA instead of the regulator")
+    options = parser.parse_args(argv)
+    if options.icore is not None and not options.icore > 0:
+        parser.error("--icore must be a positive current in uA")
+    return options
+
+
+def main(argv=None):
+    options = arguments(argv)
     problem = spice.missing_environment("dcloop")
     if problem:
         print(problem, file=sys.stderr)
@@ -58,8 +85,8 @@ def main():
         netlist = folder / "cells_broken.spice"
         schematic = (spice.ROOT / "cells" / "xosc_core.sp").read_text()
         netlist.write_text(break_loop(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), schematic))
-        freq, v_driven, v_input, _ = simulate(folder, netlist, "inject_voltage", 1, 0)
-        _, _, _, i_probe = simulate(folder, netlist, "inject_current", 0, 1)
+        freq, v_driven, v_input, _ = simulate(folder, netlist, "inject_voltage", 1, 0, options.icore)
+        _, _, _, i_probe = simulate(folder, netlist, "inject_current", 0, 1, options.icore)
         loop = loopgain.return_ratio(v_driven, v_input, i_probe)
         margin, crossover = loopgain.phase_margin(freq, loop)
     except (SimulationError, measure.MeasureError, OSError) as error:

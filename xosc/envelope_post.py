@@ -8,10 +8,17 @@ import numpy as np
 
 from xosc import measure, spice
 
-TAIL_SPAN_S = 80e-6
 SMOOTH_SPAN_S = 2e-6
 HUNT_BAND = 0.01
 TAU_GRID_S = np.geomspace(2e-6, 2e-3, 400)
+
+# tail window and settling test
+# Fit the tail from the last time that the envelope lies more than TAIL_BAND from its end value. A
+# window of fixed length would read a slow creep of a settled envelope as the loop's time constant.
+TAIL_BAND = 0.05
+TAIL_LEAST_S = 10e-6
+RECORD_LEAST_S = 60e-6
+SETTLED_GAP_PCT = 2.0
 
 # Regulator filter, XRf with XCf and the XMa diode with XCc
 FILTER_TAU_S = (1.0e-6, 0.05e-6)
@@ -42,27 +49,29 @@ def tail_fit(times, peaks):
 
 
 def hunting_cycles(times, peaks, reference):
-    """Turns of the smoothed envelope after its first peak that exceed HUNT_BAND of the reference."""
+    """Swings of the smoothed envelope across the band of HUNT_BAND round the reference, after arrival.
+
+    The envelope arrives when it first comes within half the band, so that an approach which creeps
+    along the band's edge does not count. Each later excursion out of the band
+    counts, except a first one above it, which is the overshoot of the first peak. Single cycle peaks
+    scatter by a few tenths of the band at the largest step, so the band is held round the settled
+    value and not round the last extremum.
+    """
     smooth = measure.local_mean(times, peaks, SMOOTH_SPAN_S)
     band = HUNT_BAND * reference
-    first = int(np.argmax(smooth >= smooth.max() - band))
-    turns = 0
-    rising = False
-    extreme = smooth[first]
-    for value in smooth[first:]:
-        if rising:
-            if value > extreme:
-                extreme = value
-            elif value < extreme - band:
-                turns += 1
-                rising, extreme = False, value
-        else:
-            if value < extreme:
-                extreme = value
-            elif value > extreme + band:
-                turns += 1
-                rising, extreme = True, value
-    return turns
+    inside = np.nonzero(np.abs(smooth - reference) <= band / 2)[0]
+    if inside.size == 0:
+        return 0
+
+    # label the excursions after arrival
+    sides = []
+    for value in smooth[inside[0]:]:
+        side = 1 if value > reference + band else -1 if value < reference - band else 0
+        if side and (not sides or sides[-1] != side):
+            sides.append(side)
+    if sides and sides[0] == 1:
+        sides = sides[1:]
+    return len(sides)
 
 
 def margin(loop_gain, crystal_tau, filters=FILTER_TAU_S):
@@ -90,22 +99,46 @@ def loop_margin(tail_tau, rm):
     return (gain, *margin(gain, plant))
 
 
+def tail_window(times, peaks):
+    """Envelope points from the last one outside TAIL_BAND of the end value, at least TAIL_LEAST_S long.
+
+    After an overshoot the window starts at the highest point of the smoothed envelope, since a
+    single exponential cannot follow the peak and would move the final value. Single cycle peaks
+    scatter by about 1 % at the fast cold corner, so they are not used for that.
+    """
+    smooth = measure.local_mean(times, peaks, SMOOTH_SPAN_S)
+    end = smooth[-1]
+    outside = np.nonzero(np.abs(smooth - end) > TAIL_BAND * end)[0]
+    start = times[outside[-1]] if outside.size else times[0]
+    highest = int(np.argmax(smooth))
+    if smooth[highest] > (1 + HUNT_BAND) * end:
+        start = max(start, times[highest])
+    return times >= min(start, times[-1] - TAIL_LEAST_S)
+
+
 def settling(t, v):
-    """Overshoot, end gap and hunting of the XI envelope, and its settled value."""
+    """End gap, tail time constant and settled value of the XI envelope, with overshoot and hunting once settled.
+
+    Overshoot and hunting are left out of a record that ends more than SETTLED_GAP_PCT from the
+    fitted final value, since a run that has not settled cannot show either.
+    """
     times, peaks = measure.envelope(t, v)
-    if times[-1] - times[0] < 2 * TAIL_SPAN_S:
+    if times[-1] - times[0] < RECORD_LEAST_S:
         raise measure.MeasureError("the record is too short to hold a rise and a settling tail")
-    tail = times >= times[-1] - TAIL_SPAN_S
+    tail = tail_window(times, peaks)
     final, tau, end = tail_fit(times[tail], peaks[tail])
     figures = {
         "settled_mv": 1e3 * final,
         "end_mv": 1e3 * end,
+        "tail_us": 1e6 * (times[-1] - times[tail][0]),
         "tail_tau_us": 1e6 * tau,
         "final_gap_pct": 100 * abs(end - final) / final,
         "final_rate_per_s": (final - end) / (tau * end),
-        "overshoot_pct": max(0.0, 100 * (float(np.max(peaks)) - final) / final),
-        "hunting_cycles": hunting_cycles(times, peaks, final),
     }
+    if figures["final_gap_pct"] <= SETTLED_GAP_PCT:
+        smooth = measure.local_mean(times, peaks, SMOOTH_SPAN_S)
+        figures["overshoot_pct"] = max(0.0, 100 * (float(np.max(smooth)) - final) / final)
+        figures["hunting_cycles"] = hunting_cycles(times, peaks, final)
     return figures
 
 
@@ -126,11 +159,16 @@ def main():
         return 1
     print(f"settled_mv = {figures['settled_mv']:.2f}")
     print(f"end_mv = {figures['end_mv']:.2f}")
+    print(f"tail_us = {figures['tail_us']:.1f}")
     print(f"tail_tau_us = {figures['tail_tau_us']:.1f}")
     print(f"final_gap_pct = {figures['final_gap_pct']:.3f}")
     print(f"final_rate_per_s = {figures['final_rate_per_s']:.1f}")
-    print(f"overshoot_pct = {figures['overshoot_pct']:.3f}")
-    print(f"hunting_cycles = {figures['hunting_cycles']}")
+    if "overshoot_pct" in figures:
+        print(f"overshoot_pct = {figures['overshoot_pct']:.3f}")
+        print(f"hunting_cycles = {figures['hunting_cycles']}")
+    else:
+        print(f"envelope: the run ends {figures['final_gap_pct']:.1f} % from its fitted final value, over "
+              f"{SETTLED_GAP_PCT:g} %, so overshoot and hunting are not read", flush=True)
     print(f"loop_gain = {gain:.2f}")
     print(f"crossover_khz = {1e-3 * crossover:.2f}")
     print(f"phase_margin_deg = {margin:.1f}")

@@ -30,6 +30,9 @@ def phase_margin(freq, loop):
     loop = np.asarray(loop, dtype=complex)
     if freq.shape != loop.shape or freq.size < 2:
         raise MeasureError("phase margin needs matching frequency and loop arrays")
+    if not loop[0].real > 0:
+        raise MeasureError(f"Re T is {loop[0].real:.3g} at the lowest frequency, not positive: "
+                           f"the loop's feedback is not negative there")
     magnitude = np.abs(loop)
     if magnitude[0] <= 1.0:
         raise MeasureError(f"loop gain is {magnitude[0]:.3g} at the lowest frequency, not above 1")

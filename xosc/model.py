@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -61,6 +62,16 @@ def leeson(offset, f0, ql, power, noise_factor, corner, temperature=T0):
     resonator = 1 + (f0 / (2 * ql * offset)) ** 2
     flicker = 1 + corner / offset
     return 10 * math.log10(floor * resonator * flicker)
+
+
+def thermal_amplitude(temperature, c1, c3, lm=LM, omega=OMEGA):
+    """Peak XI amplitude of the motional arm's thermal energy, the growing mode's start.
+
+    Lm holds kT, so its peak current is sqrt(2 kT / Lm), and XI carries Im / (w (C1 + 2 C3)).
+    """
+    if min(temperature, c1, lm, omega) <= 0 or c3 < 0:
+        raise measure.MeasureError("the thermal amplitude needs a positive temperature, C1, Lm and w, and C3 of 0 or more")
+    return math.sqrt(2 * BOLTZMANN * temperature / lm) / (omega * (c1 + 2 * c3))
 
 
 def noise_factor(port_white, rm, temperature=T0):
@@ -274,13 +285,14 @@ class Model:
         v_xi, v_xo = self.voltages(gm)
         return v_xi - v_xo
 
-    def loss(self, mode):
-        """Rm + Re Zc(A, I) of one mode."""
+    def loss(self, mode, rm=None):
+        """Rm + Re Zc(A, I) of one mode, with the model's crystal unless rm is given."""
         table = self.tables[mode]
-        return lambda amplitude, current: self.rm + self.impedance(table(amplitude, current)).real
+        rm = self.rm if rm is None else rm
+        return lambda amplitude, current: rm + self.impedance(table(amplitude, current)).real
 
-    def settled(self, mode):
-        loss = self.loss(mode)
+    def settled(self, mode, rm=None):
+        loss = self.loss(mode, rm)
         low = 1e-3
         high = 2 * max(amplitudes[-1] for amplitudes, _ in self.tables[mode].sweeps)
         return settled_amplitude(lambda a: loss(a, self.regulator(a)), low, high)
@@ -310,20 +322,24 @@ class Model:
 
 # bench
 
-NORMAL_AMPLITUDES = (0.02, 0.10, 0.18, 0.24, 0.28, 0.32, 0.37)
-SCREEN_AMPLITUDES = (0.02, 0.06, 0.10, 0.15, 0.20, 0.26)
-PLATEAU_AMPLITUDE = 0.28
+NORMAL_AMPLITUDES = (0.02, 0.10, 0.18, 0.24, 0.28, 0.32, 0.36, 0.42)
+SCREEN_AMPLITUDES = (0.02, 0.06, 0.10, 0.15, 0.20, 0.26, 0.32)
+NORMAL_SHARES = (1.0, 0.5, 0.25)
+SCREEN_SHARES = (1.0, 0.5)
 OFFSETS_HZ = np.logspace(1, 6, 26)
 BRACKET = (0.96, 1.04)
 TRANSISTOR_RUNS = 6
 SETTLE_SPANS = 3.0
+PRINTED_RM_OHM = (50, 100, 115)
+CURVE_RM_OHM = range(40, 131, 5)
 
 
 def build_tables(folder):
     """Block runs at this corner, written to model_tables.txt and read back.
 
-    SCREEN mode keeps the pin network of normal mode, since the units that it switches off
-    stay in place.
+    The Gm runs take ICORE at shares of its start value, since the settled points of crystals from
+    strong to weak lie down the regulator's cut. SCREEN mode keeps the pin network of normal mode,
+    since the units that it switches off stay in place.
     """
     passive, gm_rest, gain_xi, gain_xo = runs.admittance_run(folder)
     print(f"model: pins at rest: C1 {passive['c1'] * 1e12:.2f} pF, C2 {passive['c2'] * 1e12:.2f} pF, "
@@ -331,14 +347,16 @@ def build_tables(folder):
           f"small-signal gm {gm_rest.real * 1e3:.3f}{gm_rest.imag * 1e3:+.3f}j mS; gain device "
           f"{gain_xi.real * 1e3:.3f}{gain_xi.imag * 1e3:+.3f}j mS from XI, "
           f"{gain_xo.real * 1e6:.1f}{gain_xo.imag * 1e6:+.1f}j uS from XO", flush=True)
-    amplitudes, currents, filter_tau = runs.regulator_run(folder)
+    amplitudes, currents, filter_tau, fine = runs.regulator_run(folder)
     regulator = Regulator(amplitudes, currents)
-    start, plateau = regulator(0.0), regulator(PLATEAU_AMPLITUDE)
-    print(f"model: ICORE {start * 1e6:.2f} uA at rest, {plateau * 1e6:.2f} uA at {PLATEAU_AMPLITUDE * 1e3:.0f} mV, "
+    start = regulator(0.0)
+    print(f"model: I(A) from {amplitudes.size} points, {fine} of them fine; ICORE {start * 1e6:.2f} uA at rest, "
           f"filter {filter_tau * 1e6:.2f} us", flush=True)
     tables = {
-        "normal": Transconductance(runs.transconductance_run(folder, "normal", [start, plateau, plateau / 2], NORMAL_AMPLITUDES)),
-        "screen": Transconductance(runs.transconductance_run(folder, "screen", [start, plateau], SCREEN_AMPLITUDES)),
+        "normal": Transconductance(runs.transconductance_run(folder, "normal", [start * share for share in NORMAL_SHARES],
+                                                             NORMAL_AMPLITUDES)),
+        "screen": Transconductance(runs.transconductance_run(folder, "screen", [start * share for share in SCREEN_SHARES],
+                                                             SCREEN_AMPLITUDES)),
     }
     write_tables(folder / "model_tables.txt", passive, regulator, filter_tau, tables)
     return read_tables(folder / "model_tables.txt")
@@ -402,7 +420,7 @@ def transistor_amplitude(model_mv):
         points.append(osc.growth_point(f"growth{len(points)}", starts[-1], RM))
 
 
-def write_csv(folder, offsets, noise, normal, screen):
+def write_csv(folder, offsets, noise, normal, screen, curve):
     lines = ["offset_hz,dbc_hz"] + [f"{offset:.6g},{value:.3f}" for offset, value in zip(offsets, noise)]
     (folder / "phase_noise.csv").write_text("\n".join(lines) + "\n")
     times = np.linspace(0.0, max(normal[0][-1], screen[0][-1]), 1001)
@@ -410,6 +428,8 @@ def write_csv(folder, offsets, noise, normal, screen):
     screen_mv = 1e3 * np.interp(times, *screen)
     lines = ["time_us,normal_mv,screen_mv"] + [f"{t * 1e6:.3f},{a:.5g},{b:.5g}" for t, a, b in zip(times, normal_mv, screen_mv)]
     (folder / "startup_model.csv").write_text("\n".join(lines) + "\n")
+    lines = ["rm_ohm,amp_mv"] + [f"{rm:g},{amplitude * 1e3:.2f}" for rm, amplitude in curve]
+    (folder / "amplitude_rm.csv").write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -430,6 +450,12 @@ def main():
         power = drive_level(RM, motional)
         print(f"model: settles at {amplitude * 1e3:.1f} mV, {screen_amplitude * 1e3:.1f} mV with SCREEN high", flush=True)
 
+        # settle crystals from strong to weak
+        curve = {int(rm): model.settled("normal", float(rm)) for rm in CURVE_RM_OHM}
+        printed = {rm: curve[rm] for rm in PRINTED_RM_OHM}
+        print("model: settles at " + ", ".join(f"{value * 1e3:.1f} mV with Rm {rm} ohm" for rm, value in printed.items()),
+              flush=True)
+
         # estimate phase noise from .noise
         icore = model.regulator(amplitude)
         white, flicker, resistors, skipped = runs.noise_run(folder, icore)
@@ -445,27 +471,29 @@ def main():
         print(f"model: port noise {math.sqrt(white + flicker) * 1e9:.3f} nV/rtHz at f0, "
               f"res_high_po {resistor_share:.1f} % of its power", flush=True)
 
-        # grow from the tank's kT/C noise on XI
-        start = math.sqrt(BOLTZMANN * temperature / model.passive["c1"])
+        # grow from the motional arm's thermal amplitude
+        start = thermal_amplitude(temperature, model.passive["c1"], model.passive["c3"])
         t_normal, overshoot, normal = start_up(model, "normal", amplitude, start)
         t_screen, _, screen = start_up(model, "screen", screen_amplitude, start)
 
         # read pulling from Im Zc
         fl_ppm, load = model.load_ppm("normal", amplitude)
 
-        write_csv(folder, OFFSETS_HZ, noise, normal, screen)
+        write_csv(folder, OFFSETS_HZ, noise, normal, screen, curve.items())
 
         # find the whole circuit's zero near the model's
         transistors_mv, points = transistor_amplitude(amplitude * 1e3)
     except (spice.SimulationError, measure.MeasureError, probes.ProbeError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    print(f"model: whole circuit settles at {transistors_mv:.1f} mV ({len(points)} runs), "
-          f"{spice.child_cpu_seconds() - cpu:.1f} CPU-s in all", flush=True)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"model: whole circuit settles at {transistors_mv:.1f} mV ({len(points)} runs); "
+          f"{spice.child_cpu_seconds() - cpu:.1f} CPU-s in ngspice, {own.ru_utime + own.ru_stime:.1f} in Python", flush=True)
     figures = {
         "amp_model_mv": amplitude * 1e3,
         "amp_osc_mv": transistors_mv,
         "amp_err_pct": 100 * abs(amplitude * 1e3 - transistors_mv) / transistors_mv,
+        **{f"amp_rm{rm}_mv": value * 1e3 for rm, value in printed.items()},
         "drive_uw": power * 1e6,
         "amp_screen_mv": screen_amplitude * 1e3,
         "icore_settled_ua": icore * 1e6,

@@ -17,13 +17,23 @@ RAMP_US = 0.2
 
 # Gm runs: each step settles for its length less the last 16 cycles, which are read. After an
 # amplitude step the gain device's Gm is within 1 % in 1.5 us at tt, while XO's mean keeps moving.
-GM_STEP_US = 3.5
+# A 1 ns step moves no Gm of the table by more than 0.15 % from its value at 0.5 ns.
+GM_STEP_US = 2.5
 GM_FIRST_US = 5.0
+GM_TIME_STEP = "1n"
 
-# I(A) run: at tt ICORE is within 0.6 % of its final value 5 us after a step
-REGULATOR_STEP_US = 5.0
-REGULATOR_AMPLITUDES_MV = (0, 40, 80, 120, 150, 180, 210, 240, 270, 300, 330, 350, 370, 400, 440)
-FILTER_SPAN_MV = 300
+# I(A) runs: a coarse pass over the whole range, then fine steps across every coarse interval where
+# ICORE falls. Each step is read over its last 8 cycles, by when ICORE has moved at least 92 % of a
+# coarse step and about 90 % of a fine one at tt, a lag of under 1 mV at the fine spacing.
+REGULATOR_COARSE_MV = (0, 80, 150, 200, 240, 270, 300, 330, 360, 390, 430, 480)
+REGULATOR_FIRST_US = 8.0
+REGULATOR_STEP_US = 4.0
+REGULATOR_FINE_STEP_US = 3.0
+REGULATOR_CYCLES = 8
+FINE_SHARE = 0.05
+FINE_MOST = 24
+FINE_JUMP_MV = 15.0
+FILTER_FLOOR = 0.1
 
 GAIN_DEVICES = ["XMG1", "XMG2", "XMG3"]
 CORE_PINS = {"normal": "0 vdd", "screen": "vdd 0"}
@@ -34,7 +44,12 @@ class RunError(spice.SimulationError):
 
 
 def fundamental(t, v, frequency, start, stop):
-    """Complex peak amplitude of the fundamental of v over [start, stop], a linear trend removed."""
+    """Complex peak amplitude of the fundamental of v over [start, stop], with a straight-line trend.
+
+    The line and the sine are fitted together, weighted by each sample's share of the time. A line
+    fitted first would take part of the sine with it, up to 24 / (2 pi n)^2 of its amplitude over
+    n cycles (1 % over 8 cycles), by an amount that depends on the sine's phase.
+    """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     keep = (t >= start) & (t <= stop)
@@ -44,9 +59,12 @@ def fundamental(t, v, frequency, start, stop):
     span = t[-1] - t[0]
     if abs(span * frequency - round(span * frequency)) > 0.05 or round(span * frequency) < 1:
         raise measure.MeasureError(f"a fundamental needs whole cycles, not {span * frequency:.2f}")
-    v = v - np.polyval(np.polyfit(t - t[0], v, 1), t - t[0])
-    phasor = np.exp(-2j * np.pi * frequency * t)
-    return complex(2 * np.trapezoid(v * phasor, t) / span)
+    steps = np.diff(t)
+    weights = np.sqrt(np.concatenate(([steps[0]], steps[:-1] + steps[1:], [steps[-1]])) / 2)
+    phase = 2 * np.pi * frequency * t
+    basis = np.column_stack((np.ones_like(t), (t - t[0]) * frequency, np.cos(phase), np.sin(phase)))
+    (_, _, cosine, sine), *_ = np.linalg.lstsq(basis * weights[:, None], v * weights, rcond=None)
+    return complex(cosine, -sine)
 
 
 def window_mean(t, v, start, stop):
@@ -55,45 +73,26 @@ def window_mean(t, v, start, stop):
 
 
 def steps_pwl(values, first_us, step_us, ramp_us=RAMP_US):
-    """PWL text that holds each value for a step, with a short ramp into it, and each step's end in s."""
+    """PWL text that holds each value for a step, with a short ramp into it, and each step's end in s.
+
+    step_us is one length for every step after the first, or a list of them.
+    """
+    lengths = list(step_us) if isinstance(step_us, (list, tuple)) else [step_us] * (len(values) - 1)
+    if len(lengths) != len(values) - 1:
+        raise ValueError(f"{len(values)} values need {len(values) - 1} step lengths, not {len(lengths)}")
     points = [(0.0, values[0]), (first_us, values[0])]
     ends = [first_us]
-    for value in values[1:]:
+    for value, length in zip(values[1:], lengths):
         start = ends[-1]
-        ends.append(start + step_us)
+        ends.append(start + length)
         points += [(start + ramp_us, value), (ends[-1], value)]
     text = " ".join(f"{t:.4f}u {v:.6g}" for t, v in points)
     return f"pwl({text})", [end * 1e-6 for end in ends]
 
 
-def block_deck(title, body, control, sparse=False, netlist=None):
-    """A deck of blocks of the simulated netlist, without the top level."""
-    option = ".option sparse\n" if sparse else ".option method=trap\n"
-    return f"""{title}
-.include {os.environ["SIGNOFF_HEADER"]}
-.include {netlist or os.environ["SIGNOFF_NETLIST"]}
-
-{body}
-{option}.control
-set num_threads=1
-{control}
-quit
-.endc
-.end
-"""
-
-
 def core_fixture(mode, icore):
     """The core alone in the bench fixture, ICORE fed from the bench through 10 Mohm."""
-    return f""".include {spice.ROOT}/benches/fixture.sp
-xcore xi xo icore {CORE_PINS[mode]} vdd 0 xosc_core
-Vsup vsup 0 {{vdd}}
-Vref vref 0 {{vdd}}
-Ibias vref ibias 0
-Rclk clk 0 1meg
-Iicore icore 0 {icore}
-Ricore icore 0 10meg
-{spice.BLOCK_LOADS}"""
+    return spice.core_alone(f"xcore xi xo icore {CORE_PINS[mode]} vdd 0 xosc_core", icore)
 
 
 # whole circuit at rest
@@ -159,10 +158,12 @@ def passive_network(y, gain=(0.0, 0.0), omega=2 * math.pi * F0):
 
 # regulator
 
-def regulator_run(folder):
-    """ICORE against the XI amplitude, with the regulator's filter time from one step."""
-    amplitudes = [a * 1e-3 for a in REGULATOR_AMPLITUDES_MV]
-    envelope, ends = steps_pwl(amplitudes, REGULATOR_STEP_US + 3.0, REGULATOR_STEP_US)
+def regulator_steps(folder, name, amplitudes_mv, lengths_us):
+    """XI amplitude and mean ICORE at the end of each step of one stepped run of the regulator alone.
+
+    Also returns the record (time, ICORE) and the steps' ends, for timing the filter.
+    """
+    envelope, ends = steps_pwl([a * 1e-3 for a in amplitudes_mv], REGULATOR_FIRST_US, lengths_us)
     stop = ends[-1] * 1e6
     body = f"""* supply and bias as in the fixture
 Vsupply vsrc 0 {{vdd}}
@@ -182,25 +183,98 @@ Xload dn dn vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=41.2 
 Vmeas dn icore 0
 
 xreg xi ibias icore enable vdd 0 xosc_reg
-Cenable enable 0 5f"""
+Cenable enable 0 5f
+
+* The rectifier's gate is biased through a large resistor, and Newton's default reltol of 1e-3 left
+* a steady error current there on this deck's regular time steps: its mean moved by 3 mV, and ICORE
+* in the cut by 40 % (13.5 against 22.7 uA at 299 mV, ff_125C_1v98). At 1e-4 ICORE holds within
+* 0.2 % from 0.25 to 1 ns steps.
+.option reltol=1e-4"""
     control = f"""save v(xi) i(vmeas)
-tran 0.5n {stop:.4f}u 0 0.5n
-wrdata regulator.txt v(xi) i(vmeas)"""
-    print(f"model: regulator alone, {len(amplitudes)} XI amplitudes, {stop:.0f} us", flush=True)
-    cpu = spice.run(folder, "regulator", block_deck("xosc_reg ICORE against the XI amplitude", body, control))
-    print(f"model: regulator run took {cpu:.1f} CPU-s", flush=True)
-    data = measure.read_wrdata(folder / "regulator.txt", 4)
+tran 1n {stop:.4f}u 0 1n
+wrdata {name}.txt v(xi) i(vmeas)"""
+    print(f"model: regulator alone, {len(amplitudes_mv)} XI amplitudes from {min(amplitudes_mv):.0f} to "
+          f"{max(amplitudes_mv):.0f} mV, {stop:.0f} us", flush=True)
+    cpu = spice.run(folder, name, spice.block_deck("xosc_reg ICORE against the XI amplitude", body, control))
+    print(f"model: {name} run took {cpu:.1f} CPU-s", flush=True)
+    data = measure.read_wrdata(Path(folder) / f"{name}.txt", 4)
     t, xi, icore = data[:, 0], data[:, 1], data[:, 3]
     measured, currents = [], []
     for end in ends:
-        start = end - WINDOW_CYCLES * CYCLE
+        start = end - REGULATOR_CYCLES * CYCLE
         measured.append(abs(fundamental(t, xi, F0, start, end)))
         currents.append(window_mean(t, icore, start, end))
-    # time the filter on the largest step below the upper cut
-    lower = [index for index, a in enumerate(REGULATOR_AMPLITUDES_MV[1:], 1) if a <= FILTER_SPAN_MV]
-    index = max(lower, key=lambda k: abs(currents[k] - currents[k - 1]))
+    return measured, currents, (t, icore, ends)
+
+
+def fine_amplitudes(amplitudes_mv, currents, share=FINE_SHARE, most=FINE_MOST):
+    """Amplitudes of the fine pass, in mV: every coarse interval where ICORE moves by more than
+    share of its range, split evenly so that each step moves it by about that share, ends included.
+
+    The share is widened until at most `most` amplitudes remain.
+    """
+    span = max(currents) - min(currents)
+    if span <= 0:
+        return []
+    pairs = list(zip(amplitudes_mv, currents))
+    while True:
+        chosen = set()
+        for (low, low_current), (high, high_current) in zip(pairs, pairs[1:]):
+            count = math.ceil(abs(high_current - low_current) / (share * span) - 1e-9)
+            if count >= 2:
+                chosen.update(round(low + (high - low) * k / count, 3) for k in range(count + 1))
+        if len(chosen) <= most:
+            return sorted(chosen)
+        share *= 1.25
+
+
+def fine_lengths(amplitudes_mv):
+    """Step lengths of the fine pass: short after a small step, the coarse length after a jump."""
+    steps = np.diff(amplitudes_mv)
+    return [REGULATOR_FINE_STEP_US if step <= FINE_JUMP_MV else REGULATOR_STEP_US for step in steps]
+
+
+def filter_step(currents):
+    """Index of the coarse step to time the filter on: the largest fall of ICORE to a level above
+    FILTER_FLOOR of its largest value, where the regulator still conducts, or else the largest fall.
+
+    A fall counts from 2 % of the largest value up, so a flat I(A) has none.
+    """
+    largest = max(currents)
+    falls = [(currents[k - 1] - currents[k], k) for k in range(1, len(currents))
+             if currents[k - 1] - currents[k] > 0.02 * largest]
+    if not falls:
+        raise measure.MeasureError("ICORE never falls by 2 % in one step, so the filter cannot be timed: "
+                                   + ", ".join(f"{current * 1e6:.2f}" for current in currents) + " uA")
+    conducting = [fall for fall in falls if currents[fall[1]] > FILTER_FLOOR * largest]
+    return max(conducting or falls)[1]
+
+
+def merged_table(coarse, fine):
+    """Points (aimed mV, measured V, A) of both passes by measured amplitude, the coarse ones that the
+    fine pass aimed at again left out."""
+    again = {round(aimed, 3) for aimed, _, _ in fine}
+    points = [point for point in coarse if round(point[0], 3) not in again] + list(fine)
+    return sorted(points, key=lambda point: point[1])
+
+
+def regulator_run(folder):
+    """ICORE against the XI amplitude, stepped finely where it falls, with the filter time from a coarse step."""
+    coarse_mv = list(REGULATOR_COARSE_MV)
+    measured, currents, (t, icore, ends) = regulator_steps(folder, "regulator", coarse_mv, REGULATOR_STEP_US)
+    coarse = list(zip(coarse_mv, measured, currents))
+    index = filter_step(currents)
     filter_tau = step_time(t, icore, ends[index - 1], ends[index])
-    return np.array(measured), np.array(currents), filter_tau
+
+    # step finely where ICORE falls
+    fine_mv = fine_amplitudes(coarse_mv, currents)
+    fine = []
+    if len(fine_mv) >= 2:
+        measured, currents, _ = regulator_steps(folder, "regulator_fine", fine_mv, fine_lengths(fine_mv))
+        fine = list(zip(fine_mv, measured, currents))
+    points = merged_table(coarse, fine)
+    return (np.array([point[1] for point in points]), np.array([point[2] for point in points]), filter_tau,
+            len(fine))
 
 
 def step_time(t, current, before_end, after_end):
@@ -273,11 +347,11 @@ def transconductance_run(folder, mode, currents, amplitudes):
 Venv env 0 {drive}
 Bport xo xi i = 1e-3*v(env)*sin(2*pi*{F0:.6e}*time)"""
     control = f"""save v(xi) i(v.xcore.vgain)
-tran 0.5n {stop:.4f}u 0 0.5n
+tran {GM_TIME_STEP} {stop:.4f}u 0 {GM_TIME_STEP}
 let drain = -i(v.xcore.vgain)
 wrdata gm_{mode}.txt v(xi) drain"""
     print(f"model: core alone, SCREEN {mode}, {len(schedule)} steps, {stop:.0f} us", flush=True)
-    cpu = spice.run(folder, f"gm_{mode}", block_deck(f"xosc_core large-signal Gm, SCREEN {mode}", body, control, netlist=netlist))
+    cpu = spice.run(folder, f"gm_{mode}", spice.block_deck(f"xosc_core large-signal Gm, SCREEN {mode}", body, control, netlist=netlist))
     print(f"model: Gm run took {cpu:.1f} CPU-s", flush=True)
     data = measure.read_wrdata(folder / f"gm_{mode}.txt", 4)
     t, xi, drain = data[:, 0], data[:, 1], data[:, 3]
@@ -306,7 +380,7 @@ Iport xo xi dc 0 ac 1"""
     control = f"""noise v(xi,xo) iport lin 1 {F0:.6e} {F0:.6e} 1
 print all > noise_parts.txt"""
     print(f"model: .noise of the core at ICORE {icore * 1e6:.2f} uA", flush=True)
-    spice.run(folder, "noise", block_deck("xosc_core noise across the pins", body, control, sparse=True))
+    spice.run(folder, "noise", spice.block_deck("xosc_core noise across the pins", body, control, sparse=True))
     log = (folder / "noise.log").read_text(errors="replace")
     if "Using SPARSE" not in log:
         raise RunError("the .noise run did not use the sparse solver; see noise.log")

@@ -17,23 +17,26 @@ OMEGA = 1.0 / math.sqrt(LM * CM)
 
 # search runs, envelope only
 SEARCH_START_MV = (250.0, 330.0)
-SEARCH_RUNS = 5
+SEARCH_RUNS = 6
 SEARCH_STEP_MV = (20.0, 150.0)
 SEARCH_OVERSHOOT = 0.1
 SEARCH_LIMIT_MV = (40.0, 900.0)
-REFINE_SPAN_MV = 50.0
-GROWTH_STEP = "0.5n"
+REFINE_SPAN_MV = 20.0
 GROWTH_STOP_US = 18.0
 
-# The growth rate is steady from about 6 us on, while XI's DC level keeps settling for tens of
-# microseconds. The envelope measure follows the DC level, so the window can start early.
+# A growth run reads only the envelope, so it takes the largest step at which the crystal's
+# known-answer decay test holds within 2 %.
+GROWTH_STEP = "2.5n"
+
+# The regulator follows the swing within a few microseconds, while XI's DC level keeps settling
+# for tens of microseconds. The envelope measure follows the DC level, so the window can start early.
 GROWTH_FROM_US = 8.0
 
 # The settled run keeps the 0.15 ns step because it reads a frequency. Its edges are read over
-# the last 4 us only (about 64 cycles), which holds the run near 60 CPU-seconds.
+# the last 4 us only (about 64 cycles), to keep the run short.
 FINAL_STEP = "0.15n"
 FINAL_STOP_US = 14.0
-EDGES_FROM_US = 10.0
+LATE_SPAN_US = 4.0
 
 GAIN_DEVICE = "XMG1"
 GAIN_SOURCE = "xtop.xcore.xn1"
@@ -120,13 +123,27 @@ def next_amplitude(points):
     return target
 
 
+def start_for_amplitude(target_mv, starts, measured):
+    """Start amplitude of a run that should measure target_mv, from the starts and measured amplitudes so far."""
+    measured = np.asarray(measured, dtype=float)
+    order = np.argsort(measured)
+    measured, started = measured[order], np.asarray(starts, dtype=float)[order]
+    if measured[0] <= target_mv <= measured[-1]:
+        return float(np.interp(target_mv, measured, started))
+    nearest = 0 if target_mv < measured[0] else -1
+    return float(target_mv * started[nearest] / measured[nearest])
+
+
 def search(run_point):
     """Bracket the zero of the growth rate, narrow the bracket, and estimate the zero.
 
-    run_point(name, start_mv) returns the measured amplitude and growth rate of one run. The bracket is
+    run_point(name, start_mv) returns the measured amplitude and growth rate of one run. Returns the
+    estimate, the points and the start of a run that should measure the estimate. The bracket is
     narrowed by false position with the Illinois weighting, so that a curved rate cannot hold one end
-    fixed. Each start is divided by the mean ratio of measured to start amplitude of the runs so far,
-    because a run settles a little above the amplitude it was started at.
+    fixed. A run ends up away from the amplitude it was started at, most of all just below the
+    regulator's cut, where the core grows at its start-up current until the regulator follows. Each
+    start is therefore interpolated between the runs so far by their measured amplitudes, and scaled
+    from the nearest run outside their range.
     """
     starts, points = [], []
 
@@ -135,7 +152,7 @@ def search(run_point):
         points.append(run_point(f"growth{len(points)}", start_mv))
 
     def start_for(target_mv):
-        return target_mv / float(np.mean([point[0] / start for point, start in zip(points, starts)]))
+        return start_for_amplitude(target_mv, starts, [point[0] for point in points])
 
     for start in SEARCH_START_MV:
         add(start)
@@ -156,13 +173,14 @@ def search(run_point):
     while True:
         estimate = measure.secant_zero(low, low_rate, high, high_rate)
         if high - low <= REFINE_SPAN_MV or len(points) >= SEARCH_RUNS:
-            return estimate, points
+            return estimate, points, start_for(estimate)
         add(start_for(estimate))
         amplitude, rate = points[-1]
         if rate == 0:
-            return amplitude, points
+            return amplitude, points, start_for(amplitude)
         if not low < amplitude < high:
-            return measure.zero_of_rate([p[0] for p in points], [p[1] for p in points]), points
+            estimate = measure.zero_of_rate([p[0] for p in points], [p[1] for p in points])
+            return estimate, points, start_for(estimate)
         if rate > 0:
             low, low_rate = amplitude, rate
             if side == "low":
@@ -198,23 +216,46 @@ def gain_device_peak(columns, found):
     return current, vdsat
 
 
-def settled_run(amplitude_mv, rm):
-    """Envelope point and raw figures of one 0.15 ns run started at amplitude_mv."""
+def settled_run(name, amplitude_mv, rm, step, stop_us, clock):
+    """Envelope point, gate amplitude, motional current and late figures of one run started at amplitude_mv.
+
+    The headroom is read over the last LATE_SPAN_US of the run, and with clock set so are the CLK
+    edges, the duty, the supply current and the frequency.
+    """
     found = gain_fingers()
-    vectors = ["v(xi)", f"v({GAIN_GATE})", "v(xo)", "v(clk)", "i(lm)", "i(vsup)", "v(vdd)", f"v({GAIN_SOURCE})"]
+    vectors = ["v(xi)", f"v({GAIN_GATE})", "v(xo)", "i(lm)", f"v({GAIN_SOURCE})"]
+    if clock:
+        vectors += ["v(clk)", "i(vsup)", "v(vdd)"]
     vectors += [probes.vector(CORE_PATH, finger, parameter) for finger in found for parameter in ("id", "vdsat")]
     start_ma = motional_current(amplitude_mv * 1e-3) * 1e3
-    columns = simulate("settled", start_ma, FINAL_STEP, FINAL_STOP_US, vectors, rm)
+    columns = simulate(name, start_ma, step, stop_us, vectors, rm)
 
     # envelope over the search window
     settling = window(columns, GROWTH_FROM_US)
     amplitude, rate = envelope_point(settling, "v(xi)")
     gate, _ = envelope_point(settling, f"v({GAIN_GATE})")
     motional, _ = envelope_point(settling, "i(lm)")
-    print(f"osc: settled: XI {amplitude:.1f} mV peak, gate {gate:.1f} mV, growth rate {rate:+.0f} 1/s", flush=True)
+    print(f"osc: {name}: XI {amplitude:.1f} mV peak, gate {gate:.1f} mV, growth rate {rate:+.0f} 1/s", flush=True)
 
-    # edges, supply and headroom over the last cycles
-    late = window(columns, EDGES_FROM_US)
+    # headroom over the last cycles
+    late = window(columns, stop_us - LATE_SPAN_US)
+    drain_current, vdsat = gain_device_peak(late, found)
+    peak = drain_current >= 0.9 * drain_current.max()
+    headroom = late["v(xo)"] - late[f"v({GAIN_SOURCE})"] - vdsat
+    t = late["time"]
+    figures = {
+        "xo_min_v": float(np.min(late["v(xo)"])),
+        "xo_max_v": float(np.max(late["v(xo)"])),
+        "xo_mean_v": measure.time_mean(t, late["v(xo)"]),
+        "vds_margin_v": float(np.min(headroom[peak])),
+    }
+    if clock:
+        figures.update(clock_figures(late))
+    return (amplitude, rate), gate, motional * 1e-3, figures
+
+
+def clock_figures(late):
+    """Duty, supply current and CLK frequency from the last cycles of a settled run."""
     t = late["time"]
     vdd = measure.time_mean(t, late["v(vdd)"])
     rising = measure.crossings(t, late["v(clk)"], vdd / 2, rising=True)
@@ -223,19 +264,11 @@ def settled_run(amplitude_mv, rm):
     cycles = (t[-1] - t[0]) * fs
     if abs(rising.size - cycles) > 2:
         raise SimulationError(f"CLK gave {rising.size} rising edges in {cycles:.1f} crystal cycles")
-    drain_current, vdsat = gain_device_peak(late, found)
-    peak = drain_current >= 0.9 * drain_current.max()
-    headroom = late["v(xo)"] - late[f"v({GAIN_SOURCE})"] - vdsat
-    figures = {
+    return {
         "duty_pct": 100 * measure.duty(rising, falling),
         "idd_ua": -1e6 * measure.time_mean(t, late["i(vsup)"]),
         "fclk_ppm": 1e6 * (measure.frequency(rising) / fs - 1),
-        "xo_min_v": float(np.min(late["v(xo)"])),
-        "xo_max_v": float(np.max(late["v(xo)"])),
-        "xo_mean_v": measure.time_mean(t, late["v(xo)"]),
-        "vds_margin_v": float(np.min(headroom[peak])),
     }
-    return (amplitude, rate), gate, motional * 1e-3, figures
 
 
 def settled_figures(zero_mv, settled_mv, gate_mv, motional_a, rm):
@@ -252,6 +285,25 @@ def settled_figures(zero_mv, settled_mv, gate_mv, motional_a, rm):
         "gate_mv": gate_mv * scale,
         "drive_uw": 1e6 * rm * (motional_a * scale) ** 2 / 2,
     }
+
+
+def settle(rm, clock=True, prefix=""):
+    """Figures at the zero of the growth rate with a crystal of Rm.
+
+    The search runs are followed by one settled run aimed at the estimate, whose point joins the others
+    for the zero. It takes FINAL_STEP with clock set, since it then reads a frequency, and otherwise
+    the growth runs' own step and length.
+    """
+    estimate, points, start = search(lambda name, amplitude: growth_point(prefix + name, amplitude, rm))
+    print(f"osc: growth rate is zero near {estimate:.1f} mV with Rm {rm:g} ohm", flush=True)
+    step, stop_us = (FINAL_STEP, FINAL_STOP_US) if clock else (GROWTH_STEP, GROWTH_STOP_US)
+    point, gate, motional, figures = settled_run(prefix + "settled", start, rm, step, stop_us, clock)
+
+    # zero from the settled run and its neighbours
+    points = [p for p in points if abs(p[0] - point[0]) > 0.01] + [point]
+    zero = measure.zero_of_rate([p[0] for p in points], [p[1] for p in points])
+    print(f"osc: growth rate is zero at {zero:.1f} mV with Rm {rm:g} ohm, {len(points)} runs", flush=True)
+    return {**settled_figures(zero, point[0], gate, motional, rm), **figures}
 
 
 def arguments(argv):
@@ -271,20 +323,12 @@ def main(argv=None):
         return 2
     start = spice.child_cpu_seconds()
     try:
-        estimate, points = search(lambda name, amplitude: growth_point(name, amplitude, options.rm))
-        print(f"osc: growth rate is zero near {estimate:.1f} mV", flush=True)
-        point, gate, motional, figures = settled_run(estimate, options.rm)
-
-        # zero from the settled run and its neighbours
-        points = [p for p in points if abs(p[0] - point[0]) > 0.01] + [point]
-        zero = measure.zero_of_rate([p[0] for p in points], [p[1] for p in points])
-        amplitude_figures = settled_figures(zero, point[0], gate, motional, options.rm)
+        figures = settle(options.rm)
     except (SimulationError, measure.MeasureError, probes.ProbeError, OSError) as error:
         print(f"osc: {error}", file=sys.stderr)
         return 1
-    print(f"osc: growth rate is zero at {zero:.1f} mV, {len(points)} runs, "
-          f"{spice.child_cpu_seconds() - start:.1f} CPU-s in all", flush=True)
-    for name, value in {**amplitude_figures, **figures}.items():
+    print(f"osc: {spice.child_cpu_seconds() - start:.1f} CPU-s in all", flush=True)
+    for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0
 

@@ -29,6 +29,36 @@ def missing_environment(bench):
     return None
 
 
+def block_deck(title, body, control, sparse=False, netlist=None):
+    """A deck of blocks of the simulated netlist, without the top level."""
+    option = ".option sparse\n" if sparse else ".option method=trap\n"
+    return f"""{title}
+.include {os.environ["SIGNOFF_HEADER"]}
+.include {netlist or os.environ["SIGNOFF_NETLIST"]}
+
+{body}
+{option}.control
+set num_threads=1
+{control}
+quit
+.endc
+.end
+"""
+
+
+def core_alone(instance, icore):
+    """The fixture of a core-alone deck around one instance line, ICORE fed from the bench through 10 Mohm."""
+    return f""".include {ROOT}/benches/fixture.sp
+{instance}
+Vsup vsup 0 {{vdd}}
+Vref vref 0 {{vdd}}
+Ibias vref ibias 0
+Rclk clk 0 1meg
+Iicore icore 0 {icore}
+Ricore icore 0 10meg
+{BLOCK_LOADS}"""
+
+
 def top_deck(title, netlist, body, control, rm=RM):
     """A deck of xosc_top in the bench fixture, with the bench's own lines and control block."""
     return f"""{title}

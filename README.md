@@ -17,7 +17,7 @@ core's gm to one third so that a production tester can reject parts with little 
    |             |          ^ Rb                   <- SCREEN: two units of each off
    |             |          +-- DC loop: holds XO's mean near 4/9 of VDD
    |             |                                            |
-   |   xosc_reg  +--> rectifier pair, averaging diode --> ICORE (boost, 2.5 x IBIAS, upper cut)
+   |   xosc_reg  +--> rectifier pair, averaging diode --> ICORE (start, rise, cut past VGS/R)
    |             |    <- IBIAS 10 uA                          |
    |   xosc_cmp  +--> AC-coupled self-biased comparator --> kit inverters --> CLK
    |             |    <- ENABLE from xosc_reg (IBIAS present) |
@@ -26,94 +26,115 @@ core's gm to one third so that a production tester can reject parts with little 
 
 ## Results
 
-All figures below come from one run of `.ci/run` in a fresh clone of commit 1d16e5d, which took 2,394 s (`make test`:
-218 unit tests, the layouts, then `signoff run` on `signoff/xosc.toml`, `signoff/xosc_core.toml`
-and `signoff/xosc_reg.toml`). It covers the five corners of the specification and eight
-fixed-seed mismatch samples at tt. Worst is the value nearest its limit. The core and the
-regulator are simulated from their extracted layouts in every row, and the comparator and the
-kit's inverters from their schematics. signoff's own table marks the rows of `signoff/xosc.toml`
-"on the schematic", since those two cells have no layout (its notes say so), and the rows of the
-two analog configurations "on the layout". Every figure of the rows that the CI run of commit 830b739 also had is the same in both runs.
-The last column gives the schematic's figure from an earlier CI run (commit bd8c3e3), where
-extraction moved it.
+All figures below come from one run of `.ci/run` in a fresh clone of commit 2df139c, which took
+1,621 s and 166.1 CPU-minutes on 8 cores (`make test`: 252 unit tests, the layouts, then
+`signoff run` on `signoff/xosc.toml`, `signoff/xosc_core.toml` and `signoff/xosc_reg.toml`, all
+three ending SIGNOFF PASS). It covers the five corners of the specification and eight fixed-seed
+mismatch samples at tt. Worst is the value nearest its limit. The core and the regulator are
+simulated from their extracted layouts in every row, and the comparator and the kit's inverters
+from their schematics. signoff's own table marks the rows of `signoff/xosc.toml` "on the
+schematic", since the comparator has no layout yet, and the rows of the two analog configurations
+"on the layout".
 
-| row | limit | typical | worst | source | schematic, worst |
-|---|---|---|---|---|---|
-| rneg (-Re Z at fs, start-up bias) | at least 300 ohm | 395.1 ohm | 348.8 ohm (ss_125C_1v62) | extracted (both configurations) | 352.5 ohm |
-| screen_ratio | 0.25-0.42 | 0.389 | 0.408 (ff_n40C_1v98) | extracted (both configurations) | 0.408 |
-| amplitude (XI, peak, settled) | 250-450 mV | 305.6 mV | 290.5 mV (ff_n40C_1v98) | extracted | 286.0 mV (tt 310.1) |
-| amplitude_mismatch | 250-450 mV | | 298.7-308.4 mV over 8 samples | extracted | 303.9-318.0 mV |
-| gate_amplitude (project) | 250-450 mV | 283.7 mV | 267.0 mV (ff_n40C_1v98) | extracted | 265.1 mV (tt 290.1) |
-| drive_level | at most 80 uW | 65.9 uW | 71.3 uW (ff_125C_1v98) | extracted | 70.0 uW (tt 67.5) |
-| drive_level_mismatch (project) | at most 80 uW | | 67.2 uW (sample 1) | extracted | 71.0 uW |
-| drive_level_rm50 (project, Rm 50 ohm, tt) | at most 80 uW | 46.6 uW | | extracted | 45.1 uW |
-| duty, duty_mismatch | 45-55 % | 49.9 % | 50.8 % (ss_125C_1v62); samples 49.6-50.4 % | extracted | 50.8 % |
-| idd (settled, tt only) | at most 400 uA | 328.3 uA | | extracted | 329.1 uA |
-| clock_typ, clock (CLK above fs) | 0-1000 ppm | 249.9 ppm | 249.9-260.8 ppm | extracted | 254.2-266.4 ppm |
-| envelope (overshoot) | 0-10 % | 0 % | 0 % at every corner | extracted | |
-| envelope_slope, envelope_slope_hunting (project, Rm 50 and 120 ohm) | overshoot 0-10 %, no extrema | 0 %, 0 | 0 %, 0 at every corner | extracted | |
-| envelope_hunting (project) | no extrema | 0 | 0 at every corner | extracted | |
-| envelope_end (project) | at most 2 % | 14.5 % | 14.5 % (tt), 3.1 % at best (ff_125C_1v98), unmet, listed in `signoff/pending` | extracted | 15.0 % |
-| screen_settle (project, ICORE drift, SCREEN high) | at most 5 % | 0.84 % | 1.38 % (ff_n40C_1v98) | extracted | 1.39 % |
-| screen_settle_clock, cmp_screen (project) | 0 missed cycles | 0 | 0 | extracted | |
-| dc_loop (phase margin) | at least 60 deg | 133.8 deg | 129.4 deg (ff_n40C_1v98) | extracted | 119.3 deg |
-| reg_start (1 us and 100 us ramps) | at most 50 us | 15.2 us | 24.9 us (ss_n40C_1v62, 1 us) | extracted (both configurations) | 23.8 us |
-| reg_start_ibias (project) | at most 50 us | 18.4 us | 23.7 us (ss_125C_1v62) | extracted | 21.3 us |
-| reg_start_ibias_clock (project) | 0 missed cycles | 0 | 0 | extracted | |
-| cmp_start (20 mV input) | at most 20 us | 0 us | 0 us | extracted regulator, comparator schematic | |
-| off_current (project, IBIAS at zero) | at most 1 uA | 0.0002 uA | 0.073 uA (ff_125C_1v98) | extracted | 0.072 uA |
-| off_clock (project) | CLK low | low | low | extracted | |
-| pulling (stretch) | at most 5 ppm | 0.053 ppm | 0.053 ppm at every corner | extracted core | 0.067 ppm |
-| xosc_core.area_um2, xosc_reg.area_um2 | | 52,695 um2, 30,760 um2 | | layout | |
-| model_agreement (settled amplitude, model against transistors) | at most 10 % | 0.14 % | 3.11 % (ff_n40C_1v98) | model, extracted | |
-| phase_noise (10 kHz) | at most -120 dBc/Hz | -124.5 dBc/Hz | -123.2 dBc/Hz (ff_n40C_1v98) | model, from .noise of the extracted core | |
-| phase_noise_1k (stretch, 1 kHz) | at most -135 dBc/Hz | -112.3 dBc/Hz | -110.9 dBc/Hz (ff_n40C_1v98), unmet | model, from .noise of the extracted core | |
-| counter_bench, counter_reset | 0 failures, 0 unknown bits | 0, 0 | | RTL in Icarus | |
-| counter_routed | 0 violations | 0 | | routed counter | |
-| counter_slack_slow, counter_slack_fast | at least 0 ns | | 0.741 ns, 0.096 ns (hold) | routed counter | |
+| row | limit | typical | worst | source |
+|---|---|---|---|---|
+| rneg (-Re Z at fs, start-up bias) | at least 300 ohm | 392.4 ohm | 337.0 ohm (ss_125C_1v62) | extracted (both configurations) |
+| screen_ratio | 0.25-0.42 | 0.389 | 0.4115 (ff_n40C_1v98) | extracted (both configurations) |
+| amplitude (XI, peak, settled) | 250-450 mV | 300.3 mV | 283.6 mV (ss_n40C_1v62); 283.6-300.3 mV over the corners | extracted |
+| amplitude_mismatch | 250-450 mV | | 283.6-321.3 mV over 8 samples | extracted |
+| gate_amplitude (project) | 250-450 mV | 279.7 mV | 266.8 mV (ss_n40C_1v62) | extracted |
+| drive_level | at most 80 uW | 63.5 uW | 63.5 uW (tt) | extracted |
+| drive_level_mismatch (project) | at most 80 uW | | 72.7 uW (sample 3) | extracted |
+| amplitude_rm50, amplitude_rm115 (project, regulation bench) | 250-450 mV | 312.7, 295.8 mV | 292.4-314.4 mV, 280.5-295.8 mV | extracted |
+| gate_amplitude_rm50, gate_amplitude_rm115 (project) | 250-450 mV | 292.0, 275.3 mV | 275.8 mV (ss_n40C_1v62), 263.5 mV (ff_125C_1v98) | extracted |
+| spread (project, Rm 50 against 115 ohm) | at most 15 % | 5.6 % | 9.6 % (ss_125C_1v62) | extracted |
+| drive_rm50 (project) | at most 80 uW | 33.9 uW | 34.3 uW (ff_125C_1v98) | extracted |
+| headroom, headroom_rm50, headroom_rm115 (project, VDS - VDSAT at the current peak) | at least 0.1 V | 0.273, 0.324, 0.308 V | 0.160, 0.193, 0.209 V (ss_125C_1v62) | extracted |
+| duty, duty_mismatch | 45-55 % | 49.8 % | 50.7 % (ss_125C_1v62); samples 49.1-50.7 % | extracted |
+| idd (settled, tt only) | at most 400 uA | 290.8 uA | | extracted |
+| clock_typ, clock (CLK above fs) | 0-1000 ppm | 229.0 ppm | 42.0-251.6 ppm | extracted |
+| envelope (overshoot, Rm 100 ohm) | 0-10 % | 0.06 % | 0.40 % (ss_n40C_1v62) | extracted |
+| envelope_rm50_115 (project) | 0-10 % | | 0.44 % (ss_n40C_1v62, Rm 50) | extracted |
+| envelope_end, envelope_end_rm50_115 (project) | at most 2 % | 0.002 % | 0.25 %, 0.32 % (ss_125C_1v62) | extracted |
+| envelope_hunting, envelope_hunting_rm50_115 (project) | no swing out of 1 % | 0 | 0 at every corner and crystal | extracted |
+| envelope_tau, envelope_tau_rm50_115 (project) | at most 50 us | 10.7 us | 25.9 us, 26.8 us (ss_125C_1v62) | extracted |
+| screen_settle (project, ICORE drift, SCREEN high) | at most 5 % | 0.24 % | 0.41 % (ss_n40C_1v62) | extracted |
+| screen_settle_clock, cmp_screen (project) | 0 missed cycles | 0 | 0 | extracted |
+| dc_loop (phase margin) | at least 60 deg | 129.9 deg | 118.1 deg (ss_n40C_1v62) | extracted |
+| reg_start (1 us and 100 us ramps) | at most 50 us | | 24.3 us (ss_n40C_1v62, 1 us) | extracted (both configurations) |
+| reg_start_ibias (project) | at most 50 us | 15.9 us | 21.6 us (ss_125C_1v62) | extracted |
+| reg_start_ibias_clock (project) | 0 missed cycles | 0 | 0 | extracted |
+| cmp_start (20 mV input) | at most 20 us | 0 us | 0 us | extracted regulator, comparator schematic |
+| off_current (project, IBIAS at zero) | at most 1 uA | 0.0003 uA | 0.048 uA (ff_125C_1v98) | extracted |
+| off_clock (project) | CLK low | low | low | extracted |
+| pulling (stretch) | at most 5 ppm | 0.085 ppm | 0.092 ppm (ff_n40C_1v98) | extracted core |
+| xosc_core.area_um2, xosc_reg.area_um2 | | 63,397 um2, 45,187 um2 | | layout |
+| model_agreement (settled amplitude, model against transistors) | at most 10 % | 0.45 % | 2.03 % (ss_n40C_1v62) | model, extracted |
+| phase_noise (10 kHz) | at most -120 dBc/Hz | -124.5 dBc/Hz | -123.2 dBc/Hz (ff_n40C_1v98) | model, from .noise of the extracted core |
+| phase_noise_1k (stretch, 1 kHz) | at most -135 dBc/Hz | -112.2 dBc/Hz | -111.0 dBc/Hz (ff_n40C_1v98), unmet | model, from .noise of the extracted core |
+| counter_bench, counter_reset | 0 failures, 0 unknown bits | 0, 0 | | RTL in Icarus |
+| counter_routed | 0 violations | 0 | | routed counter |
+| counter_slack_slow, counter_slack_fast | at least 0 ns | | 0.741 ns, 0.096 ns (hold) | routed counter |
 
-Extraction takes about 1 % off rneg and amplitude at tt (398.0 to 395.1 ohm, 310.1 to 305.6 mV),
-2.4 % off the drive level at tt (67.5 to 65.9 uW), and leaves screen_ratio within 0.001. Cc is
-4.4 % larger in the extracted core, because the wiring from XI to the gate adds 451 fF across it.
-
-Both drawn blocks pass DRC (KLayout's deck and Magic's full rules, zero errors), LVS (60 devices and
-7 ports for the core, 41 devices and 6 ports for the regulator) and extraction in their analog
-configurations, which end SIGNOFF PASS. Two planted layout faults are caught there:
+Both drawn blocks pass DRC (KLayout's deck and Magic's full rules, zero errors), LVS (61 devices and
+7 ports for the core, 54 devices and 6 ports for the regulator) and extraction in their analog
+configurations. Two planted layout faults are caught there:
 `tests/faults/core_screen_source_unit.patch` (a source unit's switch strapped to VSS, as the
-always-on unit) turns screen_ratio to 0.649-0.689, and `tests/faults/reg_rectifier_strap.patch`
-(the rectifier's XM1 drains strapped to G2's rail) fails LVS.
+always-on unit) turns screen_ratio to 0.649-0.692, and `tests/faults/reg_rectifier_strap.patch`
+(the rectifier's XM1 drains strapped to G2's rail) fails LVS. The two planted faults of
+`signoff/xosc.toml` are caught as well: the model fault moves model_agreement to 51-168 %, and
+the counter fault gives 35 failures.
 
 The CLK frequency is read with 0.15 ns steps, which lower it by about 19 ppm (see the ringing
-test). At the settled point the gain device keeps at least 0.17 V of VDS above VDSAT at its
-current peak (ss_125C_1v62), and XO swings between 0.23 V (ss_n40C_1v62) and 1.20 V
-(ff_125C_1v98).
+test). At the settled point the gain device keeps at least 0.16 V of VDS above VDSAT at its
+current peak (ss_125C_1v62), and XO swings between 0.24 V (ss_125C_1v62) and 1.22 V
+(ff_n40C_1v98).
 
 ## Regulator
 
-The regulator averages the rectified drain current of XM1 in a PMOS diode whose gate sits on a
-capacitor, so the average follows the swing on XI with about 1 us of delay and no integration.
-Copies of that average act in two places:
+The regulator holds the core at its start current until the XI swing nears the set point, then cuts
+ICORE steeply, so the crystal settles on the cut and not at the core's class-C limit. The rectifier
+pair XM1/XM2 runs in weak inversion, and the drain current of XM1 is averaged in a PMOS diode
+(XMa) whose gate sits on 2 pF, then filtered for about 1 us. Its average I_rect rises from I_r
+(Ip/8) at rest as I0 of the gate swing over n Ut.
 
-The table gives the regions at tt from `make regsweep`.
+| part | what it does |
+|---|---|
+| start current | 10 x (2.2 uA from IBIAS + 3/8 Ip from the PTAT pair), 30.3-42.2 uA of ICORE over the corners (`make regsweep`), so gm at start-up meets rneg and screen_ratio |
+| rise | 20 x (I_rect - I_r) added to ICORE, zero at rest, so the class-C Gm keeps the envelope growing up to the set point |
+| threshold | I_thr = 3 x (VGS/R - I_r/2), with XMva's VGS at Ip/8 across XRv |
+| cut | 30 x (5 I_rect - I_thr) taken from ICORE once positive, down to zero |
 
-| region | XI amplitude at tt | ICORE |
-|---|---|---|
-| boost | 0-205 mV | from I_start (35.3 uA at tt, 26.7-49.0 uA over the corners) down to I_settle, slowly at first, as three times the average cancels the PTAT excess |
-| plateau | 205-330 mV | I_settle, 2.5 x IBIAS (24.3-25.0 uA over the corners) |
-| upper cut | 330-390 mV | down to zero as five times the average passes 9.4 uA, at most 0.44-0.72 uA/mV over the corners |
+The set point has to stay inside 250-333 mV on XI over every corner, where the rectifier alone
+would move it as n Ut (1.7x over temperature). The threshold balances that: I_r is PTAT (Ut ln K
+over XRp) and VGS/R falls with temperature, and both resistors are bars of one size (XRv is 13 of
+XRp's bars), so their ratio carries no sheet or contact resistance. Taking half of I_r back out of
+the threshold steepens its fall with temperature to match n Ut.
 
-The bench crystal settles on the plateau at tt and at the slow corners, where the core's class-C
-limit at I_settle sets the amplitude. At ff_n40C_1v98 it settles on the upper cut, and at
-ff_125C_1v98 on the end of the boost. A crystal of lower Rm is held by the upper cut. The levels of
-each region move with n Ut, and their values at the five corners are in
-`doc/results/regsweep.txt` (`make regsweep`).
+Two servos keep the supply out of the set point. XM2 is held at I_r by a loop whose drain node is a
+replica of the averaging diode, so XM1 and XM2 see one VDS at 1.62 and at 1.98 V. The cut is
+compared on an NMOS diode node, so every mirror into it keeps the VDS of its own reference.
 
-At the four crossings that CI does not run (`make crossings`, `doc/results/crossings.txt`) rneg is
-381.1-409.9 ohm and screen_ratio 0.382-0.397. Two of them end the boost at 339-344 mV, above the
-plateau amplitude (ff_125C_1v62 and ss_125C_1v62 with R and C low), so osc was run there too
-(`signoff sim sweeps/xosc_sweeps.toml osc --corner ff_125C_1v62,ss_125C_1v62_rclow --samples 0`): the
-bench crystal settles at 321.2 and 324.2 mV with 72.2 and 73.4 uW, duty 50.3 and 50.8 %, and 0.15 V
-of VDS margin, so every row still holds there.
+In the CI run of commit 2df139c every crystal of Rm 50, 100 and 115 ohm settles on the cut at every
+corner: the envelope's tail gives a relative slope L0 of 5.5 (ss_125C_1v62 and ff_125C_1v98,
+Rm 115 ohm) to 112 (ss_n40C_1v62, Rm 50 ohm), and the amplitude moves 3.9-9.6 % between Rm 50 and
+115 ohm (row spread). `doc/results/envelope_loop.txt` gives the loop's margin at each point.
+
+At the four crossings that CI does not run (`make crossings`, `doc/results/crossings.txt`, and
+`signoff sim sweeps/xosc_sweeps.toml osc --corner ss_n40C_1v98,ff_125C_1v62,ss_125C_1v62_rclow,ff_n40C_1v98_rchigh --samples 0`,
+all on the schematics) rneg is 360.4-430.0 ohm and screen_ratio 0.382-0.401. The osc bench settles
+at 277.9 mV (ss_n40C_1v98), 297.5 mV (ff_125C_1v62), 328.2 mV with 74.8 uW (ss_125C_1v62 with R and
+C low) and 259.9 mV (ff_n40C_1v98 with R and C high). At the last crossing the gain device's gate
+swings 245.1 mV, under the 250 mV of the row gate_amplitude, which is listed in `signoff/pending`.
+The MIM corner moves the set point because XM1's gate capacitance, which does not follow it, is
+about 40 % of the rectifier's input divider. A regulator sweep of ff_n40C_1v98 with only C high
+moves the cut 10 % down, and with only R high 3.5 %.
+
+`make regsweep` records ICORE against the XI amplitude of the regulator alone at the five corners
+(`doc/results/regsweep.txt`): a90_mv and a50_mv are the amplitudes where the cut has brought
+ICORE back down to 90 % and 50 % of its start value. a90 lies at 268-289 mV and a50 at 285-305 mV
+over the corners, the start current at 30.3-42.2 uA, and the 16 MHz ripple on ICORE is at least
+47.4 dB under its mean while the core still runs.
 
 ## Model
 
@@ -125,8 +146,8 @@ regulator at the corner of the run (`xosc/model_runs.py`), and shares nothing wi
 | parameter | block run |
 |---|---|
 | C1, C2, C3, Rf and the remaining pin conductances | .ac of the whole circuit at rest in its fixture, with the gain device's own current taken out through a 0 V source in a copy of the netlist |
-| Gm(A, I), normal and SCREEN | the core alone, a stepped sine current across the pins at 3 x 7 (normal) and 2 x 6 (SCREEN) points, the fundamental of the gain device's current over that of XI |
-| I(A) and the filter time | the regulator alone, 15 stepped XI amplitudes |
+| Gm(A, I), normal and SCREEN | the core alone, a stepped sine current across the pins at 3 x 8 (normal) and 2 x 7 (SCREEN) points, at 1, 1/2 and 1/4 (SCREEN 1 and 1/2) of the start ICORE, 2.5 us a step at 1 ns; the fundamental of the gain device's current over that of XI, fitted together with a line |
+| I(A) and the filter time | the regulator alone: 12 XI amplitudes from 0 to 480 mV at 4 us a step, then at most 24 steps of 3 us across every coarse interval where ICORE falls by more than 5 % of its range, at 1 ns with reltol 1e-4 |
 | F and fc | .noise of the core alone at ICORE = I(A) of the settled point, with `.option sparse`, since KLU breaks .noise |
 
 The settled amplitude is where Rm + Re Zc(A, I(A)) turns positive. The bench then runs the whole
@@ -139,29 +160,35 @@ with no signal current in the gain device, and F and fc from .noise. F is the wh
 in series with Rm at f0 (the core's open-circuit noise across the pins plus 4kTRm) over 4kTRm, and
 fc is the offset where the 1/f part of that referred noise equals its white part. This is an
 estimate from .noise, because ngspice has no periodic noise analysis. The res_high_po resistors
-appear in the noise summary (`res_noise_pct`, 0.65-0.93 % of the pin noise in the CI run of commit 1d16e5d), and the bench fails
-if they do not.
+appear in the noise summary, and the bench fails if they do not.
 
 The envelope follows dA/dt = -(A / 2Lm)(Rm + Re Zc(A, I)), with ICORE following I(A) through the
-regulator's filter, from the tank's thermal amplitude sqrt(kT/C1) to 90 % of the settled value.
+regulator's filter, to 90 % of the settled value. It starts from the motional arm's thermal
+amplitude. Lm holds kT, so the peak motional current is sqrt(2kT/Lm), 0.91 nA at 27 C, which
+Im = w(C1 + 2C3)Va puts at 0.22-0.28 uV on XI from -40 to 125 C. The crystal therefore grows
+through about 14 time constants.
+
+The model also settles crystals of 40 to 130 ohm on the same tables (`amplitude_rm.csv` of the
+run, and the figures amp_rm50_mv, amp_rm100_mv and amp_rm115_mv) for the datasheet's curve of
+amplitude against Rm.
 The pulling figure is f_L = fs[1 + Cm/(2(C0 + CL))] with CL from Im Zc at the settled point.
 
-The table gives the model bench's figures in the CI run of commit 1d16e5d.
+The table gives the model bench's figures in the CI run of commit 2df139c.
 
-| corner | model, mV | transistors, mV | error | F | fc | QL | 10 kHz | 1 kHz | start-up | SCREEN start-up | f_L |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 306.3 | 305.9 | 0.14 % | 12.5 dB | 1.62 MHz | 9,661 | -124.5 dBc/Hz | -112.3 dBc/Hz | 1.05 ms | 4.1 ms | 278 ppm |
-| ss_n40C_1v62 | 304.3 | 305.4 | 0.37 % | 12.1 dB | 2.14 MHz | 9,662 | -123.7 dBc/Hz | -111.5 dBc/Hz | 1.16 ms | 5.6 ms | 279 ppm |
-| ss_125C_1v62 | 299.5 | 299.8 | 0.11 % | 12.6 dB | 1.17 MHz | 9,696 | -125.7 dBc/Hz | -113.5 dBc/Hz | 1.02 ms | 7.2 ms | 277 ppm |
-| ff_n40C_1v98 | 278.4 | 287.3 | 3.11 % | 12.0 dB | 2.07 MHz | 9,624 | -123.2 dBc/Hz | -110.9 dBc/Hz | 0.85 ms | 2.9 ms | 279 ppm |
-| ff_125C_1v98 | 319.0 | 320.6 | 0.52 % | 13.1 dB | 1.23 MHz | 9,654 | -125.5 dBc/Hz | -113.3 dBc/Hz | 0.78 ms | 3.5 ms | 278 ppm |
+| corner | model, mV | transistors, mV | error | Rm 50 / 115, mV | F | fc | QL | 10 kHz | 1 kHz | start-up | SCREEN start-up | f_L |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 298.6 | 299.9 | 0.45 % | 311.6 / 294.5 | 12.3 dB | 1.64 MHz | 9,623 | -124.5 dBc/Hz | -112.2 dBc/Hz | 1.05 ms | 6.0 ms | 279 ppm |
+| ss_n40C_1v62 | 278.2 | 284.0 | 2.03 % | 287.1 / 275.5 | 11.6 dB | 2.10 MHz | 9,641 | -123.5 dBc/Hz | -111.3 dBc/Hz | 1.03 ms | 5.9 ms | 279 ppm |
+| ss_125C_1v62 | 287.9 | 291.1 | 1.11 % | 309.5 / 281.2 | 12.4 dB | 1.17 MHz | 9,663 | -125.5 dBc/Hz | -113.3 dBc/Hz | 1.25 ms | 12.5 ms | 278 ppm |
+| ff_n40C_1v98 | 289.6 | 292.4 | 0.96 % | 298.6 / 286.9 | 12.0 dB | 2.19 MHz | 9,578 | -123.2 dBc/Hz | -111.0 dBc/Hz | 0.92 ms | 4.2 ms | 280 ppm |
+| ff_125C_1v98 | 295.6 | 293.2 | 0.83 % | 317.0 / 288.9 | 12.7 dB | 1.21 MHz | 9,601 | -125.3 dBc/Hz | -113.1 dBc/Hz | 1.08 ms | 7.1 ms | 279 ppm |
 
-The model's envelope shows no overshoot at any corner, as the transistor envelope run does.
-ff_n40C_1v98 is the one corner that settles on the regulator's upper cut, where I(A) is steep, and
-there the model is 3.1 % low. f_L lies about 20 ppm above the osc bench's CLK frequency, which is
-the 19 ppm that the osc bench's 0.15 ns steps take off. At tt the ICORE diode (XMD), which the 1:10
-mirror copies into XO, gives about 40 % of the core's noise power at f0 and the three gain units
-about 38 % (`noise_parts.txt` of the run), and the gain units' 1/f noise sets fc.
+The model's envelope shows no overshoot at any corner, as the transistor envelope runs do. Its
+amplitudes with Rm 50 and 115 ohm lie within 2-6 % of the regulation bench's transistor figures
+(`doc/datasheet_regulation.png`). f_L lies above the osc bench's CLK frequency by 27 ppm
+(ff_125C_1v98), 47 (ss_125C_1v62), 50 (tt) and 82 ppm (ss_n40C_1v62), of which about 19 ppm are
+the osc bench's 0.15 ns steps, and by 238 ppm at ff_n40C_1v98 (Known limits). The res_high_po resistors make 1.3-2.6 % of the
+pin noise (`res_noise_pct`), and the gain units' 1/f noise sets fc.
 
 The planted fault `tests/faults/model_top_screen_swapped.patch` swaps the core's SCREEN and
 SCREEN_B pins at the top level, so the whole circuit runs in SCREEN mode with SCREEN low. The
@@ -189,16 +216,17 @@ fails, and never leaves an old pass or hangs the tester.
 
 | parameter | default | meaning |
 |---|---|---|
-| WAIT_CYCLES | 500,000 | start-up wait, 50 ms, seven times the model's slowest SCREEN start-up (7.2 ms at ss_125C_1v62, CI run of commit 1d16e5d) |
+| WAIT_CYCLES | 500,000 | start-up wait, 50 ms, about four times the model's slowest SCREEN start-up (12.5 ms at ss_125C_1v62, CI run of commit 2df139c) |
 | SETTLE_CYCLES | 8 | from the release of the clear to the first sample |
 | WINDOW_CYCLES (N) | 1,000 | window, 100 us |
 | COUNT_MIN, COUNT_MAX | 1,576, 1,608 | band, 15.76-16.08 MHz; the testbench's crystal-rate clock gives 1,592 |
 | COUNT_WIDTH | 12 | the CLK counter saturates at 4,095 |
 
-CLK follows every crystal cycle once XI passes 20 mV (row cmp_screen), which a part reaches about
-7.4 growth time constants after it starts from the tank's thermal noise of about 12 uV. The 50 ms
-wait therefore passes a part whose SCREEN-mode time constant 2Lm/(|Re Z| - Rm) is at most about
-6.7 ms, that is, whose negative resistance with SCREEN high exceeds Rm by about 3 ohm or more.
+CLK follows every crystal cycle once XI passes 20 mV (row cmp_screen), which a part reaches at
+most 11.4 growth time constants after it starts from the motional arm's thermal amplitude. The
+50 ms wait therefore passes a part whose SCREEN-mode time constant 2Lm/(|Re Z| - Rm) is at most
+about 4.4 ms, that is, whose negative resistance with SCREEN high exceeds Rm by about 4.6 ohm or
+more.
 
 The testbench `benches/counter_tb.sv` runs 27 measurement cases against its own model of the
 counter: good clocks at unrelated phases and several frequencies, a dead clock, a clock that stops
@@ -214,7 +242,7 @@ of 0.1 ns, and a derate of 0.95 early and 1.05 late in its constraints. It then 
 design with its own parasitics one Liberty file at a time: slow is the worse of ss_100C_1v60 and
 ss_n40C_1v60, fast the worse of ff_n40C_1v95 and ff_100C_1v95. CLK is timed at 50 MHz, above the
 crystal's third overtone, and the Gray bus is bounded at 20 ns from CLK to the first synchroniser
-stage. In the CI run of commit 1d16e5d the routed counter has 503 cells on 5,992 um2.
+stage. In the CI run of commit 2df139c the routed counter has 503 cells on 5,992 um2.
 
 ## Pins
 
@@ -232,7 +260,7 @@ stage. In the CI run of commit 1d16e5d the routed counter has 503 cells on 5,992
 | block | file | contents |
 |---|---|---|
 | xosc_core | cells/xosc_core.sp | Cc, three gain units with source switches, three PMOS cascode source units, Rf, Rb, the DC loop and its reference |
-| xosc_reg | cells/xosc_reg.sp | IBIAS mirror (settled current), Vittoz PTAT pair (boost), rectifier pair, averaging diode and filter, boost removal and upper cut, IBIAS detector with the ENABLE output, start-up from IBIAS |
+| xosc_reg | cells/xosc_reg.sp | start current from IBIAS and the Vittoz PTAT pair, rectifier pair with its VDS servo, averaging diode and filter, VGS/R threshold, rise and cut of ICORE, IBIAS detector with the ENABLE output, start-up from IBIAS |
 | xosc_cmp | cells/xosc_cmp.sp | coupling caps, self-biased PMOS preamplifier with output-steered hysteresis, gain stage, output inverter, power-down from ENABLE |
 | xosc_counter | rtl/xosc_counter.sv | screen counter for the tester, SystemVerilog, not part of xosc_top |
 | xosc_top | cells/xosc_top.sp | the three blocks, SCREEN pull-down and buffers, CLK inverters (sky130_fd_sc_hd), estimated wire loads of the comparator and of the routing between the blocks and to the pins |
@@ -250,8 +278,8 @@ schematic, with its wire loads estimated in xosc_top.
 
 | block | area | wiring capacitance | transistors as drawn (fingers) | after the finger merge |
 |---|---|---|---|---|
-| xosc_core | 52,695 um2 | 2,932 fF | 197 | 38 |
-| xosc_reg | 30,760 um2 | 1,384 fF | 175 | 33 |
+| xosc_core | 63,397 um2 | 3,179 fF | 203 | 41 |
+| xosc_reg | 45,187 um2 | 2,061 fF | 194 | 48 |
 
 Area and wiring capacitance are the sign-off figures `xosc_core.area_um2`, `xosc_reg.area_um2` and
 the extracted wiring of each block (`signoff run signoff/xosc_core.toml` and `signoff/xosc_reg.toml`).
@@ -262,14 +290,19 @@ Every net has a metal3 trunk in a channel on the left of its block, rows reach t
 metal2, and the MIM arrays are strapped in metal4. The matching drawn is:
 
 - Core: the three gain units side by side with a shorted dummy at each side and at the end of the
-  switches. The PMOS switch, source and cascode rows use single fingers in the same order, ten
+  switches. The PMOS switch, source and cascode rows, each closed by an end dummy, use single
+  fingers in the same order, ten
   groups of one finger of each source unit with the ICORE diode's three fingers between them, so
   the 1:10 ratio comes from finger count. The DC loop's pair and its loads are in ABBA order, the
   reference divider is eleven equal segments with a dummy at each end, and Cc is a 2 x 4 array of
-  25 um units.
+  25 um units. XCA, which holds the DC loop's output still at fs, ends the filter-capacitor row.
 - Regulator: the rectifier pair XM1/XM2 in ABBA order four times with dummies at the ends, the PTAT
-  pair with XMn1 as a 2 x 2 block at the centre of XMn2's 32 units, and every mirror (IBIAS, the Q
-  and M copies, the rectified-average copies) from equal units round a common centre.
+  pair with XMn1 as a 2 x 2 block at the centre of XMn2's 32 units and the VGS/R device XMva
+  beside it, and every mirror (the PTAT copies, the IBIAS copy, the VGS/R copies, the 5:1 and 2:1
+  copies of the rectified average and the threshold and servo mirrors) from equal units of its own
+  group round a common centre. XRv is thirteen bars of XRp's own size, drawn beside XRp in one
+  ring, so the ratio of the VGS/R current to the PTAT current carries no sheet or contact
+  resistance.
 - Each transistor row sits in its own tap ring, and VSS is the only ground. The MIM arrays,
   which hold no diffusion, have no ring of their own.
 
@@ -306,23 +339,22 @@ the test command prints.
 | `make datasheet LABEL="..." [RUN=build/signoff/xosc]` | regenerates `doc/datasheet_table.rst` and the datasheet's plots from a finished sign-off run |
 | `make regsweep` | the regulator alone at the five corners, recorded in `doc/results/regsweep.txt` |
 | `make crossings` | zcore, regsweep and cmpchar at the four crossings of process, supply, temperature and passives that CI does not run, recorded in `doc/results/crossings.txt` |
-| `make rmsweep` | osc with crystals of Rm 50 and 150 ohm at the five corners, recorded in `doc/results/rmsweep.txt` |
+| `make dcrange` | the core alone with ICORE stepped from 49 down to 6 uA at about 300 and 450 mV on XI, XO's rest level and the headroom at the five corners, recorded in `doc/results/dcrange.txt` |
 | `python3 -m xosc.envelope_loop doc/results/regsweep.txt tt=MV ...` | the envelope loop's gain and margin at the settled and mid-cut points, from the regulator sweep and osc's settled amplitudes, recorded in `doc/results/envelope_loop.txt` |
 | `signoff sim sweeps/xosc_sweeps.toml cmpchar --corner tt` | the comparator alone: duty at 250 mV and 20 mV, delays, hysteresis and current |
 
-CI (`.ci/run`) installs what it uses and runs `make test`. The run that the results come from took
-2,394 s on 8 cores (commit 1d16e5d), which is over the specification's aim of 30 minutes. Its spec
-check of `signoff/xosc.toml` took 1,783 s and its two planted faults 572 s, since signoff runs a
-fault's rows four corners at a time, so the model fault's five corners take two rounds of about
-250 s. The two analog configurations ran beside it and ended within its first 4 minutes. The
-project's envelope rows with crystals of Rm 50 and 120 ohm (ten runs of about 6.5 minutes) and the
-screen_settle rows take about 11 minutes of the 8 cores between them.
+CI (`.ci/run`) installs what it uses, runs `make test`, and prints its wall time and its CPU time
+(user and system, children included). It fails when the CPU time passes 210 CPU-minutes, so that a
+2-core machine still ends within CI's 120-minute limit. The run that the results come from took
+1,621 s and 166.1 CPU-minutes on 8 cores (commit 2df139c), which is within the architecture's 45
+minutes and the specification's aim of 30 minutes. Its spec check of `signoff/xosc.toml`
+took 1,246 s and its two planted faults 338 s. The two analog configurations ran beside it.
 
-The bench times in the table below are the wall times of each run in that CI run, one ngspice thread
-each, with all 8 cores busy. Every bench stays under a third of its time-out (30 minutes for osc,
-osc_rm50, envelope, screen_settle, model and counter_flow). The envelope run (359-421 s) is over the
-architecture's budget of 5 CPU-minutes a corner. osc took 160-386 s of wall time, over 300 s only
-in runs made while the analog configurations also ran, and the model (202-210 s) is within it.
+The bench times in the table below are the wall times of each run in that CI run, one ngspice
+thread each, with all 8 cores busy. Every bench stays under a third of its time-out (30 minutes for
+osc, regulation, envelope, screen_settle, model and counter_flow; 10 minutes for the rest). Runs
+that read only an envelope now use 2.5 ns steps, and the envelope runs last 150 us, so the
+envelope takes 107-153 s a run where the previous release took 359-421 s.
 
 ## Testbenches
 
@@ -330,29 +362,33 @@ Every bench uses the same fixture (`benches/fixture.sp`, `benches/crystal.sp`): 
 Dyke crystal (Lm 10 mH, Cm 10 fF, Rm 100 ohm unless a row sets `rm`, C0 5 pF), 24 pF from each pin to VSS, 1.5 pF of pad
 on each pin and 0.2 pF between them, a 10 uA IBIAS source with 10 Mohm and 1 pF, VDD through 1 ohm,
 and an inv_4 input with 100 fF on CLK. Runs use trapezoidal integration with one thread, at most
-0.15 ns steps where a frequency is read and 0.5 ns where only an envelope is.
+0.15 ns steps where a frequency is read and 2.5 ns where only an envelope is. At 2.5 ns the
+crystal with a linear resistor still decays within 1.54 % of -(Rm + R)/(2 Lm) (unit test), and the
+settled envelope reads the same as at 0.5 ns (288.74 and 288.76 mV in a development run at tt on
+an earlier cut of the regulator).
 
 | bench | kind | figures | time a run |
 |---|---|---|---|
-| zcore | .ac across XI-XO in place of the motional arm, at start-up bias, SCREEN low and high | rneg_ohm, screen_ratio, gm_ms, gm_gds | 5-7 s |
-| osc | command (`xosc/osc.py`): 18 us transients started at several motional currents, the XI envelope's growth rate from 8 us, its zero by false position, then a 14 us run there at 0.15 ns with edges read over its last 4 us | amp_mv, gate_mv, drive_uw, duty_pct, idd_ua, fclk_ppm, XO extremes, vds_margin_v | 160-386 s |
-| osc_rm50 | osc with a crystal of Rm 50 ohm (`--rm 50`) | as osc | 258 s |
-| envelope | the whole circuit from 200 mV, below the upper cut at every corner, 200 us at 0.5 ns; an exponential fit to the last 80 us gives the final value | overshoot_pct, hunting_cycles, final_gap_pct, settled_mv, tail_tau_us, loop_gain, phase_margin_deg | 359-421 s |
-| screen_settle | the whole circuit with SCREEN high from 200 mV, 110 us | icore_drift_pct, missing_edges | 227-257 s |
-| dcloop | command (`xosc/dcloop.py`): double injection at the DC loop's sense input, in a copy of the netlist | pm_deg, crossover_khz | 2 s |
-| reg_start | VDD ramp of 1 us and 100 us, IBIAS rising with it, then a released Lm current | t_start_us | 20-37 s |
-| reg_start_ibias | VDD steady, IBIAS at zero for 1 ms, then stepped, then a released Lm current; CLK checked by `xosc/edges_post.py` from 1 us after the release | t_start_us, missing_edges | 61-71 s |
-| cmp_start | comparator, its inverters and the regulator (for ENABLE) on a VDD ramp, 20 mV at XI | t_start_us | 12-122 s |
-| cmp_screen | the whole circuit with SCREEN high, started at 20 mV | missing_edges | 34-41 s |
-| off_current | the whole circuit with IBIAS at zero, 40 us from the operating point | idd_off_ua, clk_high | 2-3 s |
-| model | command (`xosc/model.py`): the block runs of the Model section, then two 18 us growth runs of the whole circuit | amp_err_pct, pn10k_dbc, pn1k_dbc, F_db, fc_khz, ql, t_start_us, t_start_screen_ms, overshoot_pct, fl_ppm | 202-210 s |
-| counter_tb | command (`xosc/counter_tb.py`): Icarus Verilog on `benches/counter_tb.sv`, once | failures, reset_unknown | 9 s |
-| counter_flow | command (`xosc/counter_flow.py`): the stock OpenROAD flow on two threads, then OpenSTA at four Liberty corners, once | violations, slack_slow_ns, slack_fast_ns, cells, area_um2 | 158 s |
-| pull | command (`xosc/pull.py`): the core alone, ICORE searched to Re Z = -Rm at fs, at 1.62/1.8/1.98 V and -40/27/125 C | pull_ppm, fl_nominal_ppm | 10-14 s |
+| zcore | .ac across XI-XO in place of the motional arm, at start-up bias, SCREEN low and high | rneg_ohm, screen_ratio, gm_ms, gm_gds | 4-6 s |
+| osc | command (`xosc/osc.py`): 18 us transients at 2.5 ns started at several motional currents, the XI envelope's growth rate from 8 us, its zero by false position down to a 20 mV bracket, then a 14 us run there at 0.15 ns with edges read over its last 4 us | amp_mv, gate_mv, drive_uw, duty_pct, idd_ua, fclk_ppm, XO extremes, vds_margin_v | 178-340 s |
+| regulation | command (`xosc/regulation.py`): osc's search and one settled run at 2.5 ns with crystals of Rm 50 and 115 ohm | amp_, gate_, drive_ and vds_margin_rm50 and rm115, spread_pct | 156-217 s |
+| envelope | the whole circuit from 200 mV, 150 us at 2.5 ns, at Rm 100 and (rows with `at`) 50 and 115 ohm; an exponential fit to the tail, from the last point 5 % away from the end, gives the final value; overshoot and hunting are read only from a run that ends within 2 % of it | overshoot_pct, hunting_cycles, final_gap_pct, settled_mv, tail_tau_us, loop_gain, phase_margin_deg | 107-153 s |
+| screen_settle | the whole circuit with SCREEN high from 200 mV, 110 us at 2.5 ns | icore_drift_pct, missing_edges | 80-89 s |
+| dcloop | command (`xosc/dcloop.py`): double injection at the DC loop's sense input, in a copy of the netlist | pm_deg, crossover_khz | 2-3 s |
+| reg_start | VDD ramp of 1 us and 100 us, IBIAS rising with it, then a released Lm current | t_start_us | 33-57 s |
+| reg_start_ibias | VDD steady, IBIAS at zero for 1 ms, then stepped, then a released Lm current; CLK checked by `xosc/edges_post.py` from 1 us after the release | t_start_us, missing_edges | 73-81 s |
+| cmp_start | comparator, its inverters and the regulator (for ENABLE) on a VDD ramp, 20 mV at XI | t_start_us | 17-162 s |
+| cmp_screen | the whole circuit with SCREEN high, started at 20 mV | missing_edges | 39-43 s |
+| off_current | the whole circuit with IBIAS at zero, 40 us from the operating point | idd_off_ua, clk_high | 2 s |
+| model | command (`xosc/model.py`): the block runs of the Model section, then two 18 us growth runs of the whole circuit at 2.5 ns | amp_err_pct, pn10k_dbc, pn1k_dbc, F_db, fc_khz, ql, t_start_us, t_start_screen_ms, overshoot_pct, fl_ppm | 135-149 s |
+| counter_tb | command (`xosc/counter_tb.py`): Icarus Verilog on `benches/counter_tb.sv`, once | failures, reset_unknown | 10 s |
+| counter_flow | command (`xosc/counter_flow.py`): the stock OpenROAD flow on two threads, then OpenSTA at four Liberty corners, once | violations, slack_slow_ns, slack_fast_ns, cells, area_um2 | 176 s |
+| pull | command (`xosc/pull.py`): the core alone, ICORE searched to Re Z = -Rm at fs, at 1.62/1.8/1.98 V and -40/27/125 C | pull_ppm, fl_nominal_ppm | 12-13 s |
 
 reg_start and reg_start_ibias judge ICORE against the start-up value of an operating point of the
 same deck at the final supply (within 10 %) and XO against 4/9 of VDD (within 50 mV), with XI still.
-They then release a current in Lm and require ICORE to fall, so a regulator that never boosts fails.
+They then release a current in Lm for about 450 mV on XI, above the set point at every corner, and
+require ICORE to fall, so a regulator that never cuts fails.
 
 The pull bench is the only one that feeds a block from a bench source: it sets the core's ICORE
 from a current source with 10 Mohm, because no block of the IP biases the core at gm_crit in
@@ -370,36 +406,31 @@ The measurement code is in `xosc/` and is tested on known answers in `tests/`.
 
 ## Known limits
 
-The envelope run of 200 us ends short of its settled value wherever the bench crystal settles on
-the plateau (row envelope_end, listed in `signoff/pending`). There the envelope closes its last gap
-with the crystal's own 2 Lm / Rm (200 us, and 226-234 us by the tail fit where it settles on the plateau), because the class-C Gm falls as 1/A, so a run held
-to the 5 CPU-minute budget cannot reach 2 %. A slope steep enough to speed it makes the amplitude
-follow the rectifier's n Ut level, which broke the gate row at ff_n40C_1v98. A Vgs/R upper level
-put the settled point on the cut at four corners within the amplitude window, but from 200 mV the
-envelope still grows on the plateau first and ended 14.9 % short at tt (osc and envelope runs on a
-copy of the regulator, in the design notes). The design notes keep the
-three attempts.
+Mismatch moves the set point more than the plan allowed. Over the eight fixed-seed samples at tt the
+settled amplitude spreads over 283.6-321.3 mV, a standard deviation of 13.8 mV (4.5 %), in the CI
+run of commit 2df139c, against the +-3 % that the architecture leaves
+for mismatch. The threshold is a chain of small mirrors (I_r from one unit of the PTAT mirror, the
+servo that holds XM2 at I_r, the VGS/R copy, the threshold diode), and at tt their ratios vary by
+1.5-5 % (one sigma in an operating-point run over the samples made during development and not kept
+in the project). The set
+point sits low in its window so that the largest sample stays under the 80 uW drive limit, which
+leaves less room at the low end of the gate row.
 
-The run starts at 200 mV, below the upper cut at every corner. The boost ends below that at three
-corners (92-205 mV), so there the run shows the envelope loop on the upper cut and the plateau
-only. Even at 200 us the run takes 359-421 s on a loaded CI machine, over the architecture's budget
-of 5 CPU-minutes a corner, though under a third of its 30-minute time-out.
+The drive limit applies to the bench crystal. A crystal of Rm 115 ohm settles a few percent lower
+but dissipates more for the same amplitude. The regulation bench prints its drive level, 63.6-71.2 uW
+over the corners in the CI run of commit 2df139c, but no row holds it.
 
-The upper cut is a level of the rectified current, so its amplitude moves with n Ut like the
-boost's end (about 290 mV at ff_n40C_1v98, 420 mV at ss_125C_1v62, by `make regsweep`). `make rmsweep` shows, on the schematics, what that
-means for crystals other than the bench's (`doc/results/rmsweep.txt`):
+In SCREEN mode the core's class-C limit at the start current sets the amplitude, below the cut (the
+model settles at 99-157 mV with SCREEN high over the corners, CI run of commit 2df139c), so the row screen_settle shows that SCREEN mode settles but does not exercise
+the regulator's slope.
 
-| crystal | XI amplitude over the corners | drive level | gain device at its current peak |
-|---|---|---|---|
-| Rm 50 ohm | 305.7-451.9 mV | 32.1-71.4 uW | saturated, except at ss_125C_1v62 (VDS - VDSAT = -0.056 V, XO down to 14 mV) |
-| Rm 150 ohm | 193.8-261.6 mV | 40.3-73.1 uW | saturated at every corner |
+On the way to the set point ICORE rises with the swing, to 42-53 uA just under the cut (6-17 uA
+over the start current, `make regsweep`), so the core briefly draws up to about 530 uA. The settled
+current is cut back to what the crystal needs.
 
-A crystal of Rm 50 ohm stays under the drive limit at every corner, and the row drive_level_rm50
-holds it at tt, but at ss_125C_1v62 the drain clips. There the 200 us envelope run with Rm 50 ohm is still rising
-when it ends (370 mV), so its envelope_slope figure shows no overshoot without reaching the
-settled value. A crystal of Rm 150 ohm is weaker than the
-3x margin admits (about 117 ohm at the worst corner), and it settles under 250 mV at four corners
-because on the plateau the amplitude scales with 1/Rm.
+The loop gain of the envelope loop follows the rectifier's n Ut slope, so it is highest at the cold
+corners (time constant of the envelope's tail 3.5-5.5 us) and lowest hot (25-27 us), in the CI
+run of commit 2df139c.
 
 With IBIAS at zero after a supply ramp, the core leaves its bias loop slowly. In a 2 ms transient
 of the whole circuit on a 1 us ramp at ff_125C_1v98, made outside CI while the off_current deck was
@@ -415,16 +446,28 @@ The comparator alone misses two budgets of the plan, though no row
 - At 20 mV on XI its rise and fall delays differ by 1.61 ns at ss_125C_1v62 (duty 52.8 %), against
   1.5 ns aimed at. At 250 mV they differ by 0.9 ns at most.
 
-XO rests at 4/9 of VDD, so at 1.62 V it sits at 0.67-0.68 V once settled (osc in the CI run), 0.12 V
-under the 0.8 V of the plan. The
-gain device still keeps 0.17 V of VDS above VDSAT at its current peak there.
+XO rests at 4/9 of VDD, so at 1.62 V it sits at 0.64-0.65 V once settled (osc in the CI run of
+commit 2df139c), 0.15 V under the 0.8 V of the plan. The gain device still keeps 0.16 V of VDS
+above VDSAT at its current peak there.
 
-The stretch row phase_noise_1k is missed at every corner in the CI run of commit 1d16e5d (-110.9 to -113.5 dBc/Hz against
--135 dBc/Hz). The model puts the flicker corner at 1.2-2.1 MHz, set by the gain device's 1/f noise.
-Above the resonator's half-bandwidth f0/(2QL) of about 820 Hz, Leeson's 1/f term rules: at tt it
-adds 32 dB to the floor of -146.7 dBc/Hz at 1 kHz, and 22 dB at 10 kHz, where the row phase_noise
-holds with 3.2 dB to spare at its worst corner. Meeting the 1 kHz row at this F would need an fc
-below about 8 kHz.
+The core alone keeps XO within 24 mV of its rest level at every point of `make dcrange`
+(`doc/results/dcrange.txt`), with at least 0.115 V of headroom at about 300 mV on XI from 49 down to
+6 uA of ICORE, and at least 0.119 V at about 450 mV from 20 uA down. The regulator holds the swing
+near 300 mV, so the larger swing stands for a margin, not for a settled point. With 49 uA and about 400 mV on XI
+the headroom falls just below zero at the slow corners, from XO's swing and not from the DC loop,
+but the cut holds the swing near 300 mV long before ICORE and the swing reach that.
+
+The stretch row phase_noise_1k is missed at every corner in the CI run of commit 2df139c (-111.0 to
+-113.3 dBc/Hz against -135 dBc/Hz). The model puts the flicker corner at 1.2-2.2 MHz, set by the
+gain device's 1/f noise. Above the resonator's half-bandwidth f0/(2QL) of about 830 Hz, Leeson's
+1/f term rules at both offsets, and the row phase_noise holds with 3.2 dB to spare at its worst
+corner. Meeting the 1 kHz row at this F would need an fc below about 8 kHz.
+
+CLK reads 42 ppm above fs at ff_n40C_1v98, against 198-252 ppm at the other corners and about 280
+ppm that the model's pulling figure gives (CI run of commit 2df139c). The first CI run of this
+regulator, on commit 18c99ac, read 28 ppm there, while a schematic run of an earlier cut of the
+regulator read 269 ppm. The cause was not found in this release. The figure is inside the row
+clock (0-1000 ppm), which asks for one clean CLK edge a crystal cycle between fs and fp.
 
 The model's figures rest on a linear .noise of the core at its settled bias, with the 1/f noise of
 the devices referred straight to the crystal's offset. No conversion of the core's low-frequency
@@ -434,7 +477,7 @@ least certain one.
 The counter's flow uses the kit's sky130_fd_sc_hd Liberty, which stops at 100 C and at 1.60 and
 1.95 V. The slow corner is therefore ss at 1.60 V and -40 or 100 C, and the fast corner ff at
 1.95 V and -40 or 100 C, not the 1.62-1.98 V and 125 C of the oscillator. The counter's fast
-hold slack is 0.096 ns in the CI run of commit 1d16e5d.
+hold slack is 0.096 ns in the CI run of commit 2df139c.
 
 ## Sign-off status
 
@@ -445,9 +488,10 @@ For this release they mean:
 |---|---|---|
 | `signoff/xosc_core.toml` | SIGNOFF PASS | the drawn core passes DRC, LVS and extraction, its rows hold at the five corners on its own extracted netlist, and its planted layout fault is caught |
 | `signoff/xosc_reg.toml` | SIGNOFF PASS | the same for the drawn regulator |
-| `signoff/xosc.toml` | SIGNOFF OPEN | every row of the specification and every project row holds at the five corners and over the mismatch samples, the counter is clean, and both planted faults are caught, except the project row envelope_end |
+| `signoff/xosc.toml` | SIGNOFF PASS | every row of the specification and every project row holds at the five corners and over the mismatch samples, the counter is clean, and both planted faults are caught |
 
-SIGNOFF OPEN means that everything that failed is on `signoff/pending`, which now holds one row:
-envelope_end, missed after three recorded attempts (Known limits, and the design notes). The
-release is not signed off while that row stands, unless the specification's owner marks it out of
-reach. Only SIGNOFF PASS on all three configurations signs off a release.
+The stretch rows are printed and gate nothing: pulling holds, and phase_noise_1k is missed (Known
+limits). `signoff/pending` holds no row of signoff's. Under keys of the project's own it lists the
+two layouts that are not drawn yet, the comparator and the macro, and the gate amplitude that the
+crossing ff_n40C_1v98 with R and C high misses outside CI (Regulator). Only SIGNOFF PASS on every
+configuration signs off a release.
