@@ -261,7 +261,7 @@ Known limits
 The following limits are known in this release:
 
 - The set point spreads more over mismatch than the plan allowed: 283.6-321.3 mV over the eight
-  fixed-seed samples at tt (standard deviation 13.8 mV, 4.5 %, in the CI run of commit 2df139c that
+  fixed-seed samples at tt (standard deviation 13.8 mV, 4.5 %, in the CI run of commit 2268795 that
   the table names), against 3 % aimed at. The set point
   sits low in its window so that the largest sample stays under the 80 uW drive level.
 - The drive level of 80 uW holds for the bench crystal. A crystal of Rm 115 ohm settles a few

@@ -91,7 +91,7 @@ Set point on a plateau
    with a crystal of Rm 125 ohm at tt, 451.9 mV with Rm 50 ohm at ss_125C_1v62, the drain
    clipping). The start current is now held until the cut, and the cut takes thirty times the
    excess of five times the rectified average over a temperature-compensated threshold, so the
-   crystal settles on a slope. The envelope runs of the CI run of commit 2df139c read a loop gain
+   crystal settles on a slope. The envelope runs of the CI run of commit 2268795 read a loop gain
    of 5.5 (ff_125C_1v98, Rm 115 ohm) to 112 (ss_n40C_1v62, Rm 50 ohm) from the tail.
 
 Node name shared with the enable detector

@@ -177,7 +177,7 @@ five corners.
      - serious
      - osc narrows its search and reads edges over fewer cycles. Envelope-only runs use 2.5 ns, at
        which the crystal's decay test still passes, and the envelope run lasts 150 us (107-153 s a
-       run). CI prints its CPU time and fails past 210 CPU-minutes (166.1 in the CI run that the
+       run). CI prints its CPU time and fails past 210 CPU-minutes (136.9 in the CI run that the
        README names).
      - The CI wall time and each bench's time in the README.
    * - R3-8

@@ -26,8 +26,8 @@ core's gm to one third so that a production tester can reject parts with little 
 
 ## Results
 
-All figures below come from one run of `.ci/run` in a fresh clone of commit 2df139c, which took
-1,621 s and 166.1 CPU-minutes on 8 cores (`make test`: 252 unit tests, the layouts, then
+All figures below come from one run of `.ci/run` in a fresh clone of commit 2268795, which took
+1,258 s and 136.9 CPU-minutes on 8 cores (`make test`: 252 unit tests, the layouts, then
 `signoff run` on `signoff/xosc.toml`, `signoff/xosc_core.toml` and `signoff/xosc_reg.toml`, all
 three ending SIGNOFF PASS). It covers the five corners of the specification and eight fixed-seed
 mismatch samples at tt. Worst is the value nearest its limit. The core and the regulator are
@@ -115,7 +115,7 @@ Two servos keep the supply out of the set point. XM2 is held at I_r by a loop wh
 replica of the averaging diode, so XM1 and XM2 see one VDS at 1.62 and at 1.98 V. The cut is
 compared on an NMOS diode node, so every mirror into it keeps the VDS of its own reference.
 
-In the CI run of commit 2df139c every crystal of Rm 50, 100 and 115 ohm settles on the cut at every
+In the CI run of commit 2268795 every crystal of Rm 50, 100 and 115 ohm settles on the cut at every
 corner: the envelope's tail gives a relative slope L0 of 5.5 (ss_125C_1v62 and ff_125C_1v98,
 Rm 115 ohm) to 112 (ss_n40C_1v62, Rm 50 ohm), and the amplitude moves 3.9-9.6 % between Rm 50 and
 115 ohm (row spread). `doc/results/envelope_loop.txt` gives the loop's margin at each point.
@@ -173,7 +173,7 @@ run, and the figures amp_rm50_mv, amp_rm100_mv and amp_rm115_mv) for the datashe
 amplitude against Rm.
 The pulling figure is f_L = fs[1 + Cm/(2(C0 + CL))] with CL from Im Zc at the settled point.
 
-The table gives the model bench's figures in the CI run of commit 2df139c.
+The table gives the model bench's figures in the CI run of commit 2268795.
 
 | corner | model, mV | transistors, mV | error | Rm 50 / 115, mV | F | fc | QL | 10 kHz | 1 kHz | start-up | SCREEN start-up | f_L |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -216,7 +216,7 @@ fails, and never leaves an old pass or hangs the tester.
 
 | parameter | default | meaning |
 |---|---|---|
-| WAIT_CYCLES | 500,000 | start-up wait, 50 ms, about four times the model's slowest SCREEN start-up (12.5 ms at ss_125C_1v62, CI run of commit 2df139c) |
+| WAIT_CYCLES | 500,000 | start-up wait, 50 ms, about four times the model's slowest SCREEN start-up (12.5 ms at ss_125C_1v62, CI run of commit 2268795) |
 | SETTLE_CYCLES | 8 | from the release of the clear to the first sample |
 | WINDOW_CYCLES (N) | 1,000 | window, 100 us |
 | COUNT_MIN, COUNT_MAX | 1,576, 1,608 | band, 15.76-16.08 MHz; the testbench's crystal-rate clock gives 1,592 |
@@ -242,7 +242,7 @@ of 0.1 ns, and a derate of 0.95 early and 1.05 late in its constraints. It then 
 design with its own parasitics one Liberty file at a time: slow is the worse of ss_100C_1v60 and
 ss_n40C_1v60, fast the worse of ff_n40C_1v95 and ff_100C_1v95. CLK is timed at 50 MHz, above the
 crystal's third overtone, and the Gray bus is bounded at 20 ns from CLK to the first synchroniser
-stage. In the CI run of commit 2df139c the routed counter has 503 cells on 5,992 um2.
+stage. In the CI run of commit 2268795 the routed counter has 503 cells on 5,992 um2.
 
 ## Pins
 
@@ -346,15 +346,15 @@ the test command prints.
 CI (`.ci/run`) installs what it uses, runs `make test`, and prints its wall time and its CPU time
 (user and system, children included). It fails when the CPU time passes 210 CPU-minutes, so that a
 2-core machine still ends within CI's 120-minute limit. The run that the results come from took
-1,621 s and 166.1 CPU-minutes on 8 cores (commit 2df139c), which is within the architecture's 45
+1,258 s and 136.9 CPU-minutes on 8 cores (commit 2268795), which is within the architecture's 45
 minutes and the specification's aim of 30 minutes. Its spec check of `signoff/xosc.toml`
-took 1,246 s and its two planted faults 338 s. The two analog configurations ran beside it.
+took 951 s and its two planted faults 272 s. The two analog configurations ran beside it.
 
-The bench times in the table below are the wall times of each run in that CI run, one ngspice
-thread each, with all 8 cores busy. Every bench stays under a third of its time-out (30 minutes for
+The bench times in the table below are the wall times of each run in that CI run, from the first to
+the last file written in its run folder, one ngspice thread each, with all 8 cores busy. Every bench stays under a third of its time-out (30 minutes for
 osc, regulation, envelope, screen_settle, model and counter_flow; 10 minutes for the rest). Runs
 that read only an envelope now use 2.5 ns steps, and the envelope runs last 150 us, so the
-envelope takes 107-153 s a run where the previous release took 359-421 s.
+envelope takes 86-123 s a run where the previous release took 359-421 s.
 
 ## Testbenches
 
@@ -369,21 +369,21 @@ an earlier cut of the regulator).
 
 | bench | kind | figures | time a run |
 |---|---|---|---|
-| zcore | .ac across XI-XO in place of the motional arm, at start-up bias, SCREEN low and high | rneg_ohm, screen_ratio, gm_ms, gm_gds | 4-6 s |
-| osc | command (`xosc/osc.py`): 18 us transients at 2.5 ns started at several motional currents, the XI envelope's growth rate from 8 us, its zero by false position down to a 20 mV bracket, then a 14 us run there at 0.15 ns with edges read over its last 4 us | amp_mv, gate_mv, drive_uw, duty_pct, idd_ua, fclk_ppm, XO extremes, vds_margin_v | 178-340 s |
-| regulation | command (`xosc/regulation.py`): osc's search and one settled run at 2.5 ns with crystals of Rm 50 and 115 ohm | amp_, gate_, drive_ and vds_margin_rm50 and rm115, spread_pct | 156-217 s |
-| envelope | the whole circuit from 200 mV, 150 us at 2.5 ns, at Rm 100 and (rows with `at`) 50 and 115 ohm; an exponential fit to the tail, from the last point 5 % away from the end, gives the final value; overshoot and hunting are read only from a run that ends within 2 % of it | overshoot_pct, hunting_cycles, final_gap_pct, settled_mv, tail_tau_us, loop_gain, phase_margin_deg | 107-153 s |
-| screen_settle | the whole circuit with SCREEN high from 200 mV, 110 us at 2.5 ns | icore_drift_pct, missing_edges | 80-89 s |
-| dcloop | command (`xosc/dcloop.py`): double injection at the DC loop's sense input, in a copy of the netlist | pm_deg, crossover_khz | 2-3 s |
-| reg_start | VDD ramp of 1 us and 100 us, IBIAS rising with it, then a released Lm current | t_start_us | 33-57 s |
-| reg_start_ibias | VDD steady, IBIAS at zero for 1 ms, then stepped, then a released Lm current; CLK checked by `xosc/edges_post.py` from 1 us after the release | t_start_us, missing_edges | 73-81 s |
-| cmp_start | comparator, its inverters and the regulator (for ENABLE) on a VDD ramp, 20 mV at XI | t_start_us | 17-162 s |
-| cmp_screen | the whole circuit with SCREEN high, started at 20 mV | missing_edges | 39-43 s |
+| zcore | .ac across XI-XO in place of the motional arm, at start-up bias, SCREEN low and high | rneg_ohm, screen_ratio, gm_ms, gm_gds | 4-5 s |
+| osc | command (`xosc/osc.py`): 18 us transients at 2.5 ns started at several motional currents, the XI envelope's growth rate from 8 us, its zero by false position down to a 20 mV bracket, then a 14 us run there at 0.15 ns with edges read over its last 4 us | amp_mv, gate_mv, drive_uw, duty_pct, idd_ua, fclk_ppm, XO extremes, vds_margin_v | 138-243 s |
+| regulation | command (`xosc/regulation.py`): osc's search and one settled run at 2.5 ns with crystals of Rm 50 and 115 ohm | amp_, gate_, drive_ and vds_margin_rm50 and rm115, spread_pct | 125-179 s |
+| envelope | the whole circuit from 200 mV, 150 us at 2.5 ns, at Rm 100 and (rows with `at`) 50 and 115 ohm; an exponential fit to the tail, from the last point 5 % away from the end, gives the final value; overshoot and hunting are read only from a run that ends within 2 % of it | overshoot_pct, hunting_cycles, final_gap_pct, settled_mv, tail_tau_us, loop_gain, phase_margin_deg | 86-123 s |
+| screen_settle | the whole circuit with SCREEN high from 200 mV, 110 us at 2.5 ns | icore_drift_pct, missing_edges | 67-79 s |
+| dcloop | command (`xosc/dcloop.py`): double injection at the DC loop's sense input, in a copy of the netlist | pm_deg, crossover_khz | 2 s |
+| reg_start | VDD ramp of 1 us and 100 us, IBIAS rising with it, then a released Lm current | t_start_us | 25-41 s |
+| reg_start_ibias | VDD steady, IBIAS at zero for 1 ms, then stepped, then a released Lm current; CLK checked by `xosc/edges_post.py` from 1 us after the release | t_start_us, missing_edges | 58-69 s |
+| cmp_start | comparator, its inverters and the regulator (for ENABLE) on a VDD ramp, 20 mV at XI | t_start_us | 14-115 s |
+| cmp_screen | the whole circuit with SCREEN high, started at 20 mV | missing_edges | 32-35 s |
 | off_current | the whole circuit with IBIAS at zero, 40 us from the operating point | idd_off_ua, clk_high | 2 s |
-| model | command (`xosc/model.py`): the block runs of the Model section, then two 18 us growth runs of the whole circuit at 2.5 ns | amp_err_pct, pn10k_dbc, pn1k_dbc, F_db, fc_khz, ql, t_start_us, t_start_screen_ms, overshoot_pct, fl_ppm | 135-149 s |
-| counter_tb | command (`xosc/counter_tb.py`): Icarus Verilog on `benches/counter_tb.sv`, once | failures, reset_unknown | 10 s |
-| counter_flow | command (`xosc/counter_flow.py`): the stock OpenROAD flow on two threads, then OpenSTA at four Liberty corners, once | violations, slack_slow_ns, slack_fast_ns, cells, area_um2 | 176 s |
-| pull | command (`xosc/pull.py`): the core alone, ICORE searched to Re Z = -Rm at fs, at 1.62/1.8/1.98 V and -40/27/125 C | pull_ppm, fl_nominal_ppm | 12-13 s |
+| model | command (`xosc/model.py`): the block runs of the Model section, then two 18 us growth runs of the whole circuit at 2.5 ns | amp_err_pct, pn10k_dbc, pn1k_dbc, F_db, fc_khz, ql, t_start_us, t_start_screen_ms, overshoot_pct, fl_ppm | 102-121 s |
+| counter_tb | command (`xosc/counter_tb.py`): Icarus Verilog on `benches/counter_tb.sv`, once | failures, reset_unknown | 7 s |
+| counter_flow | command (`xosc/counter_flow.py`): the stock OpenROAD flow on two threads, then OpenSTA at four Liberty corners, once | violations, slack_slow_ns, slack_fast_ns, cells, area_um2 | 136 s |
+| pull | command (`xosc/pull.py`): the core alone, ICORE searched to Re Z = -Rm at fs, at 1.62/1.8/1.98 V and -40/27/125 C | pull_ppm, fl_nominal_ppm | 9-11 s |
 
 reg_start and reg_start_ibias judge ICORE against the start-up value of an operating point of the
 same deck at the final supply (within 10 %) and XO against 4/9 of VDD (within 50 mV), with XI still.
@@ -408,7 +408,7 @@ The measurement code is in `xosc/` and is tested on known answers in `tests/`.
 
 Mismatch moves the set point more than the plan allowed. Over the eight fixed-seed samples at tt the
 settled amplitude spreads over 283.6-321.3 mV, a standard deviation of 13.8 mV (4.5 %), in the CI
-run of commit 2df139c, against the +-3 % that the architecture leaves
+run of commit 2268795, against the +-3 % that the architecture leaves
 for mismatch. The threshold is a chain of small mirrors (I_r from one unit of the PTAT mirror, the
 servo that holds XM2 at I_r, the VGS/R copy, the threshold diode), and at tt their ratios vary by
 1.5-5 % (one sigma in an operating-point run over the samples made during development and not kept
@@ -418,10 +418,10 @@ leaves less room at the low end of the gate row.
 
 The drive limit applies to the bench crystal. A crystal of Rm 115 ohm settles a few percent lower
 but dissipates more for the same amplitude. The regulation bench prints its drive level, 63.6-71.2 uW
-over the corners in the CI run of commit 2df139c, but no row holds it.
+over the corners in the CI run of commit 2268795, but no row holds it.
 
 In SCREEN mode the core's class-C limit at the start current sets the amplitude, below the cut (the
-model settles at 99-157 mV with SCREEN high over the corners, CI run of commit 2df139c), so the row screen_settle shows that SCREEN mode settles but does not exercise
+model settles at 99-157 mV with SCREEN high over the corners, CI run of commit 2268795), so the row screen_settle shows that SCREEN mode settles but does not exercise
 the regulator's slope.
 
 On the way to the set point ICORE rises with the swing, to 42-53 uA just under the cut (6-17 uA
@@ -430,7 +430,7 @@ current is cut back to what the crystal needs.
 
 The loop gain of the envelope loop follows the rectifier's n Ut slope, so it is highest at the cold
 corners (time constant of the envelope's tail 3.5-5.5 us) and lowest hot (25-27 us), in the CI
-run of commit 2df139c.
+run of commit 2268795.
 
 With IBIAS at zero after a supply ramp, the core leaves its bias loop slowly. In a 2 ms transient
 of the whole circuit on a 1 us ramp at ff_125C_1v98, made outside CI while the off_current deck was
@@ -447,7 +447,7 @@ The comparator alone misses two budgets of the plan, though no row
   1.5 ns aimed at. At 250 mV they differ by 0.9 ns at most.
 
 XO rests at 4/9 of VDD, so at 1.62 V it sits at 0.64-0.65 V once settled (osc in the CI run of
-commit 2df139c), 0.15 V under the 0.8 V of the plan. The gain device still keeps 0.16 V of VDS
+commit 2268795), 0.15 V under the 0.8 V of the plan. The gain device still keeps 0.16 V of VDS
 above VDSAT at its current peak there.
 
 The core alone keeps XO within 24 mV of its rest level at every point of `make dcrange`
@@ -457,16 +457,16 @@ near 300 mV, so the larger swing stands for a margin, not for a settled point. W
 the headroom falls just below zero at the slow corners, from XO's swing and not from the DC loop,
 but the cut holds the swing near 300 mV long before ICORE and the swing reach that.
 
-The stretch row phase_noise_1k is missed at every corner in the CI run of commit 2df139c (-111.0 to
+The stretch row phase_noise_1k is missed at every corner in the CI run of commit 2268795 (-111.0 to
 -113.3 dBc/Hz against -135 dBc/Hz). The model puts the flicker corner at 1.2-2.2 MHz, set by the
 gain device's 1/f noise. Above the resonator's half-bandwidth f0/(2QL) of about 830 Hz, Leeson's
 1/f term rules at both offsets, and the row phase_noise holds with 3.2 dB to spare at its worst
 corner. Meeting the 1 kHz row at this F would need an fc below about 8 kHz.
 
 CLK reads 42 ppm above fs at ff_n40C_1v98, against 198-252 ppm at the other corners and about 280
-ppm that the model's pulling figure gives (CI run of commit 2df139c). The first CI run of this
-regulator, on commit 18c99ac, read 28 ppm there, while a schematic run of an earlier cut of the
-regulator read 269 ppm. The cause was not found in this release. The figure is inside the row
+ppm that the model's pulling figure gives (CI run of commit 2268795). The first CI run of this
+regulator, on an earlier commit of this release that is not in the history, read 28 ppm there,
+while a schematic run of an earlier cut of the regulator read 269 ppm. The cause was not found in this release. The figure is inside the row
 clock (0-1000 ppm), which asks for one clean CLK edge a crystal cycle between fs and fp.
 
 The model's figures rest on a linear .noise of the core at its settled bias, with the 1/f noise of
@@ -477,7 +477,7 @@ least certain one.
 The counter's flow uses the kit's sky130_fd_sc_hd Liberty, which stops at 100 C and at 1.60 and
 1.95 V. The slow corner is therefore ss at 1.60 V and -40 or 100 C, and the fast corner ff at
 1.95 V and -40 or 100 C, not the 1.62-1.98 V and 125 C of the oscillator. The counter's fast
-hold slack is 0.096 ns in the CI run of commit 2df139c.
+hold slack is 0.096 ns in the CI run of commit 2268795.
 
 ## Sign-off status
 
