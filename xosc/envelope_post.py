@@ -48,7 +48,7 @@ def tail_fit(times, peaks):
     return float(final), float(tau), float(final + scale)
 
 
-def hunting_cycles(times, peaks, reference):
+def hunting_cycles(smooth, reference):
     """Swings of the smoothed envelope across the band of HUNT_BAND round the reference, after arrival.
 
     The envelope arrives when it first comes within half the band, so that an approach which creeps
@@ -57,7 +57,6 @@ def hunting_cycles(times, peaks, reference):
     scatter by a few tenths of the band at the largest step, so the band is held round the settled
     value and not round the last extremum.
     """
-    smooth = measure.local_mean(times, peaks, SMOOTH_SPAN_S)
     band = HUNT_BAND * reference
     inside = np.nonzero(np.abs(smooth - reference) <= band / 2)[0]
     if inside.size == 0:
@@ -99,14 +98,15 @@ def loop_margin(tail_tau, rm):
     return (gain, *margin(gain, plant))
 
 
-def tail_window(times, peaks):
+def tail_window(times, smooth):
     """Envelope points from the last one outside TAIL_BAND of the end value, at least TAIL_LEAST_S long.
+
+    smooth is the envelope's local mean at times.
 
     After an overshoot the window starts at the highest point of the smoothed envelope, since a
     single exponential cannot follow the peak and would move the final value. Single cycle peaks
     scatter by about 1 % at the fast cold corner, so they are not used for that.
     """
-    smooth = measure.local_mean(times, peaks, SMOOTH_SPAN_S)
     end = smooth[-1]
     outside = np.nonzero(np.abs(smooth - end) > TAIL_BAND * end)[0]
     start = times[outside[-1]] if outside.size else times[0]
@@ -125,7 +125,8 @@ def settling(t, v):
     times, peaks = measure.envelope(t, v)
     if times[-1] - times[0] < RECORD_LEAST_S:
         raise measure.MeasureError("the record is too short to hold a rise and a settling tail")
-    tail = tail_window(times, peaks)
+    smooth = measure.local_mean(times, peaks, SMOOTH_SPAN_S)
+    tail = tail_window(times, smooth)
     final, tau, end = tail_fit(times[tail], peaks[tail])
     figures = {
         "settled_mv": 1e3 * final,
@@ -136,9 +137,8 @@ def settling(t, v):
         "final_rate_per_s": (final - end) / (tau * end),
     }
     if figures["final_gap_pct"] <= SETTLED_GAP_PCT:
-        smooth = measure.local_mean(times, peaks, SMOOTH_SPAN_S)
         figures["overshoot_pct"] = max(0.0, 100 * (float(np.max(smooth)) - final) / final)
-        figures["hunting_cycles"] = hunting_cycles(times, peaks, final)
+        figures["hunting_cycles"] = hunting_cycles(smooth, final)
     return figures
 
 

@@ -315,22 +315,27 @@ def arguments(argv):
     return options
 
 
-def main(argv=None):
-    options = arguments(argv)
-    problem = spice.missing_environment("osc")
+def run_command(bench, compute):
+    """Run a command bench: its environment, compute() for its figures, its CPU time, its lines."""
+    problem = spice.missing_environment(bench)
     if problem:
         print(problem, file=sys.stderr)
         return 2
     start = spice.child_cpu_seconds()
     try:
-        figures = settle(options.rm)
+        figures = compute()
     except (SimulationError, measure.MeasureError, probes.ProbeError, OSError) as error:
-        print(f"osc: {error}", file=sys.stderr)
+        print(f"{bench}: {error}", file=sys.stderr)
         return 1
-    print(f"osc: {spice.child_cpu_seconds() - start:.1f} CPU-s in all", flush=True)
+    print(f"{bench}: {spice.child_cpu_seconds() - start:.1f} CPU-s in all", flush=True)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     return 0
+
+
+def main(argv=None):
+    options = arguments(argv)
+    return run_command("osc", lambda: settle(options.rm))
 
 
 if __name__ == "__main__":

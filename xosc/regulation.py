@@ -2,7 +2,7 @@
 
 import sys
 
-from xosc import measure, osc, probes, spice
+from xosc import measure, osc
 
 CRYSTALS_OHM = (50.0, 115.0)
 
@@ -38,25 +38,16 @@ def figures_of(results):
     return printed
 
 
+def settle_crystals():
+    results = {}
+    for rm in CRYSTALS_OHM:
+        print(f"regulation: crystal of Rm {rm:g} ohm", flush=True)
+        results[rm] = osc.settle(rm, clock=False, prefix=f"rm{rm:g}_")
+    return figures_of(results)
+
+
 def main():
-    problem = spice.missing_environment("regulation")
-    if problem:
-        print(problem, file=sys.stderr)
-        return 2
-    start = spice.child_cpu_seconds()
-    try:
-        results = {}
-        for rm in CRYSTALS_OHM:
-            print(f"regulation: crystal of Rm {rm:g} ohm", flush=True)
-            results[rm] = osc.settle(rm, clock=False, prefix=f"rm{rm:g}_")
-        printed = figures_of(results)
-    except (osc.SimulationError, measure.MeasureError, probes.ProbeError, OSError) as error:
-        print(f"regulation: {error}", file=sys.stderr)
-        return 1
-    print(f"regulation: {spice.child_cpu_seconds() - start:.1f} CPU-s in all", flush=True)
-    for name, value in printed.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return osc.run_command("regulation", settle_crystals)
 
 
 if __name__ == "__main__":
