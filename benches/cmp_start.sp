@@ -1,4 +1,6 @@
 xosc_cmp start-up on a supply ramp
+.include cells/xosc_reg.sp
+.include cells/xosc_cmp.sp
 .param tramp=1u
 .param amp=20m
 .param rsource=150
