@@ -179,3 +179,62 @@ def test_main_probes_the_schematic_of_an_unlisted_cell(tmp_path):
     assert probes.main([str(script), "xtop.xcore", "xosc_core", "icore_id=XMD:id",
                         "--netlist", str(netlist), "--netlist", str(deck)]) == 0
     assert "@m.xtop.xcore.xmd.msky130_fd_pr__pfet_01v8[id]" in script.read_text()
+
+
+# flat macro
+
+# A flat extraction of the level above, with the block schematics that the deck still includes.
+FLAT = """* xosc_top, extracted by Magic
+.subckt xosc_top XI XO ICORE VDD VSS
+X0 XO xcore_gate xcore_xn1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.35
+X1 net_63_32 xcore_gate XO VSS sky130_fd_pr__nfet_01v8 w=5 l=0.35
+X2 xcore_xd1 ICORE xcore_xd0 VDD sky130_fd_pr__pfet_01v8 w=16 l=1
+X3 xreg_n ICORE xreg_m VDD sky130_fd_pr__pfet_01v8 w=16 l=1
+X4 xcore_xs1 ICORE xcore_xw1 VDD sky130_fd_pr__pfet_01v8 w=16 l=1
+.ends xosc_top
+xtop xi xo icore vdd 0 xosc_top
+""" + SCHEMATIC
+
+TOP = """* top
+.subckt xosc_top XI XO ICORE VDD VSS
+xcore XI XO ICORE VDD VSS xosc_core
+xreg ICORE VDD VSS xosc_reg
+.ends xosc_top
+"""
+
+
+@pytest.fixture
+def top_schematic(tmp_path, monkeypatch):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "xosc_top.sp").write_text(TOP)
+    monkeypatch.setattr(probes, "ROOT", tmp_path)
+    return tmp_path / "cells" / "xosc_top.sp"
+
+
+def test_flat_level_above_holds_the_fingers(top_schematic):
+    text = probes.script(FLAT, "xtop.xcore", "xosc_core", ["gain=XMG1+XMG2:gm", "unit=XMG1:gm"], SCHEMATIC)
+    lines = text.splitlines()
+    assert lines[2] == 'set gain = "(@m.xtop.x0.msky130_fd_pr__nfet_01v8[gm]+@m.xtop.x1.msky130_fd_pr__nfet_01v8[gm])"'
+    assert lines[4] == 'set unit = "(@m.xtop.x0.msky130_fd_pr__nfet_01v8[gm])"'
+
+
+def test_flat_ports_take_the_nets_of_the_level_above(top_schematic):
+    flat = probes.placement(FLAT, "xtop.xcore", "xosc_core", SCHEMATIC)
+    assert (flat.path, flat.holder, flat.net("icore"), flat.net("gate")) == ("xtop", "xosc_top", "icore", "xcore_gate")
+
+
+def test_flat_group_on_a_port_gate_needs_the_channel_nets(top_schematic):
+    flat = probes.placement(FLAT, "xtop.xcore", "xosc_core", SCHEMATIC)
+    assert names(probes.fingers(FLAT, "xosc_core", ["XMD", "XMS1"], SCHEMATIC, flat)) == ["x2", "x4"]
+
+
+def test_instance_in_the_netlist_is_not_flat(top_schematic):
+    hierarchical = TOP + "xtop xi xo icore vdd 0 xosc_top\n" + SCHEMATIC
+    assert probes.placement(hierarchical, "xtop.xcore", "xosc_core", SCHEMATIC) is None
+    assert probes.placement(EXTRACTED, "xtop.xcore", "xosc_core", SCHEMATIC) is None
+
+
+def test_flat_level_without_the_instance_fails(top_schematic):
+    top_schematic.write_text(TOP.replace("xcore XI XO ICORE VDD VSS xosc_core\n", ""))
+    with pytest.raises(probes.ProbeError, match="no instance xcore of xosc_core"):
+        probes.placement(FLAT, "xtop.xcore", "xosc_core", SCHEMATIC)

@@ -72,15 +72,86 @@ def transistors(lines):
     return found
 
 
-def fingers(netlist_text, cell, devices, schematic_text):
+@dataclasses.dataclass(frozen=True)
+class Flat:
+    """A cell instance that a flat extraction of the level above holds directly."""
+    path: str
+    holder: str
+    instance: str
+    ports: dict
+
+    def net(self, name):
+        return self.ports.get(name, f"{self.instance}_{name}")
+
+
+def instances(lines):
+    """Instance name to subcircuit and nets, over the lines of one level."""
+    found = {}
+    for line in lines:
+        fields = line.split()
+        words = [field.lower() for field in fields[1:] if "=" not in field]
+        if fields[0].lower().startswith("x") and words:
+            found[fields[0].lower()] = (words[-1], words[:-1])
+    return found
+
+
+def top_level(text):
+    """Netlist lines outside every subcircuit."""
+    lines, depth = [], 0
+    for line in logical_lines(text):
+        keyword = line.split()[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+        elif keyword.startswith(".ends"):
+            depth -= 1
+        elif depth == 0:
+            lines.append(line)
+    return lines
+
+
+def placement(netlist_text, path, cell, schematic_text):
+    """Where the netlist keeps the devices of the cell at the instance path.
+
+    None where the path leads to an instance of the cell. Where the level above is a flat
+    extraction with no such instance, its devices are that level's, with the ports on the nets
+    that the level's schematic (cells/LEVEL.sp) gives them and any other net n of instance x1
+    named x1_n.
+    """
+    *outer, instance = path.lower().split(".")
+    lines, holder = top_level(netlist_text), None
+    for name in outer:
+        if name not in instances(lines):
+            return None
+        holder = instances(lines)[name][0]
+        lines = subcircuit(netlist_text, holder)
+    if holder is None or instance in instances(lines):
+        return None
+    level = (ROOT / "cells" / f"{holder}.sp").read_text()
+    placed = instances(subcircuit(level, holder)).get(instance)
+    if placed is None or placed[0] != cell.lower():
+        raise ProbeError(f"the schematic of {holder} has no instance {instance} of {cell}")
+    header = next(line.split() for line in logical_lines(schematic_text)
+                  if line.split()[0].lower() == ".subckt" and line.split()[1].lower() == cell.lower())
+    ports = [port.lower() for port in header[2:] if "=" not in port]
+    if len(ports) != len(placed[1]):
+        raise ProbeError(f"instance {instance} of {holder} does not give {cell} its {len(ports)} ports")
+    return Flat(".".join(outer), holder, instance, dict(zip(ports, placed[1])))
+
+
+def fingers(netlist_text, cell, devices, schematic_text, flat=None):
     """The netlist's transistors that make up some schematic devices.
 
     Extraction keeps model, gate and body, and the names of the nets that it could match or
     that are labelled, but not device names, finger counts or which side is the drain. Devices
     that are every transistor of their model, gate and body are found by those three alone. Any
-    others are found by their pair of channel nets as well.
+    others are found by their pair of channel nets as well. With flat, the devices are looked up
+    in the level above, where other blocks share the ports, so only an inner gate is enough.
     """
     schematic = transistors(subcircuit(schematic_text, cell))
+    if flat is not None:
+        schematic = [dataclasses.replace(one, drain=flat.net(one.drain), gate=flat.net(one.gate),
+                                         source=flat.net(one.source), body=flat.net(one.body))
+                     for one in schematic]
     wanted = []
     for device in [devices] if isinstance(devices, str) else devices:
         named = [one for one in schematic if one.name == device.lower()]
@@ -89,13 +160,14 @@ def fingers(netlist_text, cell, devices, schematic_text):
         if named[0].drain == named[0].source:
             raise ProbeError(f"{device} has its drain and source on one net, so its fingers cannot be told apart")
         wanted.append(named[0])
-    netlist = transistors(subcircuit(netlist_text, cell))
+    netlist = transistors(subcircuit(netlist_text, cell if flat is None else flat.holder))
 
     # whole groups, by model, gate and body
     groups = {(one.model, one.gate, one.body) for one in wanted}
     if len(groups) == 1:
         key = groups.pop()
-        if {one.name for one in schematic if (one.model, one.gate, one.body) == key} == {one.name for one in wanted}:
+        alone = flat is None or key[1] not in flat.ports.values()
+        if alone and {one.name for one in schematic if (one.model, one.gate, one.body) == key} == {one.name for one in wanted}:
             found = [one for one in netlist if (one.model, one.gate, one.body) == key and one.drain != one.source]
             if not found:
                 raise ProbeError(f"no transistor has the model, gate and body of {devices}")
@@ -160,12 +232,15 @@ def script(netlist_text, path, cell, requests, schematic_text):
     A request is NAME=DEVICE:PARAMETER, where DEVICE may be several joined by +.
     """
     lines = ["*ng_script", ".control"]
+    flat = placement(netlist_text, path, cell, schematic_text)
+    if flat is not None:
+        path = flat.path
     for request in requests:
         match = re.fullmatch(r"(\w+)=([\w+]+):(\w+)", request)
         if not match:
             raise ProbeError(f"a request is NAME=DEVICE:PARAMETER, not {request!r}")
         name, devices, parameter = match.groups()
-        found = fingers(netlist_text, cell, devices.split("+"), schematic_text)
+        found = fingers(netlist_text, cell, devices.split("+"), schematic_text, flat)
         vectors = " ".join(vector(path, transistor, parameter) for transistor in found)
         lines.append(f'set {name} = "{expression(path, found, parameter)}"')
         lines.append(f"set {name}_vectors = ( {vectors} )")
