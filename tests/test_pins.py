@@ -22,7 +22,7 @@ def test_totals_take_every_other_net():
     assert sum(by_net["xo"].values()) == pytest.approx((0.14 + 32.8245 + 5.3) * 1e-15)
 
 
-def test_kit_cells_and_self_capacitance_are_left_out():
+def test_other_subcircuits_and_self_capacitance_are_left_out():
     by_net = pins.capacitance_by_net(CASE)
     assert "a" not in by_net and "y" not in by_net
     assert "vss" not in by_net["vss"]

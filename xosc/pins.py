@@ -13,8 +13,8 @@ CELL = "xosc_top"
 def capacitance_by_net(path, cell=CELL):
     """Extracted capacitance of each net of the cell to each other net, in F, as {net: {other: F}}.
 
-    Net names are lower case. Only the cell's own capacitors count, so the devices' capacitance,
-    which the models hold, and that inside kit cells are left out.
+    Net names are lower case. Only the capacitor lines of the cell count, so the devices' own
+    capacitance, which their models hold, is left out.
     """
     by_net = defaultdict(lambda: defaultdict(float))
     for line in probes.subcircuit(Path(path).read_text(), cell):
