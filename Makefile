@@ -7,7 +7,7 @@ DRAWN := xosc_core xosc_reg
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98 ff_125C_1v98
 
-.PHONY: test unit layout macro extracted png signoff pending run counter datasheet regsweep crossings dcrange clean
+.PHONY: test unit layout macro extracted png signoff pending run counter datasheet regsweep crossings dcrange wiring clean
 
 test: unit layout macro extracted signoff pending
 
@@ -134,6 +134,15 @@ dcrange:
 	output=$$(signoff sim $$config dcrange --corner $$corners --samples 0 -j $${JOBS:-5} --out $$out 2>&1) || { echo "$$output" | tail -20; exit 1; }; \
 	echo "$$output" | grep -E '^dcrange ' >> doc/results/dcrange.txt || { echo "dcrange: no figures"; exit 1; }; \
 	cat doc/results/dcrange.txt
+
+# the macro's extracted wiring beside the estimates of cells/xosc_top.sp
+wiring: macro extracted
+	@mkdir -p doc/results
+	@rm -f build/extracted/xosc_top.spice
+	signoff extract signoff/xosc_top.toml xosc_top
+	@{ echo "# make wiring: capacitance of each top-level net of the extracted macro, less the blocks' own extractions, against cells/xosc_top.sp"; \
+		$(PYTHON) -m xosc.wiring; } > doc/results/wiring.txt
+	@cat doc/results/wiring.txt
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,3 @@
+* comparator stand-in, extracted
+.subckt xosc_cmp XI VDD VSS
+.ends

@@ -1,0 +1,3 @@
+* regulator stand-in
+.subckt xosc_reg XI ICORE VDD VSS
+.ends xosc_reg
