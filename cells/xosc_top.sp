@@ -16,14 +16,19 @@ xclk1 cmp_out VSS VSS VDD VDD clk_n sky130_fd_sc_hd__inv_2
 xclk2 clk_n VSS VSS VDD VDD CLK sky130_fd_sc_hd__inv_4
 
 * estimated wire loads
-* The drawn core and regulator bring their own wiring and MIM bottom plates in their extracted
-* netlists. What stays here is the comparator's share and the routing between the blocks and to the pins.
-Cwire_xi XI VSS 30f $ comparator's MIM bottom plate (250 um2 at 12.4 aF/um2) and about 350 um of routing to the pin and three blocks
-Cwire_xo XO VSS 15f $ about 200 um of routing from the core to the pin
-Cwire_xixo XI XO 2f $ the pin routes where they leave the core side by side
-Cwire_icore icore VSS 20f $ route from the regulator to the core
-Cwire_cmp cmp_out VSS 10f $ comparator output and its route to the clock driver
-Cwire_clkn clk_n VSS 5f $ between the two clock inverters
-Cwire_screen screen_b VSS 5f $ route from the SCREEN buffer to the core
-Cwire_enable enable VSS 5f $ route from the regulator to the comparator
+* The drawn blocks bring their own wiring and MIM bottom plates in their extracted netlists. What
+* stays here is the wiring between the blocks and to the pins, set to the extracted macro's
+* top-level share of each net (make wiring).
+Cwire_xi XI VSS 54f $ the bottom-edge bus and the column up to the comparator and regulator trunks
+Cwire_xo XO VSS 2f $ the core's XO trunk runs straight down to its pin
+Cwire_xixo XI XO 0.004f
+Cwire_icore icore VSS 37f
+Cwire_cmp cmp_out VSS 11f
+Cwire_clkn clk_n VSS 2f
+Cwire_clk CLK VSS 7f
+Cwire_screen SCREEN VSS 8f
+Cwire_screen_b screen_b VSS 14f
+Cwire_screen_i screen_i VSS 10f
+Cwire_enable enable VSS 22f
+Cwire_ibias IBIAS VSS 18f
 .ends xosc_top

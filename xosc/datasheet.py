@@ -13,7 +13,7 @@ from pathlib import Path
 
 TYPICAL = "tt"
 VALUE_HEADER = ["row", "where", "value", "unit", "netlist"]
-BLOCK_WORDS = {"xosc_core": "core", "xosc_reg": "regulator", "xosc_cmp": "comparator"}
+BLOCK_WORDS = {"xosc_core": "core", "xosc_reg": "regulator", "xosc_cmp": "comparator", "xosc_top": "macro"}
 BENCH_SOURCES = {"model": "model", "counter_tb": "RTL", "counter_flow": "routed"}
 NOISE_OFFSETS_HZ = {"phase_noise": 10e3, "phase_noise_1k": 1e3}
 REGULATION_FIGURES = {50.0: "amp_rm50_mv", 115.0: "amp_rm115_mv"}
@@ -121,8 +121,11 @@ def block_list(cells):
     return ", ".join(words[:-1]) + " and " + words[-1]
 
 
-def deck_cells(bench_folder):
-    """Blocks that the instance lines of a deck bench's first run name."""
+def deck_cells(bench_folder, drawn):
+    """Blocks that the instance lines of a deck bench's first run name.
+
+    The top level counts only where it is drawn, since elsewhere it is the schematic that joins the blocks.
+    """
     runs = sorted(path for path in bench_folder.glob("*/run.sp"))
     if not runs:
         raise DatasheetError(f"no run.sp under {bench_folder}, so the blocks of its rows are unknown")
@@ -131,6 +134,8 @@ def deck_cells(bench_folder):
         fields = line.split()
         if fields and fields[0][0] in "xX":
             cells.update(field for field in fields[1:] if field in BLOCK_WORDS)
+    if "xosc_top" not in drawn:
+        cells.discard("xosc_top")
     return cells
 
 
@@ -141,7 +146,7 @@ def source_of(config, bench_name, bench, spec_folder):
         cells = bench.get("cell", config.library)
         cells = {cells} if isinstance(cells, str) else set(cells)
     else:
-        cells = deck_cells(spec_folder / bench_name)
+        cells = deck_cells(spec_folder / bench_name, config.drawn)
     extracted = block_list(cells & config.drawn)
     schematic = block_list(cells - config.drawn)
     if not extracted:
