@@ -11,9 +11,9 @@ the SCREEN pin cuts the core's gm to one third, so that you can reject parts wit
 margin.
 
 The IP is the subcircuit ``xosc_top`` (``cells/xosc_top.sp``), which instantiates three blocks:
-the core (``xosc_core``), the regulator (``xosc_reg``) and the comparator (``xosc_cmp``). The core
-and the regulator are drawn in Magic and signed off on their extracted layouts. The comparator is
-still a schematic with estimated wire loads.
+the core (``xosc_core``), the regulator (``xosc_reg``) and the comparator (``xosc_cmp``). Every
+block is drawn in Magic, and the IP is delivered as one macro. ``make macro`` builds its GDS
+(``build/layout/xosc_top.gds``) and its LEF (``build/lef/xosc_top.lef``).
 
 Pins
 ----
@@ -86,13 +86,16 @@ the table names, and the curve of amplitude against Rm).
 Characteristics
 ---------------
 
-The table below is generated from one sign-off run, named in its last column. Every row holds at
-every corner that it lists, and the mismatch rows hold over eight fixed-seed samples at tt.
+The table below is generated from one sign-off run, named in its last column. Every row is judged
+at every corner that it lists, and the mismatch rows over fixed-seed samples at tt (eight, or 30
+for cmp_offset).
 Typical is the value at tt, or the worst of them where a row has several settings. Worst is the value nearest its limit, and Where gives the corner,
 sample or bench setting at which it occurs (``tramp`` is the supply ramp time and ``rm`` the
-crystal's Rm in ohm). Source tells you which netlists the figure comes from. Rows named with a
-block in parentheses are judged on that block's own extracted netlist, with the other blocks as
-schematics. A row listed as pending is not yet measured or not yet met, with the reason given.
+crystal's Rm in ohm). Source tells you which netlists the figure comes from. The whole-circuit
+rows run on the three extracted blocks, with the macro's top-level wiring as lumped capacitors set
+to its extracted values. Rows named with a block or the macro in parentheses are judged on that
+cell's own extracted netlist, with any other block that the bench needs as a schematic. A row
+listed as pending is not yet measured or not yet met, with the reason given.
 
 .. include:: datasheet_table.rst
 
@@ -138,8 +141,46 @@ The plots are generated from the same run as the table.
 Layout
 ------
 
-The core and the regulator are drawn from the kit's device generators. Their areas are given in the
-table above (rows ``xosc_core.area_um2`` and ``xosc_reg.area_um2``).
+Every block is drawn from the kit's device generators and wired with straight metal, and the
+macro ``xosc_top`` joins the three blocks, the kit's standard cells and the SCREEN pull-down
+XMPULL. The core is placed at the lower left, the regulator at the upper right and the
+comparator under the regulator, with its XI trunk in line with the regulator's. The SCREEN
+buffers (two inv_1 between taps) and XMPULL sit above the core at the top left, and the CLK
+drivers (inv_2 and inv_4 between taps) at the lower right. Two 4 um metal5 straps carry VDD and
+VSS across the top, and two 3 um metal4 spines near the right edge bring them down to the
+comparator and the clock row. The standard-cell rails tie into the straps and the spines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 40 24
+
+   * - Block
+     - Cell
+     - Lower left to upper right (um)
+     - Area
+   * - Core
+     - xosc_core
+     - (2, 8) to (226.3, 290.7)
+     - 63,397 um2
+   * - Regulator
+     - xosc_reg
+     - (232.3, 100.5) to (419.4, 342.0)
+     - 45,187 um2
+   * - Comparator
+     - xosc_cmp
+     - (246.6, 8) to (358.5, 96.3)
+     - 9,888 um2
+   * - Macro
+     - xosc_top
+     - (0, 0) to (421.24, 344.02)
+     - 144,910 um2
+
+Every block and the macro pass DRC (KLayout's deck and Magic's full rules) and LVS in their own
+configurations, the macro with 167 devices and 7 ports, and the macro's LEF passes the LEF check.
+
+.. figure:: xosc_top.png
+
+   xosc_top, the macro.
 
 .. figure:: xosc_core.png
 
@@ -149,9 +190,145 @@ table above (rows ``xosc_core.area_um2`` and ``xosc_reg.area_um2``).
 
    xosc_reg.
 
-Keep XI and XO apart in your own routing. The core's margin and screen ratio were simulated with
-1.5 pF on each pin and 0.2 pF between them, and extra capacitance between the pins lowers the
-negative resistance.
+.. figure:: xosc_cmp.png
+
+   xosc_cmp.
+
+Comparator
+~~~~~~~~~~
+
+The comparator is drawn in six rows, each in its own tap ring. Its eleven resistors are pairs of
+equal bars (0.35 x 50 um) in one array with a dummy bar at each end. The loads xrla and xrlb sit
+mirrored between the two input bias strings, where both loads and both strings see the same
+surroundings. The input pair xm1/xm2 is in ABBA order six times and the gain-stage pair xm3/xm4
+in ABBA order, both with every other finger turned so that drains face drains, and with dummies.
+The mirror devices xm5 and xm6 are each split into two fingers of 1 um width and interleaved in
+ABBA order with dummies. xcin and xcref are equal 15.7 um MIM units side by side, with their
+bottom plates on XI and VSS. The fast nets (o2, pa, pb) take the metal3 trunks nearest the rows, and a quiet trunk
+separates nets that swing in opposite directions.
+
+The offset is measured by cmp_offset on the extracted comparator over 30 fixed-seed mismatch
+samples at tt, and referred to XI through the coupling gain of 0.769 from XI to the gate. The
+figures below come from the CI run of commit 579e45d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure at XI
+     - Value
+   * - Mean offset
+     - -1.17 mV
+   * - Standard deviation
+     - 1.70 mV
+   * - Mean - 3 sigma
+     - -6.27 mV
+   * - Mean + 3 sigma
+     - 3.92 mV
+   * - Hysteresis over the samples
+     - 2.57 to 2.79 mV
+
+The offset misses its budget of 6 mV at 3 sigma at the low end, and the row is listed as pending.
+Most of the variance comes from the input pair (58 %) and the gain-stage pair (24 %), and each
+larger pair tried on the schematic slowed the comparator at ss_n40C_1v62 enough to cost more duty
+than the missing 0.27 mV, which is worth about 0.03 % of duty at 250 mV. The sensitivity of each
+pair times the kit's mismatch adds up to 2.03 mV at XI (6.1 mV at 3 sigma). You should therefore
+expect the spread itself, and not only the samples' mean, to sit at the budget.
+
+Macro pins
+~~~~~~~~~~
+
+Every pin reaches the macro's edge. Positions are pin centres, measured from the lower left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 12 22 28
+
+   * - Pin
+     - Edge
+     - Layer
+     - Width
+     - Position
+     - LEF use
+   * - XI
+     - bottom
+     - metal3
+     - 2.0 um
+     - x = 40.6 um
+     - ANALOG
+   * - XO
+     - bottom
+     - metal3
+     - 2.0 um
+     - x = 2.2 um
+     - ANALOG
+   * - SCREEN
+     - top
+     - metal4
+     - 1.0 um
+     - x = 24.5 um
+     - SIGNAL
+   * - IBIAS
+     - right
+     - metal5
+     - 1.6 um
+     - y = 271.5 um
+     - ANALOG
+   * - CLK
+     - right
+     - metal3
+     - 1.0 um
+     - y = 10.85 um
+     - CLOCK
+   * - VDD
+     - right
+     - metal5
+     - 4.0 um
+     - y = 333.7 um
+     - POWER
+   * - VSS
+     - right
+     - metal5
+     - 4.0 um
+     - y = 327.7 um
+     - GROUND
+
+Integrating the macro
+~~~~~~~~~~~~~~~~~~~~~
+
+Place the XI and XO pads next to the bottom edge of the macro and keep their bond wires short. The
+two pins leave the macro 38 um apart, and CLK leaves on the right edge, about 380 um away.
+
+Keep every other signal out of the strip between the XI and XO pins and their pads, and out of the
+layers above it. This matters most for CLK, which switches rail to rail at the crystal's own
+frequency. Do not route over XI or XO on any layer, and keep at least 10 um of clear space on
+every layer on each side of both wires, with no wire crossing them. The keep-out beside XO
+extends past the macro's left edge, because XO sits at the lower left corner. Capacitance between the pins
+adds to C3 and compresses Re Z at high gm, which raises screen_ratio by about 0.018 for each pF.
+Capacitance from each pin adds to C1 and C2 and lowers the negative resistance.
+
+The macro itself carries 0.660 pF on XI, 0.251 pF on XO and 0.14 fF between them (rows pin_xi,
+pin_xo and pin_xixo in the CI run of commit 579e45d), and the simulations include it. Your pads,
+their ESD devices and the bond wires may add up to 1.5 pF on each pin and 0.2 pF between them,
+which is the pad and bond capacitance simulated under Operating conditions.
+
+The LEF holds the seven pins and puts every other piece of metal under OBS, which keeps a router
+on the pins. Each layer's OBS covers only the extent of that layer's own shapes, however. A strip
+along the bottom edge is left open on every layer (about 8 um high, 2 um on metal3 and 25.8 um on
+metal5), right where XI and XO leave the macro, and metal3 is left open over the right edge of the regulator (x above
+371.3 um). Add routing blockages of your own over the XI and XO keep-out on every layer and over
+the open metal3.
+
+Connect the remaining pins as follows:
+
+- VDD and VSS are the right-hand ends of the two metal5 straps. Connect them to a quiet analog
+  supply and decouple it close to the macro. The macro draws about 0.3 mA.
+- Bring IBIAS from your 10 uA reference and route it shielded from CLK, because the core, the
+  regulator and the comparator all take their bias from it.
+- CLK is the output of the kit's inv_4. Drive your clock tree from it, with a load close to the
+  one under Operating conditions.
+- SCREEN is for production test only. XMPULL holds it low, and you can tie it to VSS or leave it
+  for the tester. Driving it high draws about 7 uA through the pull-down.
 
 Production screen
 -----------------
@@ -272,7 +449,7 @@ The following limits are known in this release:
   ngspice has no periodic noise analysis.
 - The screen counter is timed with the kit's standard-cell Liberty, which stops at 100 C and at
   1.60 and 1.95 V.
-- The comparator has no layout. Its figures come from its schematic with estimated wire loads.
+- The comparator's offset misses its budget at the low end (Layout, Comparator).
 - Crystals of Rm 50 and 115 ohm are held at every corner by the regulation bench, and the model's
   curve covers 40 to 130 ohm. Crystals outside that range are not simulated.
 - With IBIAS at zero right after a supply ramp, the core leaves its bias loop slowly. In a 2 ms
