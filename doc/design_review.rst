@@ -6,7 +6,8 @@ requirements and the plan. Each finding below was worked through a concrete fail
 plan was fixed before the blocks were sized. A second set of cases came from a later reading of
 the plan and the specification (numbered R2-1 to R2-3), and a third from a review of the first
 circuit's netlists and benches, with two runs of the whole circuit (R3-1 to R3-10). The layout risks
-were reviewed before the core and the regulator were drawn (L-1 to L-4). A review of the first
+of the core and the regulator were reviewed before those blocks were drawn (L-1 to L-4), and L-5
+and L-6 cover the comparator's layout and the assembly of the macro. A review of the first
 release, with the drawn blocks, the model and the counter, gave R4-1 to R4-7. The last column
 names the test or run that covers each case. A run named "signoff run" is the whole sign-off of ``signoff/xosc.toml`` at its
 five corners.
@@ -232,6 +233,37 @@ five corners.
        equal units round a common centre.
      - reg_start on the extracted regulator at every corner (``signoff/xosc_reg.toml``), every
        whole-circuit row on it, and LVS, which the planted strap fault fails.
+   * - L-5
+     - The comparator's offset rests on the matching of its input pair xm1/xm2, its gain-stage pair
+       xm3/xm4, the loads xrla/xrlb and the mirror xm5/xm6. A gradient across a pair, or a unit on
+       the wrong side, moves the threshold and with it CLK's duty at small amplitudes.
+     - serious
+     - The input pair in ABBA order six times and the gain-stage pair in ABBA order, both with every
+       other finger turned so that drains face drains, and with dummies. xm5 and xm6 each split into
+       two 1 um fingers, interleaved ABBA with dummies. The eleven resistors as equal bars in one
+       array, with the loads mirrored between the two input strings, xcin and xcref as equal MIM
+       units side by side, and every row in its own tap ring.
+     - cmp_offset over 30 fixed-seed samples at tt on the extracted comparator: mean -1.17 mV,
+       sigma 1.70 mV, mean - 3 sigma -6.27 mV and mean + 3 sigma 3.92 mV against 6 mV at 3 sigma.
+       It is unmet after three attempts recorded in the design notes, and listed in
+       ``signoff/pending``. cmp_start at the five corners and both ramps, at most 8.52 us
+       (ss_n40C_1v62, 100 us ramp, while the supply is still rising) against 20 us. Both run in
+       ``signoff/xosc_cmp.toml`` in the CI run of commit 579e45d. LVS, which the planted fault
+       ``tests/faults/cmp_mirror_finger.patch`` (one xm6 finger's drain on d1) fails.
+   * - L-6
+     - The macro's top-level wiring could couple XI to XO, which adds to C3 and compresses Re Z at
+       high gm, or take up the pin budget of L-3 with wiring of its own.
+     - serious
+     - XI and XO pins on the bottom edge, 38 um apart. XO runs straight down from the core and XI
+       on its own bus, and CLK leaves on the right edge, about 380 um away.
+     - Rows pin_xi, pin_xo and pin_xixo on the extracted macro: 0.660 pF, 0.251 pF and 0.14 fF
+       against 1.5, 1.5 and 0.3 pF. Of XI's 660 fF, 451 fF is the overlap over Cc's MIM units and
+       54 fF the macro's own wiring. XI crosses under the blocks' metal4 straps, which adds about
+       3 fF to the comparator's inp, 3 fF to VDD and 1.6 fF to the regulator's G1. rneg through the
+       whole extracted macro is 392.2 ohm at tt and at least 336.5 ohm (ss_125C_1v62) against
+       300 ohm. Both run in ``signoff/xosc_top.toml`` in the CI run of commit 579e45d.
+       ``make wiring`` (``doc/results/wiring.txt``) compares the top level's share with the
+       estimates of ``cells/xosc_top.sp``, which are now set to it.
    * - R4-1
      - The regulator did not set the amplitude: the bench crystal settled on the I_settle plateau,
        where the amplitude scales with 1/Rm (241.9 mV with Rm 125 ohm at tt, both amplitude rows
