@@ -4,6 +4,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := xosc_core xosc_reg xosc_cmp
+MERGED := xosc_core xosc_reg
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98 ff_125C_1v98
 
@@ -29,7 +30,8 @@ layout:
 			|| { tail -20 $$log; echo "layout: layout/$$cell.tcl wrote no build/layout/$$cell.gds"; exit 1; }; \
 	done
 
-# The macro is checked the same way, and its LEF as well as its GDS must appear.
+# The macro is checked the same way, and its LEF as well as its GDS must appear. Magic's LEF
+# obstructs each layer over its own extent only, so the outline is obstructed after it.
 macro: layout build/lvs/xosc_top.sp
 	@mkdir -p build/layout build/lef build/magic
 	@echo "== magic layout/xosc_top.tcl"
@@ -42,6 +44,7 @@ macro: layout build/lvs/xosc_top.sp
 		[ -s $$file ] || { tail -20 $$log; echo "macro: layout/xosc_top.tcl wrote no $$file"; exit 1; }; \
 	done; \
 	grep -E '^xosc_top: ' $$log | tail -4
+	$(PYTHON) -m xosc.lef_outline build/lef/xosc_top.lef
 
 # LVS refuses the wire estimates as ideal elements, so the macro's schematic drops them and
 # brings the block netlists along.
@@ -51,14 +54,16 @@ build/lvs/xosc_top.sp: cells/xosc_top.sp cells/xosc_core.sp cells/xosc_reg.sp ce
 		grep -v '^Cwire_' cells/xosc_top.sp; \
 		cat cells/xosc_core.sp cells/xosc_reg.sp cells/xosc_cmp.sp; } > $@
 
-# Magic's extraction through signoff, then each set of parallel fingers as one device for the
-# whole-circuit benches of signoff/xosc.toml.
+# Magic's extraction through signoff, then each set of parallel fingers of the core and the
+# regulator as one device for the whole-circuit benches of signoff/xosc.toml.
 extracted: layout
 	@mkdir -p build/merged
 	@for cell in $(DRAWN); do \
 		echo "== signoff extract signoff/$$cell.toml $$cell"; \
 		rm -f build/extracted/$$cell.spice build/merged/$$cell.spice; \
 		signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	done
+	@for cell in $(MERGED); do \
 		$(PYTHON) -m xosc.merge build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 

@@ -30,15 +30,20 @@ xcin inp XI sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 500 fF, three times the p
 xcref inn VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ same network, AC-grounded
 
 * preamplifier
-xmtailp tailp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ 3x reference
+xmtailp tailp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=2 nf=6 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ 6x reference, twice the gain stage, for the halved loads
 xm1 pa inp tailp VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12 ad=13.92 as=13.92 pd=97.16 ps=97.16 $ weak inversion, offset
 xm2 pb inn tailp VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=12 ad=13.92 as=13.92 pd=97.16 ps=97.16 $ weak inversion, offset
-xrla pa VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ gain near 5, sets the gain-stage input level
-xrlb pb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ gain near 5, sets the gain-stage input level
+* Each load is two resistors in parallel. Half the resistance at twice the tail current keeps the gain
+* and the gain-stage input level, and puts the pole on pa and pb, which the drawn wiring had brought
+* near fs, twice as high.
+xrla1 pa VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrla2 pa VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrlb1 pb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xrlb2 pb VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
 * hysteresis
 * The output steers a small mirror of the reference into one load resistor, which shifts the preamplifier's threshold.
-xmhys hs vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=20 nf=1 ad=0.17 as=0.17 pd=2.36 ps=2.36 $ about 1/40 of reference, wide enough to track it
+xmhys hs vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1.6 l=20 nf=1 ad=0.46 as=0.46 pd=4.36 ps=4.36 $ sized for 2.2 mV at XI into the halved loads
 xmhp pb outb hs VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=2.16 ps=2.16 $ switch
 xmhn pa OUT hs VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 nf=1 ad=0.15 as=0.15 pd=2.16 ps=2.16 $ switch
 

@@ -23,9 +23,9 @@ Cwire_xi XI VSS 54f $ the bottom-edge bus and the column up to the comparator an
 Cwire_xo XO VSS 2f $ the core's XO trunk runs straight down to its pin
 Cwire_xixo XI XO 0.004f
 Cwire_icore icore VSS 37f
-Cwire_cmp cmp_out VSS 11f
+Cwire_cmp cmp_out VSS 12f
 Cwire_clkn clk_n VSS 2f
-Cwire_clk CLK VSS 7f
+Cwire_clk CLK VSS 6f
 Cwire_screen SCREEN VSS 8f
 Cwire_screen_b screen_b VSS 14f
 Cwire_screen_i screen_i VSS 10f

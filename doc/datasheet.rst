@@ -312,12 +312,10 @@ pin_xo and pin_xixo in the CI run of commit 579e45d), and the simulations includ
 their ESD devices and the bond wires may add up to 1.5 pF on each pin and 0.2 pF between them,
 which is the pad and bond capacitance simulated under Operating conditions.
 
-The LEF holds the seven pins and puts every other piece of metal under OBS, which keeps a router
-on the pins. Each layer's OBS covers only the extent of that layer's own shapes, however. A strip
-along the bottom edge is left open on every layer (about 8 um high, 2 um on metal3 and 25.8 um on
-metal5), right where XI and XO leave the macro, and metal3 is left open over the right edge of the regulator (x above
-371.3 um). Add routing blockages of your own over the XI and XO keep-out on every layer and over
-the open metal3.
+The LEF (``build/lef/xosc_top.lef``) holds the seven pins and obstructs the whole outline on every
+routing layer from li1 to metal5, less a clearance round each pin (0.4 um, and 1.6 um on metal5),
+so a router reaches the macro only at its pins. The keep-out beside XI and XO outside the macro is
+yours to draw as routing blockages.
 
 Connect the remaining pins as follows:
 

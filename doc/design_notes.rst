@@ -465,6 +465,90 @@ MIM unit over the generator's limit, again
    XCA was sized at 2 pF, a 31.6 um unit, which the kit's generator cannot draw. It is one 30 um
    unit of 1.8 pF, in the schematic as well.
 
+Metal1 straps over short channels in the comparator
+   The comparator's first rows gave 16 met1.2 errors. Full 0.32 um straps on both sides of a
+   0.15 um channel came 0.12 um apart. Straps over channels under 0.3 um are now 0.23 um wide.
+
+No CLK at 20 mV in the first comparator layout
+   The first comparator layout missed CLK at 20 mV at the slow corners. Its wiring put 51 fF on pa,
+   37 fF on o2 and 28 fF on OUT, and the o2 swing at ss_n40C_1v62 fell from 1.31 V to 0.49 V peak to
+   peak. The rows are now ordered so that each fast net joins neighbouring rows, the fast trunks lie
+   nearest the rows with their devices at the bus end, and the hysteresis switches sit in the input
+   pair's row. Moving xmbleed1 ahead of the output devices, or d1's trunk next to the rows, was
+   tried and lowered the o2 swing again (0.87 V against 1.03 V), so it was not kept.
+
+Drain facing source between comparator fingers
+   pa coupled 15-17 fF to tailp, because each drain strap faced the next finger's source strap
+   0.39 um away. Every other finger of the pairs is now turned, so drains face drains, and OUT
+   swings fully at both slow corners.
+
+Output edge in the offset reading
+   Reading each threshold where OUT crosses VDD/2 caught the output edge coupling back into the
+   gates (0.24-0.29 mV). The offset bench reads the thresholds where OUT leaves its rail, at 90 %
+   and 10 % of VDD. Its gate ramp of about 1 mV/us reads 0.05 mV less hysteresis at a third of the
+   rate, while a ramp of about 9 mV/us read 4.6 mV of hysteresis on the layout. benches/cmpchar.sp
+   still ramps fast, so its hysteresis reads high (2.77 mV at the gate on the schematic at tt,
+   against about 2.15 mV static).
+
+Comparator offset at the edge of its budget
+   On the extracted layout the 30 fixed-seed samples give a mean of -1.17 mV and a sigma of
+   1.70 mV, so mean - 3 sigma is -6.27 mV against the architecture's 6 mV. The input pair gives
+   58 % of the variance, the gain-stage pair 24 %, the loads 9 % and the mirror 6 %. Three larger
+   pairs were tried on the schematic over the same 30 samples (signoff sim with --schematic, where
+   the drawn pair gives -5.35 to 5.44 mV):
+
+   - xm1 and xm2 at l = 2 um, with xcin and xcref grown to 19.6 um to hold the coupling gain:
+     sigma 1.61 mV, but the 250 mV delays at ss_n40C_1v62 rose from 10.8 and 9.9 ns to 13.3 and
+     12.1 ns.
+   - the same with xm3 and xm4 at l = 1 um: sigma 1.43 mV, but the rise and fall delays at 250 mV
+     differed by 2.45 ns at ss_n40C_1v62 and the comparator's duty fell to 46.3 %.
+   - xm1 and xm2 at l = 3 um with 22.6 um caps: sigma 1.59 mV, no better than l = 2 um, because
+     the gain-stage pair then rules.
+
+   The missing 0.27 mV is worth about 0.03 % of duty at 250 mV, while each larger pair costs more
+   than that in delay mismatch. The drawn pair stays, and the row cmp_offset stays open.
+
+Macro
+-----
+
+Kit cells off their sites
+   The first macro had local-interconnect spacing errors at the standard cells' pins. ``getcell``
+   places a cell's FIXED_BBOX corner at the box where the cell has one, and the corner of its
+   outline otherwise, so the kit cells landed offset by their well overhang. The macro script now
+   reads the move back from the placed instance.
+
+Lone via pads
+   Stacked vias gave metal3 and metal4 minimum-area and notch errors. Pads on a trunk now keep the
+   trunk's 0.4 um width, and pads that stand alone are 0.5 um square.
+
+Resistor implant lost after the full DRC check
+   LVS of the macro saw res_generic_po in place of every res_high_po, and KLayout reported rpm.1a.
+   After ``drc style drc(full)`` and ``drc check``, Magic's ``gds write`` left the RPM layer (86/20)
+   out of the resistor cells. The macro script now writes its GDS, .mag and LEF before the full
+   check. The block scripts check in the default style and are not affected.
+
+Probes on the flat macro
+   zcore on the extracted macro stopped with ngspice's "RHS ... invalid" on the gain fingers. The
+   deck still includes the block schematics, so the probes found a schematic xosc_core. They now
+   walk the netlist from the top instance, and where the extracted xosc_top holds no xcore
+   instance they find the fingers in the flat netlist by the nets that the top level gives the
+   core.
+
+Pins down into the blocks in the LEF
+   Magic's default LEF wrote each pin's whole net as the pin, down into the blocks. The LEF is now
+   written with ``-hide``, which gives edge pins and one obstruction for each layer.
+
+Ideal capacitors in the macro's schematic
+   LVS refuses a schematic with ideal elements, and cells/xosc_top.sp carries its wire estimates as
+   capacitors. ``make macro`` builds the LVS schematic from it without the Cwire lines, together
+   with the three block schematics.
+
+Wire estimates against the extracted macro
+   The first extraction of the macro put 2.2 fF of top-level wiring on XO against 15 fF
+   estimated, 0.004 fF between XI and XO against 2 fF, 22 fF on enable against 5 fF and 14 fF on
+   screen_b against 5 fF (``make wiring``). Every estimate in cells/xosc_top.sp is now the
+   extracted macro's own top-level share, and SCREEN, CLK, IBIAS and screen_i have one too.
+
 Model
 -----
 

@@ -274,11 +274,11 @@ proc left_cap {name w l xright ytop top bottom} {
 # Start the blocks right of the bus, each row closed by shorted dummies (XD) that LVS drops
 set x0 20.0
 
-# Draw all fourteen resistors as pairs of equal bars in one array with a dummy bar at each end.
-# The loads sit between the two input bias strings, on the side that faces the input pair.
+# Draw all thirteen resistors as pairs of equal bars in one array with a dummy bar at each end.
+# The two halves of each load sit in ABBA order between the two input bias strings.
 puts "xosc_cmp: resistors"
 set ringTop 0.0
-set bars 24
+set bars 28
 set cy [expr {$ringTop - 1.5 - ($bars - 1) * 0.83 / 2.0}]
 lassign [resistor_bars XR 0.35 50 $bars [expr {$x0 + 28.6}] $cy] left right ends
 
@@ -286,12 +286,12 @@ lassign [resistor_bars XR 0.35 50 $bars [expr {$x0 + 28.6}] $cy] left right ends
 for {set i 1} {$i < $bars - 1} {incr i 2} {
     join_bars $right $ends $i
 }
-foreach i {2 4 8 12 14 18 20} {
+foreach i {2 4 8 12 16 18 22 24} {
     join_bars $left $ends $i
 }
 
 # Take the string and load ends to the bus
-foreach {i net} {1 vm 6 inp 7 pa 8 VSS 10 pb 11 inn 16 vm 17 vbp 20 vm 22 bot} {
+foreach {i net} {1 vm 6 inp 7 pa 8 VSS 10 pb 11 pb 12 VSS 14 pa 15 inn 20 vm 21 vbp 24 vm 26 bot} {
     via1 [expr {$left - 0.6}] [lindex $ends $i]
     to_trunk $net [lindex $ends $i] [expr {$left - 0.6}]
 }
@@ -311,8 +311,8 @@ set y [expr {$ringBottom - 2.1}]
 
 # Draw the input pair in ABBA order so both halves share one centroid. Every other finger is
 # turned, so drains face drains of the same half and sources face sources.
-# The hysteresis switches sit at the bus end, one tail unit keeps their gate tracks off the
-# input gates, and the other two close the row.
+# The hysteresis switches sit at the bus end, two tail units keep their gate tracks off the
+# input gates, and the other four close the row.
 puts "xosc_cmp: PMOS rows"
 set legend {
     n {xmhn 0.5 0.5 OUT pa hs}
@@ -326,7 +326,7 @@ set legend {
     X {XD 4 1 VDD VDD VDD}
     Y {XD 4 2 VDD VDD VDD}
 }
-set y [device_row p $x0 $y ZnpZPXaBbAaBbAaBbAaBbAaBbAaBbAXPPY $legend]
+set y [device_row p $x0 $y ZnpZPPXaBbAaBbAaBbAaBbAaBbAaBbAXPPPPY $legend]
 
 # Interdigitate the gain-stage pair, turned as the input pair, with the devices on o2 and OUT
 # nearest the bus
@@ -341,7 +341,7 @@ set legend {
     b {xm4 4 0.5 pb tailg o2}
     d {xmbleed1 2 2 vbp d1 VDD}
     G {xmtailg 4 2 vbp tailg VDD}
-    h {xmhys 0.6 20 vbp hs VDD}
+    h {xmhys 1.6 20 vbp hs VDD}
     X {XD 4 0.5 VDD VDD VDD}
     Y {XD 4 2 VDD VDD VDD}
 }

@@ -263,31 +263,40 @@ stage. In the CI run of commit 2268795 the routed counter has 503 cells on 5,992
 | xosc_reg | cells/xosc_reg.sp | start current from IBIAS and the Vittoz PTAT pair, rectifier pair with its VDS servo, averaging diode and filter, VGS/R threshold, rise and cut of ICORE, IBIAS detector with the ENABLE output, start-up from IBIAS |
 | xosc_cmp | cells/xosc_cmp.sp | coupling caps, self-biased PMOS preamplifier with output-steered hysteresis, gain stage, output inverter, power-down from ENABLE |
 | xosc_counter | rtl/xosc_counter.sv | screen counter for the tester, SystemVerilog, not part of xosc_top |
-| xosc_top | cells/xosc_top.sp | the three blocks, SCREEN pull-down and buffers, CLK inverters (sky130_fd_sc_hd), estimated wire loads of the comparator and of the routing between the blocks and to the pins |
+| xosc_top | cells/xosc_top.sp | the three blocks, SCREEN pull-down and buffers, CLK inverters (sky130_fd_sc_hd), and the wiring between the blocks and to the pins as capacitors taken from the extracted macro |
 
 Each block is a hand-written SPICE subcircuit. xosc_top does not include its children, so a testbench
 includes the leaf cells, or lets the sign-off command supply them.
 
 ## Layout
 
-xosc_core and xosc_reg are drawn, each by one Magic Tcl script (`layout/xosc_core.tcl`,
-`layout/xosc_reg.tcl`) that places the kit's own device generators and wires them with straight
-metal. `make layout` builds the .mag and GDS under `build/layout/`, and `make png` draws the two
-pictures below from the GDS (`layout/png.py`, KLayout's Python module). The comparator is still a
-schematic, with its wire loads estimated in xosc_top.
+Every block is drawn, each by one Magic Tcl script (`layout/xosc_core.tcl`, `layout/xosc_reg.tcl`,
+`layout/xosc_cmp.tcl`) that places the kit's own device generators and wires them with straight
+metal. A fourth script, `layout/xosc_top.tcl`, assembles them with the kit's sky130_fd_sc_hd cells
+and the SCREEN pull-down into the macro xosc_top. `make layout` builds the blocks' .mag and GDS
+under `build/layout/`, and `make macro` builds `build/layout/xosc_top.gds` and the macro's LEF,
+`build/lef/xosc_top.lef`. Magic writes the LEF with `lef write -hide`, which puts every pin at the
+edge and obstructs each layer over its own extent, and `xosc/lef_outline.py` then obstructs the
+whole outline on every routing layer from li1 to metal5, less a clearance round each pin, so that a
+router reaches the macro only at its pins. `make png` draws the pictures below from the GDS
+(`layout/png.py`, KLayout's Python module).
 
-| block | area | wiring capacitance | transistors as drawn (fingers) | after the finger merge |
+| cell | area | wiring capacitance | transistors as drawn (fingers) | after the finger merge |
 |---|---|---|---|---|
 | xosc_core | 63,397 um2 | 3,179 fF | 203 | 41 |
 | xosc_reg | 45,187 um2 | 2,061 fF | 194 | 48 |
+| xosc_cmp | AREA_CMP um2 | WIRING_CMP fF | 65 | 27 |
+| xosc_top | AREA_TOP um2 (421.24 x 344.02 um) | WIRING_TOP fF | 463, with the kit cells apart | |
 
-Area and wiring capacitance are the sign-off figures `xosc_core.area_um2`, `xosc_reg.area_um2` and
-the extracted wiring of each block (`signoff run signoff/xosc_core.toml` and `signoff/xosc_reg.toml`).
+Area and wiring capacitance are the sign-off figures `CELL.area_um2` and the extracted wiring of
+each cell, from its own configuration in the CI run of commit RUN.
 
-![xosc_core](doc/xosc_core.png) ![xosc_reg](doc/xosc_reg.png)
+![xosc_top](doc/xosc_top.png)
 
-Every net has a metal3 trunk in a channel on the left of its block, rows reach the trunks in
-metal2, and the MIM arrays are strapped in metal4. The matching drawn is:
+![xosc_core](doc/xosc_core.png) ![xosc_reg](doc/xosc_reg.png) ![xosc_cmp](doc/xosc_cmp.png)
+
+Every net of a block has a metal3 trunk in a channel on the left of its block, rows reach the
+trunks in metal2, and the MIM arrays are strapped in metal4. The matching drawn is:
 
 - Core: the three gain units side by side with a shorted dummy at each side and at the end of the
   switches. The PMOS switch, source and cascode rows, each closed by an end dummy, use single
@@ -303,21 +312,87 @@ metal2, and the MIM arrays are strapped in metal4. The matching drawn is:
   group round a common centre. XRv is thirteen bars of XRp's own size, drawn beside XRp in one
   ring, so the ratio of the VGS/R current to the PTAT current carries no sheet or contact
   resistance.
+- Comparator: the input pair xm1/xm2 in ABBA order six times with dummies, every other finger
+  turned so that drains face drains, between the hysteresis switches and the tail units. The
+  gain-stage pair xm3/xm4 is interdigitated in ABBA order in its own row, and its mirror xm5/xm6 is
+  split into two fingers each and interdigitated with dummies. Every resistor of the two bias
+  strings and the two loads is two equal bars of 0.35 x 50 um in one array of 24 bars, with the
+  loads mirrored between the two input strings and a dummy at each end. xcin and xcref are equal
+  15.7 um MIM units side by side, xcin with its bottom plate on XI and xcref on VSS. The fast nets
+  (pa, pb, o2) have the trunks nearest the rows.
 - Each transistor row sits in its own tap ring, and VSS is the only ground. The MIM arrays,
   which hold no diffusion, have no ring of their own.
 
-XI and XO are kept apart. In the extracted core the two pins couple by 0.13 fF, XI has 102 fF to
-VSS (mostly Cc's bottom plates) and the regulator adds 4.6 fF, and XO has 32 fF to VSS and about
-220 fF to the core's own nets. That is far inside the budget of 1.5 pF on each pin and 0.3 pF
-between them. The wiring from XI to the gate adds 451 fF in parallel with Cc (4.4 %).
+### Macro
+
+The core sits at the lower left of the macro, the comparator at the bottom right under the
+regulator, with its XI trunk in line with the regulator's. XO drops straight from the core's trunk
+to its pin, and XI runs on its own 2 um metal3 bus along the bottom edge and one column up to the
+comparator's and regulator's trunks. The SCREEN buffers and XMPULL sit above the core at the top
+left, and the CLK inverters at the lower right, each row of kit cells closed by the kit's tap cells.
+Two 4 um metal5 straps carry VDD and VSS across the top, and two metal4 spines near the right
+edge take them down to the comparator and the clock row.
+
+| pin | edge | layer | width | centre |
+|---|---|---|---|---|
+| XI | bottom | metal3 | 2.0 um | x = 40.6 um |
+| XO | bottom | metal3 | 2.0 um | x = 2.2 um |
+| SCREEN | top | metal4 | 1.0 um | x = 24.5 um |
+| IBIAS | right | metal5 | 1.6 um | y = 271.5 um |
+| CLK | right | metal3 | 1.0 um | y = 10.85 um |
+| VDD | right | metal5 | 4.0 um | y = 333.7 um |
+| VSS | right | metal5 | 4.0 um | y = 327.7 um |
+
+To place the macro, put the XI and XO pads next to its bottom edge and bond them short. Keep every
+other signal, CLK above all, out of the strip between those two pins and their pads, route nothing
+over XI or XO on any layer, and leave at least 10 um clear beside them. Capacitance between the
+pins adds to C3 and raises screen_ratio by about 0.018 for each pF, and capacitance on each pin adds
+to C1 and C2. The pads, ESD and bond wires may add 1.5 pF to each pin and 0.2 pF between them, as
+the testbenches assume. Feed VDD and VSS at the right edge from a quiet supply, decoupled near the
+macro, which draws about 0.3 mA. IBIAS sinks 10 uA and should be routed away from CLK. SCREEN has a
+weak pull-down and can be left to the tester.
+
+The pin capacitance on the extracted macro is PIN_XI pF on XI, PIN_XO pF on XO and PIN_XIXO fF
+between them (project rows pin_xi, pin_xo and pin_xixo, at most 1.5, 1.5 and 0.3 pF, in the CI run
+of commit RUN). These are the extracted capacitors only, since the devices' own capacitance is in
+their models. Of XI's share, 451 fF is Magic's metal4 to metal3 overlap over Cc's MIM units, which
+lies in parallel with Cc, and 54 fF is the macro's own top-level wiring, 44 fF of it to VSS. XI
+passes under the blocks' metal4 straps at 0.6 um crossings, which couple it by about 3 fF each to
+the comparator's inp and to VDD and 1.6 fF to the regulator's G1.
+
+signoff/xosc.toml lists the three leaf blocks, because a listed parent hides its children's
+layouts, so its rows run on the three extracted blocks with the top-level wiring in cells/xosc_top.sp.
+Those estimates were checked against the extracted macro, whose capacitance on each net less the
+blocks' own extractions is its top-level wiring (`make wiring`, recorded in
+`doc/results/wiring.txt`). Every estimate that was off by more than a factor of two was corrected,
+and each estimate is now set to the extracted value:
+
+| net | estimate before | extracted top-level wiring | estimate now |
+|---|---|---|---|
+| XI | 30 fF | 53.7 fF | 54 fF |
+| XO | 15 fF | 2.2 fF | 2 fF |
+| XI to XO | 2 fF | 0.004 fF | 0.004 fF |
+| icore | 20 fF | 36.6 fF | 37 fF |
+| cmp_out | 10 fF | 11.1 fF | 11 fF |
+| clk_n | 5 fF | 1.7 fF | 2 fF |
+| screen_b | 5 fF | 14.4 fF | 14 fF |
+| enable | 5 fF | 22.1 fF | 22 fF |
+| screen_i | none | 10.2 fF | 10 fF |
+| IBIAS | none | 17.9 fF | 18 fF |
+| SCREEN | none | 8.2 fF | 8 fF |
+| CLK | none | 6.6 fF | 7 fF |
+
+signoff/xosc_top.toml judges rneg on the whole extracted macro, with every block and wire between
+the pins in place: RNEG_TOP (CI run of commit RUN).
+
+### Extracted netlists
 
 Magic writes every finger as a transistor of its own, which made whole-circuit runs four to six
 times slower. `make extracted` therefore takes Magic's netlist from `signoff extract` and merges the
 fingers that share model, size and all four nets into one device of nf fingers (`xosc.merge`), and
-folds each coupling capacitor under 1 fF into capacitance to ground on both of its nets (three
-fifths of the capacitors, which moved XI by 0.02 mV). signoff/xosc.toml simulates that netlist, which signoff matches to
-the schematic and to Magic's capacitance. The two analog configurations judge their rows (rneg,
-screen_ratio and reg_start) on Magic's own netlist.
+folds each coupling capacitor under 1 fF into capacitance to ground on both of its nets.
+signoff/xosc.toml simulates that netlist, which signoff matches to the schematic and to Magic's
+capacitance. The analog configurations judge their rows on Magic's own netlist.
 
 ## Using it
 
@@ -331,9 +406,11 @@ the test command prints.
 | command | what it does |
 |---|---|
 | `make test` | the measurement tests, the layouts and their merged netlists, then `signoff run` on every configuration in `signoff/`, then the pending list (the CI command) |
-| `make layout` | runs the two Magic scripts into `build/layout/` |
-| `make extracted` | `signoff extract` of both drawn blocks, then the finger merge into `build/merged/` |
-| `make png` | redraws `doc/xosc_core.png` and `doc/xosc_reg.png` from the built GDS |
+| `make layout` | runs the three block scripts into `build/layout/` |
+| `make macro` | assembles the macro into `build/layout/xosc_top.gds`, writes its LEF to `build/lef/xosc_top.lef` and its LVS schematic to `build/lvs/xosc_top.sp` |
+| `make extracted` | `signoff extract` of the three drawn blocks, then the finger merge into `build/merged/` |
+| `make png` | redraws the four pictures in `doc/` from the built GDS |
+| `make wiring` | extracts the macro and records its top-level wiring beside the estimates of cells/xosc_top.sp in `doc/results/wiring.txt` |
 | `make run` | simulates the whole oscillator at typical and prints its negative resistance, amplitude, drive level, duty, supply current and CLK frequency |
 | `make counter` | the counter's testbench and its OpenROAD flow |
 | `make datasheet LABEL="..." [RUN=build/signoff/xosc]` | regenerates `doc/datasheet_table.rst` and the datasheet's plots from a finished sign-off run |
@@ -377,7 +454,9 @@ an earlier cut of the regulator).
 | dcloop | command (`xosc/dcloop.py`): double injection at the DC loop's sense input, in a copy of the netlist | pm_deg, crossover_khz | 2 s |
 | reg_start | VDD ramp of 1 us and 100 us, IBIAS rising with it, then a released Lm current | t_start_us | 25-41 s |
 | reg_start_ibias | VDD steady, IBIAS at zero for 1 ms, then stepped, then a released Lm current; CLK checked by `xosc/edges_post.py` from 1 us after the release | t_start_us, missing_edges | 58-69 s |
-| cmp_start | comparator, its inverters and the regulator (for ENABLE) on a VDD ramp, 20 mV at XI | t_start_us | 14-115 s |
+| cmp_start | comparator, its inverters and the regulator (for ENABLE) on a VDD ramp, 20 mV at XI | t_start_us | CMPSTART_TIME |
+| cmp_offset | the comparator alone (`signoff/xosc_cmp.toml`): the coupling gain from a 250 mV sine, then the gate swept at about 1 mV/us through the bias string with XI at rest, each threshold read where OUT leaves its rail | offset_mv, hyst_mv, coupling_gain | OFFSET_TIME |
+| pins | command (`xosc/pins.py`, `signoff/xosc_top.toml`): the extracted capacitors of the macro on XI, on XO and between them | xi_pf, xo_pf, xixo_pf | under 1 s |
 | cmp_screen | the whole circuit with SCREEN high, started at 20 mV | missing_edges | 32-35 s |
 | off_current | the whole circuit with IBIAS at zero, 40 us from the operating point | idd_off_ua, clk_high | 2 s |
 | model | command (`xosc/model.py`): the block runs of the Model section, then two 18 us growth runs of the whole circuit at 2.5 ns | amp_err_pct, pn10k_dbc, pn1k_dbc, F_db, fc_khz, ql, t_start_us, t_start_screen_ms, overshoot_pct, fl_ppm | 102-121 s |
