@@ -4,11 +4,11 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := xosc_core xosc_reg xosc_cmp
-MERGED := xosc_core xosc_reg
+FOLDED := xosc_core xosc_reg
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98 ff_125C_1v98
 
-.PHONY: test unit layout macro extracted png signoff pending run counter datasheet regsweep crossings dcrange wiring clean
+.PHONY: test unit layout macro extracted png signoff pending run counter datasheet regsweep crossings dcrange wiring cmpchar clean
 
 test: unit layout macro extracted signoff pending
 
@@ -54,8 +54,9 @@ build/lvs/xosc_top.sp: cells/xosc_top.sp cells/xosc_core.sp cells/xosc_reg.sp ce
 		grep -v '^Cwire_' cells/xosc_top.sp; \
 		cat cells/xosc_core.sp cells/xosc_reg.sp cells/xosc_cmp.sp; } > $@
 
-# Magic's extraction through signoff, then each set of parallel fingers of the core and the
-# regulator as one device for the whole-circuit benches of signoff/xosc.toml.
+# Magic's extraction through signoff, then each set of parallel fingers as one device for the
+# whole-circuit benches of signoff/xosc.toml. The comparator keeps every coupling, because its
+# start at 20 mV hangs on couplings under 1 fF from its output side back to its input side.
 extracted: layout
 	@mkdir -p build/merged
 	@for cell in $(DRAWN); do \
@@ -63,9 +64,10 @@ extracted: layout
 		rm -f build/extracted/$$cell.spice build/merged/$$cell.spice; \
 		signoff extract signoff/$$cell.toml $$cell || exit 1; \
 	done
-	@for cell in $(MERGED); do \
+	@for cell in $(FOLDED); do \
 		$(PYTHON) -m xosc.merge build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
+	@$(PYTHON) -m xosc.merge --keep-couplings build/extracted/xosc_cmp.spice build/merged/xosc_cmp.spice
 
 png: layout macro
 	@for cell in $(DRAWN) xosc_top; do \
@@ -139,6 +141,18 @@ dcrange:
 	output=$$(signoff sim $$config dcrange --corner $$corners --samples 0 -j $${JOBS:-5} --out $$out 2>&1) || { echo "$$output" | tail -20; exit 1; }; \
 	echo "$$output" | grep -E '^dcrange ' >> doc/results/dcrange.txt || { echo "dcrange: no figures"; exit 1; }; \
 	cat doc/results/dcrange.txt
+
+cmpchar: layout
+	@mkdir -p doc/results
+	@out=build/cmpchar; corners=$$(echo $(CORNERS) | tr ' ' ','); \
+	echo "# make cmpchar: the extracted comparator alone, duty and delays at 250 and 20 mV on XI, hysteresis and offset from a fast gate ramp, current" > doc/results/cmpchar.txt; \
+	output=$$(signoff sim signoff/xosc_cmp.toml cmpchar --corner $$corners --samples 0 -j $${JOBS:-5} --out $$out 2>&1) || { echo "$$output" | tail -20; exit 1; }; \
+	for corner in $(CORNERS); do \
+		echo "== $$corner" >> doc/results/cmpchar.txt; \
+		grep -E '^(duty_pct|tdr_ns|tdf_ns|duty20_pct|tdr20_ns|tdf20_ns|hyst_mv|offset_mv|idd_ua|idd_off_ua|t_enable_start_us) = ' $$out/spec/cmpchar/$$corner/run.log >> doc/results/cmpchar.txt \
+			|| { echo "cmpchar: no figures at $$corner"; exit 1; }; \
+	done; \
+	cat doc/results/cmpchar.txt
 
 # the macro's extracted wiring beside the estimates of cells/xosc_top.sp
 wiring: macro extracted

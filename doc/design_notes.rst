@@ -490,12 +490,33 @@ Output edge in the offset reading
    still ramps fast, so its hysteresis reads high (2.77 mV at the gate on the schematic at tt,
    against about 2.15 mV static).
 
+Comparator slowed by its own wiring
+   The first drawn comparator took twice the schematic's delays at ss_n40C_1v62 (20.7 and 17.9 ns
+   at 250 mV against 10.8 and 9.9 ns, cmpchar on the extracted layout), and the whole circuit's
+   duty fell to 45.8 % there. The loads of 91 kohm and the 32-35 fF that the wiring adds on pa and
+   pb had put the preamplifier's pole near fs. Each load is now two resistors in parallel at twice
+   the tail current, which keeps the gain and the gain-stage input level and doubles the pole, and
+   the hysteresis mirror is 2.7 times wider to hold the hysteresis at the input. The delays at
+   ss_n40C_1v62 are 16.0 and 15.1 ns and the comparator's own duty 48.9 %, for 6.4 uA more at tt.
+   Doubling the gain stage's tail as well gave 12.3 and 11.1 ns, but a sigma of 2.23 mV in the
+   offset and 1.86 mV of hysteresis, so it was not kept.
+
+Merged comparator netlist
+   With the comparator's merged netlist in signoff/xosc.toml, cmp_start missed CLK for 9.9 us
+   (130 of 157 cycles) at ss_125C_1v62 on the 1 us ramp, where Magic's own netlist follows every
+   cycle. The merge folds each coupling under 1 fF to ground, and in the comparator these include
+   the paths from its output side back to its input side (OUT to pb 0.57 fF, o2 to pa 0.65 fF,
+   outb to inp 0.30 fF). Magic's own netlist cost 224 CPU-s in osc at ss_n40C_1v62 and took CI to
+   193.7 CPU-minutes. The comparator's fingers are now merged with every coupling kept
+   (``--keep-couplings``), which gives the same cmp_start at ss_n40C_1v62 on the 1 us ramp
+   (0.172 us) and the same duty there (49.27 %) in 147 CPU-s.
+
 Comparator offset at the edge of its budget
-   On the extracted layout the 30 fixed-seed samples give a mean of -1.17 mV and a sigma of
-   1.70 mV, so mean - 3 sigma is -6.27 mV against the architecture's 6 mV. The input pair gives
-   58 % of the variance, the gain-stage pair 24 %, the loads 9 % and the mirror 6 %. Three larger
-   pairs were tried on the schematic over the same 30 samples (signoff sim with --schematic, where
-   the drawn pair gives -5.35 to 5.44 mV):
+   The first drawn comparator gave a mean of -1.17 mV and a sigma of 1.70 mV over the 30
+   fixed-seed samples on the extracted layout, so mean - 3 sigma was -6.27 mV against the
+   architecture's 6 mV. The input pair gave 58 % of the variance, the gain-stage pair 24 %, the
+   loads 9 % and the mirror 6 %. Three larger pairs were tried on the schematic over the same 30
+   samples, where the drawn pair gave -5.35 to 5.44 mV:
 
    - xm1 and xm2 at l = 2 um, with xcin and xcref grown to 19.6 um to hold the coupling gain:
      sigma 1.61 mV, but the 250 mV delays at ss_n40C_1v62 rose from 10.8 and 9.9 ns to 13.3 and
@@ -505,8 +526,9 @@ Comparator offset at the edge of its budget
    - xm1 and xm2 at l = 3 um with 22.6 um caps: sigma 1.59 mV, no better than l = 2 um, because
      the gain-stage pair then rules.
 
-   The missing 0.27 mV is worth about 0.03 % of duty at 250 mV, while each larger pair costs more
-   than that in delay mismatch. The drawn pair stays, and the row cmp_offset stays open.
+   None was kept. The halved loads and the wider hysteresis mirror above moved the samples to
+   OFFSET_FINAL, which meets the row. Another draw of 30 samples (``--seed 2``) gives -6.36 to
+   5.71 mV, so the spread itself still sits at the budget (README, Known limits).
 
 Macro
 -----
@@ -537,6 +559,12 @@ Probes on the flat macro
 Pins down into the blocks in the LEF
    Magic's default LEF wrote each pin's whole net as the pin, down into the blocks. The LEF is now
    written with ``-hide``, which gives edge pins and one obstruction for each layer.
+
+LEF open along the bottom edge
+   ``lef write -hide`` obstructs each layer over the extent of its own shapes only. That left a
+   strip along the bottom edge open on every layer, 8 um high on most and 25.8 um on metal5,
+   exactly where XI and XO leave the macro. ``make macro`` now obstructs the whole outline on
+   every routing layer after Magic, less a clearance round each pin (``xosc/lef_outline.py``).
 
 Ideal capacitors in the macro's schematic
    LVS refuses a schematic with ideal elements, and cells/xosc_top.sp carries its wire estimates as

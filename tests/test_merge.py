@@ -70,6 +70,13 @@ def test_small_couplings_fold_to_ground_at_both_ends():
     assert all(line.split()[2] == "VSS" for line in text.splitlines() if line.startswith("Cfold"))
 
 
+def test_couplings_can_all_be_kept():
+    text = merge.merged(EXTRACTED, fold_below=0.0)
+    assert "Cfold" not in text
+    assert all(name in text for name in ("Cw0", "Cw1", "Cw2", "Cw3", "Cw4"))
+    assert text.count("sky130_fd_pr__nfet_01v8") == 3
+
+
 def test_folding_without_a_ground_port_fails():
     with pytest.raises(merge.MergeError, match="no VSS port"):
         merge.merged(EXTRACTED.replace(".subckt xosc_core XO gate VSS", ".subckt xosc_core XO gate GND"))

@@ -54,13 +54,13 @@ def transistor_line(line):
     return fields[0], words[:4], words[4], parameters
 
 
-def merged(text):
+def merged(text, fold_below=FOLD_BELOW_F):
     """The netlist with each set of parallel fingers as one device of nf fingers.
 
     Fingers are parallel where model, gate, body, the pair of channel nets, l and w are the same.
     The merged device keeps the first finger's name and orientation, and sums w and the drain and
-    source areas and perimeters. Small wire couplings (Cw) are folded to ground. Every other line
-    is kept as it is.
+    source areas and perimeters. Wire couplings (Cw) under fold_below are folded to ground. Every
+    other line is kept as it is.
     """
     if any(raw.lstrip().startswith("+") for raw in text.splitlines()):
         raise MergeError("continuation lines are not read; the extracted netlist has none")
@@ -79,7 +79,7 @@ def merged(text):
             continue
         if fields and fields[0].startswith("Cw") and len(fields) == 4:
             farads = number(fields[3])
-            if farads < FOLD_BELOW_F and GROUND not in fields[1:3]:
+            if farads < fold_below and GROUND not in fields[1:3]:
                 for net in fields[1:3]:
                     folded[net] = folded.get(net, 0.0) + farads
                 continue
@@ -118,9 +118,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m xosc.merge", description="merge parallel fingers of an extracted netlist")
     parser.add_argument("source", type=Path)
     parser.add_argument("target", type=Path)
+    parser.add_argument("--keep-couplings", action="store_true", help="fold no coupling to ground")
     options = parser.parse_args(argv)
     try:
-        text = merged(options.source.read_text())
+        text = merged(options.source.read_text(), 0.0 if options.keep_couplings else FOLD_BELOW_F)
     except (OSError, MergeError) as error:
         print(f"merge: {error}", file=sys.stderr)
         return 1

@@ -26,15 +26,15 @@ core's gm to one third so that a production tester can reject parts with little 
 
 ## Results
 
-All figures below come from one run of `.ci/run` in a fresh clone of commit 2268795, which took
-1,258 s and 136.9 CPU-minutes on 8 cores (`make test`: 252 unit tests, the layouts, then
-`signoff run` on `signoff/xosc.toml`, `signoff/xosc_core.toml` and `signoff/xosc_reg.toml`, all
-three ending SIGNOFF PASS). It covers the five corners of the specification and eight fixed-seed
-mismatch samples at tt. Worst is the value nearest its limit. The core and the regulator are
-simulated from their extracted layouts in every row, and the comparator and the kit's inverters
-from their schematics. signoff's own table marks the rows of `signoff/xosc.toml` "on the
-schematic", since the comparator has no layout yet, and the rows of the two analog configurations
-"on the layout".
+All figures below come from one run of `.ci/run` in a fresh clone of commit RUN, which took
+WALL s and CPU CPU-minutes on 8 cores (`make test`: TESTS unit tests, the layouts and the macro,
+then `signoff run` on the five configurations in `signoff/`, all ending SIGNOFF PASS). It covers
+the five corners of the specification, eight fixed-seed mismatch samples at tt for the
+whole-circuit rows and 30 for the comparator's offset. Worst is the value nearest its limit. The
+core, the regulator and the comparator are simulated from their extracted layouts in every row,
+and the kit's inverters from the kit's netlists. signoff's own table marks the rows of
+`signoff/xosc.toml` "on the schematic", since the kit's inverters and the top level's wiring are
+netlists there, and the rows of the four analog configurations "on the layout".
 
 | row | limit | typical | worst | source |
 |---|---|---|---|---|
@@ -517,13 +517,20 @@ written, the supply current is 1.06 uA 10 us after a 1 us ramp and 0.93 uA at 40
 2 ms. The row off_current reads the static current, from a transient started at the operating
 point.
 
-The comparator alone misses two budgets of the plan, though no row
-(`signoff sim sweeps/xosc_sweeps.toml cmpchar --corner CORNER` at the five corners):
+The comparator alone meets the plan's budgets at 250 mV but not all of them at 20 mV or at every
+corner, though no row holds them (`make cmpchar`, recorded in `doc/results/cmpchar.txt`, and
+cmp_offset at the five corners without mismatch, both on the extracted comparator):
 
-- Its hysteresis is 2.7-4.1 mV over the corners, just above the 4 mV aimed at, at ss_n40C_1v62
-  and ss_125C_1v62 (4.03 and 4.07 mV).
-- At 20 mV on XI its rise and fall delays differ by 1.61 ns at ss_125C_1v62 (duty 52.8 %), against
-  1.5 ns aimed at. At 250 mV they differ by 0.9 ns at most.
+- At 250 mV on XI its rise and fall delays differ by at most 1.12 ns (ss_125C_1v62), inside the
+  1.5 ns aimed at, and its own duty is 48.9-52.0 %. At 20 mV they differ by up to 4.1 ns
+  (ss_n40C_1v62), and its duty spreads over 44.1-55.0 %. That matters only in SCREEN mode, where
+  the row cmp_screen counts CLK edges and not duty.
+- Its hysteresis is 1.88-2.63 mV at XI over the corners, just under the 2 mV aimed at
+  at ff_n40C_1v98. cmpchar sweeps its gate faster and reads 2.2-4.4 mV.
+- Its offset sits at the budget of 6 mV at 3 sigma. The row cmp_offset holds over its 30
+  fixed-seed samples (OFFSET_FINAL), but another draw of 30 (`--seed 2`) gives -6.36 to 5.71 mV.
+  The input pair gives about 58 % of the variance and the gain-stage pair about 24 %, and the
+  larger pairs tried cost more duty in delay mismatch than the offset is worth (design notes).
 
 XO rests at 4/9 of VDD, so at 1.62 V it sits at 0.64-0.65 V once settled (osc in the CI run of
 commit 2268795), 0.15 V under the 0.8 V of the plan. The gain device still keeps 0.16 V of VDS
@@ -567,10 +574,11 @@ For this release they mean:
 |---|---|---|
 | `signoff/xosc_core.toml` | SIGNOFF PASS | the drawn core passes DRC, LVS and extraction, its rows hold at the five corners on its own extracted netlist, and its planted layout fault is caught |
 | `signoff/xosc_reg.toml` | SIGNOFF PASS | the same for the drawn regulator |
-| `signoff/xosc.toml` | SIGNOFF PASS | every row of the specification and every project row holds at the five corners and over the mismatch samples, the counter is clean, and both planted faults are caught |
+| `signoff/xosc_cmp.toml` | SIGNOFF PASS | the same for the drawn comparator, whose offset row holds over its 30 samples |
+| `signoff/xosc_top.toml` | SIGNOFF PASS | the macro passes DRC, LVS against its blocks and the kit's cells, the LEF check and extraction, and rneg and the pin rows hold on the whole extracted macro |
+| `signoff/xosc.toml` | SIGNOFF PASS | every row of the specification and every project row holds at the five corners and over the mismatch samples on the three extracted blocks, the counter is clean, and both planted faults are caught |
 
 The stretch rows are printed and gate nothing: pulling holds, and phase_noise_1k is missed (Known
-limits). `signoff/pending` holds no row of signoff's. Under keys of the project's own it lists the
-two layouts that are not drawn yet, the comparator and the macro, and the gate amplitude that the
-crossing ff_n40C_1v98 with R and C high misses outside CI (Regulator). Only SIGNOFF PASS on every
-configuration signs off a release.
+limits). `signoff/pending` holds no row of signoff's. Under a key of the project's own it lists the
+gate amplitude that the crossing ff_n40C_1v98 with R and C high misses outside CI (Regulator). Only
+SIGNOFF PASS on every configuration signs off a release.
