@@ -164,16 +164,16 @@ comparator and the clock row. The standard-cell rails tie into the straps and th
      - 63,397 um2
    * - Regulator
      - xosc_reg
-     - (232.3, 100.5) to (419.4, 342.0)
+     - (232.3, 103.8) to (419.2, 345.3)
      - 45,187 um2
    * - Comparator
      - xosc_cmp
-     - (246.6, 8) to (358.5, 96.3)
-     - 9,888 um2
+     - (246.6, 8) to (367.5, 99.5)
+     - 11,084 um2
    * - Macro
      - xosc_top
-     - (0, 0) to (421.24, 344.02)
-     - 144,910 um2
+     - (0, 0) to (421.24, 347.34)
+     - 146,313 um2
 
 Every block and the macro pass DRC (KLayout's deck and Magic's full rules) and LVS in their own
 configurations, the macro with 167 devices and 7 ports, and the macro's LEF passes the LEF check.
@@ -197,19 +197,20 @@ configurations, the macro with 167 devices and 7 ports, and the macro's LEF pass
 Comparator
 ~~~~~~~~~~
 
-The comparator is drawn in six rows, each in its own tap ring. Its eleven resistors are pairs of
-equal bars (0.35 x 50 um) in one array with a dummy bar at each end. The loads xrla and xrlb sit
-mirrored between the two input bias strings, where both loads and both strings see the same
-surroundings. The input pair xm1/xm2 is in ABBA order six times and the gain-stage pair xm3/xm4
-in ABBA order, both with every other finger turned so that drains face drains, and with dummies.
-The mirror devices xm5 and xm6 are each split into two fingers of 1 um width and interleaved in
-ABBA order with dummies. xcin and xcref are equal 15.7 um MIM units side by side, with their
-bottom plates on XI and VSS. The fast nets (o2, pa, pb) take the metal3 trunks nearest the rows, and a quiet trunk
-separates nets that swing in opposite directions.
+The comparator is drawn in six rows, each in its own tap ring. Its thirteen resistors are pairs
+of equal bars (0.35 x 50 um) in one array with a dummy bar at each end. Each load is two
+resistors in parallel, and the four sit in ABBA order between the two input bias strings, where
+the loads and the strings see the same surroundings. The input pair xm1/xm2 is in ABBA order six
+times and the gain-stage pair xm3/xm4 in ABBA order, both with every other finger turned so that
+drains face drains, and with dummies. The mirror devices xm5 and xm6 are each split into two
+fingers of 1 um width and interleaved in ABBA order with dummies. xcin and xcref are equal
+15.7 um MIM units side by side, with their bottom plates on XI and VSS. The fast nets (o2, pa,
+pb) take the metal3 trunks nearest the rows, and a quiet trunk separates nets that swing in
+opposite directions.
 
 The offset is measured by cmp_offset on the extracted comparator over 30 fixed-seed mismatch
-samples at tt, and referred to XI through the coupling gain of 0.769 from XI to the gate. The
-figures below come from the CI run of commit 579e45d.
+samples at tt, and referred to XI through the coupling gain of 0.76 from XI to the gate. The
+figures below come from the CI run of commit f671c5c.
 
 .. list-table::
    :header-rows: 1
@@ -218,22 +219,21 @@ figures below come from the CI run of commit 579e45d.
    * - Figure at XI
      - Value
    * - Mean offset
-     - -1.17 mV
+     - -0.23 mV
    * - Standard deviation
-     - 1.70 mV
+     - 1.71 mV
    * - Mean - 3 sigma
-     - -6.27 mV
+     - -5.35 mV
    * - Mean + 3 sigma
-     - 3.92 mV
+     - 4.90 mV
    * - Hysteresis over the samples
-     - 2.57 to 2.79 mV
+     - 2.18 to 2.32 mV
 
-The offset misses its budget of 6 mV at 3 sigma at the low end, and the row is listed as pending.
-Most of the variance comes from the input pair (58 %) and the gain-stage pair (24 %), and each
-larger pair tried on the schematic slowed the comparator at ss_n40C_1v62 enough to cost more duty
-than the missing 0.27 mV, which is worth about 0.03 % of duty at 250 mV. The sensitivity of each
-pair times the kit's mismatch adds up to 2.03 mV at XI (6.1 mV at 3 sigma). You should therefore
-expect the spread itself, and not only the samples' mean, to sit at the budget.
+The offset meets its budget of 6 mV at 3 sigma over these samples, but with little to spare. Most
+of the variance comes from the input pair and the gain-stage pair, and another draw of 30 samples
+gives -6.36 to 5.71 mV, so you should expect the spread itself to sit at the budget. Larger pairs
+would cost more duty in delay mismatch than the offset is worth at 250 mV, where 6 mV moves the
+duty by about 0.8 %.
 
 Macro pins
 ~~~~~~~~~~
@@ -272,7 +272,7 @@ Every pin reaches the macro's edge. Positions are pin centres, measured from the
      - right
      - metal5
      - 1.6 um
-     - y = 271.5 um
+     - y = 274.8 um
      - ANALOG
    * - CLK
      - right
@@ -284,13 +284,13 @@ Every pin reaches the macro's edge. Positions are pin centres, measured from the
      - right
      - metal5
      - 4.0 um
-     - y = 333.7 um
+     - y = 337.0 um
      - POWER
    * - VSS
      - right
      - metal5
      - 4.0 um
-     - y = 327.7 um
+     - y = 331.0 um
      - GROUND
 
 Integrating the macro
@@ -308,7 +308,7 @@ adds to C3 and compresses Re Z at high gm, which raises screen_ratio by about 0.
 Capacitance from each pin adds to C1 and C2 and lowers the negative resistance.
 
 The macro itself carries 0.660 pF on XI, 0.251 pF on XO and 0.14 fF between them (rows pin_xi,
-pin_xo and pin_xixo in the CI run of commit 579e45d), and the simulations include it. Your pads,
+pin_xo and pin_xixo in the CI run of commit f671c5c), and the simulations include it. Your pads,
 their ESD devices and the bond wires may add up to 1.5 pF on each pin and 0.2 pF between them,
 which is the pad and bond capacitance simulated under Operating conditions.
 
@@ -435,8 +435,8 @@ Known limits
 
 The following limits are known in this release:
 
-- The set point spreads more over mismatch than the plan allowed: 283.6-321.3 mV over the eight
-  fixed-seed samples at tt (standard deviation 13.8 mV, 4.5 %, in the CI run of commit 2268795 that
+- The set point spreads more over mismatch than the plan allowed: 282.3-319.6 mV over the eight
+  fixed-seed samples at tt (standard deviation 13.6 mV, 4.5 %, in the CI run of commit f671c5c that
   the table names), against 3 % aimed at. The set point
   sits low in its window so that the largest sample stays under the 80 uW drive level.
 - The drive level of 80 uW holds for the bench crystal. A crystal of Rm 115 ohm settles a few
@@ -447,7 +447,8 @@ The following limits are known in this release:
   ngspice has no periodic noise analysis.
 - The screen counter is timed with the kit's standard-cell Liberty, which stops at 100 C and at
   1.60 and 1.95 V.
-- The comparator's offset misses its budget at the low end (Layout, Comparator).
+- The comparator's offset meets its budget over the fixed-seed samples with little to spare, and
+  another draw of samples misses it at the low end (Layout, Comparator).
 - Crystals of Rm 50 and 115 ohm are held at every corner by the regulation bench, and the model's
   curve covers 40 to 130 ohm. Crystals outside that range are not simulated.
 - With IBIAS at zero right after a supply ramp, the core leaves its bias loop slowly. In a 2 ms

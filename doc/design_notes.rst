@@ -527,7 +527,7 @@ Comparator offset at the edge of its budget
      the gain-stage pair then rules.
 
    None was kept. The halved loads and the wider hysteresis mirror above moved the samples to
-   OFFSET_FINAL, which meets the row. Another draw of 30 samples (``--seed 2``) gives -6.36 to
+   -5.35 to 4.90 mV (mean -0.23 mV, sigma 1.71 mV, CI run of commit f671c5c), which meets the row. Another draw of 30 samples (``--seed 2``) gives -6.36 to
    5.71 mV, so the spread itself still sits at the budget (README, Known limits).
 
 Macro

@@ -235,21 +235,21 @@ five corners.
        whole-circuit row on it, and LVS, which the planted strap fault fails.
    * - L-5
      - The comparator's offset rests on the matching of its input pair xm1/xm2, its gain-stage pair
-       xm3/xm4, the loads xrla/xrlb and the mirror xm5/xm6. A gradient across a pair, or a unit on
+       xm3/xm4, the loads xrla1/xrla2 and xrlb1/xrlb2 and the mirror xm5/xm6. A gradient across a pair, or a unit on
        the wrong side, moves the threshold and with it CLK's duty at small amplitudes.
      - serious
      - The input pair in ABBA order six times and the gain-stage pair in ABBA order, both with every
        other finger turned so that drains face drains, and with dummies. xm5 and xm6 each split into
-       two 1 um fingers, interleaved ABBA with dummies. The eleven resistors as equal bars in one
-       array, with the loads mirrored between the two input strings, xcin and xcref as equal MIM
-       units side by side, and every row in its own tap ring.
-     - cmp_offset over 30 fixed-seed samples at tt on the extracted comparator: mean -1.17 mV,
-       sigma 1.70 mV, mean - 3 sigma -6.27 mV and mean + 3 sigma 3.92 mV against 6 mV at 3 sigma.
-       It is unmet after three attempts recorded in the design notes, and listed in
-       ``signoff/pending``. cmp_start at the five corners and both ramps, at most 8.52 us
-       (ss_n40C_1v62, 100 us ramp, while the supply is still rising) against 20 us. Both run in
-       ``signoff/xosc_cmp.toml`` in the CI run of commit 579e45d. LVS, which the planted fault
-       ``tests/faults/cmp_mirror_finger.patch`` (one xm6 finger's drain on d1) fails.
+       two 1 um fingers, interleaved ABBA with dummies. The thirteen resistors as equal bars in one
+       array, with the halves of the loads in ABBA order between the two input strings, xcin and
+       xcref as equal MIM units side by side, and every row in its own tap ring.
+     - cmp_offset over 30 fixed-seed samples at tt on the extracted comparator: mean -0.23 mV,
+       sigma 1.71 mV, mean - 3 sigma -5.35 mV and mean + 3 sigma 4.90 mV against 6 mV at 3 sigma
+       (another draw of 30 gives -6.36 to 5.71 mV, README "Known limits"). cmp_start at the five
+       corners and both ramps, at most 5.8 us (ss_n40C_1v62, 100 us ramp, while the supply is
+       still rising) against 20 us. Both run in ``signoff/xosc_cmp.toml`` in the CI run of commit
+       f671c5c. LVS, which the planted fault ``tests/faults/cmp_mirror_finger.patch`` (one xm6
+       finger's drain on d1) fails.
    * - L-6
      - The macro's top-level wiring could couple XI to XO, which adds to C3 and compresses Re Z at
        high gm, or take up the pin budget of L-3 with wiring of its own.
@@ -261,7 +261,7 @@ five corners.
        54 fF the macro's own wiring. XI crosses under the blocks' metal4 straps, which adds about
        3 fF to the comparator's inp, 3 fF to VDD and 1.6 fF to the regulator's G1. rneg through the
        whole extracted macro is 392.2 ohm at tt and at least 336.5 ohm (ss_125C_1v62) against
-       300 ohm. Both run in ``signoff/xosc_top.toml`` in the CI run of commit 579e45d.
+       300 ohm. Both run in ``signoff/xosc_top.toml`` in the CI run of commit f671c5c.
        ``make wiring`` (``doc/results/wiring.txt``) compares the top level's share with the
        estimates of ``cells/xosc_top.sp``, which are now set to it.
    * - R4-1

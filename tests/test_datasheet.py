@@ -242,3 +242,22 @@ def test_regulation_curve_must_reach_the_transistor_points(tmp_path):
     config = datasheet.load_config(root, root / "signoff" / "demo.toml")
     with pytest.raises(datasheet.DatasheetError, match="does not reach the transistor points at 115 ohm"):
         datasheet.regulation_data(config, run / "spec")
+
+
+def test_a_statistic_gives_both_ends_under_one_where(tmp_path):
+    row = datasheet.Row("demo", "offset", "bench.offset_mv", -6.0, 6.0, "mV", False,
+                        datasheet.expected_wheres({"samples": 30, "statistic": "3sigma"}, ["tt"]), "")
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "offset,\"tt, 3sigma of 30 samples\",-5.35,mV,layout\n"
+                    "offset,\"tt, 3sigma of 30 samples\",4.90,mV,layout\n")
+    points = datasheet.check_points(row, datasheet.read_values(path)["offset"], path)
+    assert [point[1] for point in points] == [-5.35, 4.90]
+
+
+def test_a_bench_without_corners_takes_equal_values_once(tmp_path):
+    row = datasheet.Row("demo", "pin", "pins.xi_pf", None, 1.5, "pF", False, None, "")
+    equal = [(corner, 0.66, "pF", "layout") for corner in ("tt", "ss", "ff")]
+    assert datasheet.check_points(row, equal, tmp_path) == equal[:1]
+    with pytest.raises(datasheet.DatasheetError, match="different values"):
+        datasheet.check_points(row, equal[:2] + [("ff", 0.7, "pF", "layout")], tmp_path)

@@ -5,6 +5,7 @@ import csv
 import itertools
 import json
 import math
+import re
 import shlex
 import sys
 import tomllib
@@ -83,6 +84,9 @@ def number_or_none(spec, key, where):
     return float(value)
 
 
+STATISTIC_WHERE = re.compile(r", \S+ of \d+ samples$")
+
+
 def where_key(where):
     """A where of values.csv as its corner and its sorted qualifiers, with numbers normalised."""
     tokens = where.split()
@@ -103,6 +107,8 @@ def where_key(where):
 def expected_wheres(spec, corner_names):
     corners = spec.get("corners", corner_names)
     samples = spec.get("samples", 0)
+    if samples and "statistic" in spec:
+        return [f"{corner}, {spec['statistic']} of {samples} samples" for corner in spec.get("corners", [TYPICAL])]
     if samples:
         return [f"{corner} sample {index}" for corner in spec.get("corners", [TYPICAL]) for index in range(1, samples + 1)]
     at = spec.get("at", {})
@@ -218,7 +224,8 @@ def read_values(path):
                 raise DatasheetError(f"{path}:{number}: value {text!r} is not a number") from None
             if not math.isfinite(value):
                 raise DatasheetError(f"{path}:{number}: value {text!r} is not finite")
-            if (row, where_key(where)) in seen:
+            # A statistic gives both ends of its band under one where.
+            if (row, where_key(where)) in seen and not STATISTIC_WHERE.search(where):
                 raise DatasheetError(f"{path}:{number}: row {row} at {where} is given twice")
             seen.add((row, where_key(where)))
             values.setdefault(row, []).append((where, value, unit, netlist))
@@ -310,18 +317,22 @@ def check_points(row, points, path):
         if unit != row.unit:
             raise DatasheetError(f"{path}: row {row.name} at {where} is in {unit!r}, its limit in {row.unit!r}")
     if row.wheres is None:
-        if len(points) != 1:
-            raise DatasheetError(f"{path}: row {row.name} has no corners but {len(points)} values")
-        return points
-    given = {where_key(point[0]): point for point in points}
+        # signoff runs a command bench with no_corners at every corner of an analog configuration,
+        # so equal values at each corner count as one.
+        if len({point[1] for point in points}) != 1:
+            raise DatasheetError(f"{path}: row {row.name} has no corners but {len(points)} different values")
+        return points[:1]
+    given = {}
+    for point in points:
+        given.setdefault(where_key(point[0]), []).append(point)
     expected = [where_key(where) for where in row.wheres]
     missing = [where for where, key in zip(row.wheres, expected) if key not in given]
     if missing:
         raise DatasheetError(f"{path}: row {row.name} has no value at {', '.join(missing)}")
-    extra = [point[0] for key, point in given.items() if key not in expected]
+    extra = [group[0][0] for key, group in given.items() if key not in expected]
     if extra:
         raise DatasheetError(f"{path}: row {row.name} has values at {', '.join(extra)}, where it is not judged")
-    return [given[key] for key in expected]
+    return [point for key in expected for point in given[key]]
 
 
 def config_paths(root):

@@ -26,8 +26,8 @@ core's gm to one third so that a production tester can reject parts with little 
 
 ## Results
 
-All figures below come from one run of `.ci/run` in a fresh clone of commit RUN, which took
-WALL s and CPU CPU-minutes on 8 cores (`make test`: TESTS unit tests, the layouts and the macro,
+All figures below come from one run of `.ci/run` in a fresh clone of commit f671c5c, which took
+1,333 s and 148.1 CPU-minutes on 8 cores (`make test`: 273 unit tests, the layouts and the macro,
 then `signoff run` on the five configurations in `signoff/`, all ending SIGNOFF PASS). It covers
 the five corners of the specification, eight fixed-seed mismatch samples at tt for the
 whole-circuit rows and 30 for the comparator's offset. Worst is the value nearest its limit. The
@@ -38,52 +38,54 @@ netlists there, and the rows of the four analog configurations "on the layout".
 
 | row | limit | typical | worst | source |
 |---|---|---|---|---|
-| rneg (-Re Z at fs, start-up bias) | at least 300 ohm | 392.4 ohm | 337.0 ohm (ss_125C_1v62) | extracted (both configurations) |
-| screen_ratio | 0.25-0.42 | 0.389 | 0.4115 (ff_n40C_1v98) | extracted (both configurations) |
-| amplitude (XI, peak, settled) | 250-450 mV | 300.3 mV | 283.6 mV (ss_n40C_1v62); 283.6-300.3 mV over the corners | extracted |
-| amplitude_mismatch | 250-450 mV | | 283.6-321.3 mV over 8 samples | extracted |
-| gate_amplitude (project) | 250-450 mV | 279.7 mV | 266.8 mV (ss_n40C_1v62) | extracted |
-| drive_level | at most 80 uW | 63.5 uW | 63.5 uW (tt) | extracted |
-| drive_level_mismatch (project) | at most 80 uW | | 72.7 uW (sample 3) | extracted |
-| amplitude_rm50, amplitude_rm115 (project, regulation bench) | 250-450 mV | 312.7, 295.8 mV | 292.4-314.4 mV, 280.5-295.8 mV | extracted |
-| gate_amplitude_rm50, gate_amplitude_rm115 (project) | 250-450 mV | 292.0, 275.3 mV | 275.8 mV (ss_n40C_1v62), 263.5 mV (ff_125C_1v98) | extracted |
-| spread (project, Rm 50 against 115 ohm) | at most 15 % | 5.6 % | 9.6 % (ss_125C_1v62) | extracted |
-| drive_rm50 (project) | at most 80 uW | 33.9 uW | 34.3 uW (ff_125C_1v98) | extracted |
-| headroom, headroom_rm50, headroom_rm115 (project, VDS - VDSAT at the current peak) | at least 0.1 V | 0.273, 0.324, 0.308 V | 0.160, 0.193, 0.209 V (ss_125C_1v62) | extracted |
-| duty, duty_mismatch | 45-55 % | 49.8 % | 50.7 % (ss_125C_1v62); samples 49.1-50.7 % | extracted |
-| idd (settled, tt only) | at most 400 uA | 290.8 uA | | extracted |
-| clock_typ, clock (CLK above fs) | 0-1000 ppm | 229.0 ppm | 42.0-251.6 ppm | extracted |
-| envelope (overshoot, Rm 100 ohm) | 0-10 % | 0.06 % | 0.40 % (ss_n40C_1v62) | extracted |
-| envelope_rm50_115 (project) | 0-10 % | | 0.44 % (ss_n40C_1v62, Rm 50) | extracted |
-| envelope_end, envelope_end_rm50_115 (project) | at most 2 % | 0.002 % | 0.25 %, 0.32 % (ss_125C_1v62) | extracted |
+| rneg (-Re Z at fs, start-up bias) | at least 300 ohm | 392.3 ohm | 336.8 ohm (ss_125C_1v62) | extracted blocks; 336.5 ohm on the whole extracted macro |
+| screen_ratio | 0.25-0.42 | 0.389 | 0.4114 (ff_n40C_1v98) | extracted (both configurations) |
+| amplitude (XI, peak, settled) | 250-450 mV | 299.7 mV | 283.6 mV (ss_n40C_1v62); 283.6-299.7 mV over the corners | extracted |
+| amplitude_mismatch | 250-450 mV | | 282.3-319.6 mV over 8 samples | extracted |
+| gate_amplitude (project) | 250-450 mV | 279.2 mV | 266.8 mV (ss_n40C_1v62) | extracted |
+| drive_level | at most 80 uW | 63.2 uW | 63.2 uW (tt) | extracted |
+| drive_level_mismatch (project) | at most 80 uW | | 71.9 uW (sample 3) | extracted |
+| amplitude_rm50, amplitude_rm115 (project, regulation bench) | 250-450 mV | 312.6, 295.6 mV | 292.5-314.4 mV, 280.5-295.6 mV | extracted |
+| gate_amplitude_rm50, gate_amplitude_rm115 (project) | 250-450 mV | 291.8, 275.2 mV | 275.8 mV (ss_n40C_1v62), 263.3 mV (ff_125C_1v98) | extracted |
+| spread (project, Rm 50 against 115 ohm) | at most 15 % | 5.6 % | 9.7 % (ss_125C_1v62) | extracted |
+| drive_rm50 (project) | at most 80 uW | 34.0 uW | 34.4 uW (ff_125C_1v98) | extracted |
+| headroom, headroom_rm50, headroom_rm115 (project, VDS - VDSAT at the current peak) | at least 0.1 V | 0.272, 0.324, 0.314 V | 0.156, 0.184, 0.207 V (ss_125C_1v62) | extracted |
+| duty, duty_mismatch | 45-55 % | 51.0 % | 52.6 % (ss_125C_1v62), 49.3 % (ss_n40C_1v62); samples 50.3-51.7 % | extracted |
+| idd (settled, tt only) | at most 400 uA | 274.5 uA | | extracted |
+| clock_typ, clock (CLK above fs) | 0-1000 ppm | 234.5 ppm | 42.4-254.7 ppm | extracted |
+| envelope (overshoot, Rm 100 ohm) | 0-10 % | 0.05 % | 0.41 % (ss_n40C_1v62) | extracted |
+| envelope_rm50_115 (project) | 0-10 % | | 0.45 % (ss_n40C_1v62, Rm 50) | extracted |
+| envelope_end, envelope_end_rm50_115 (project) | at most 2 % | 0.002 % | 0.25 %, 0.33 % (ss_125C_1v62) | extracted |
 | envelope_hunting, envelope_hunting_rm50_115 (project) | no swing out of 1 % | 0 | 0 at every corner and crystal | extracted |
-| envelope_tau, envelope_tau_rm50_115 (project) | at most 50 us | 10.7 us | 25.9 us, 26.8 us (ss_125C_1v62) | extracted |
-| screen_settle (project, ICORE drift, SCREEN high) | at most 5 % | 0.24 % | 0.41 % (ss_n40C_1v62) | extracted |
+| envelope_tau, envelope_tau_rm50_115 (project) | at most 50 us | 10.9 us | 25.9 us, 26.8 us (ss_125C_1v62) | extracted |
+| screen_settle (project, ICORE drift, SCREEN high) | at most 5 % | 0.24 % | 0.42 % (ss_n40C_1v62) | extracted |
 | screen_settle_clock, cmp_screen (project) | 0 missed cycles | 0 | 0 | extracted |
-| dc_loop (phase margin) | at least 60 deg | 129.9 deg | 118.1 deg (ss_n40C_1v62) | extracted |
+| dc_loop (phase margin) | at least 60 deg | 129.9 deg | 118.0 deg (ss_n40C_1v62) | extracted |
 | reg_start (1 us and 100 us ramps) | at most 50 us | | 24.3 us (ss_n40C_1v62, 1 us) | extracted (both configurations) |
-| reg_start_ibias (project) | at most 50 us | 15.9 us | 21.6 us (ss_125C_1v62) | extracted |
+| reg_start_ibias (project) | at most 50 us | 15.9 us | 21.7 us (ss_125C_1v62) | extracted |
 | reg_start_ibias_clock (project) | 0 missed cycles | 0 | 0 | extracted |
-| cmp_start (20 mV input) | at most 20 us | 0 us | 0 us | extracted regulator, comparator schematic |
-| off_current (project, IBIAS at zero) | at most 1 uA | 0.0003 uA | 0.048 uA (ff_125C_1v98) | extracted |
+| cmp_start (20 mV input, 1 us and 100 us ramps) | at most 20 us | 0 us | 5.6 us (ss_n40C_1v62, 100 us, while VDD still rises); 5.8 us on Magic's own netlist | extracted (both configurations) |
+| cmp_offset (project, 3 sigma over 30 samples) | within 6 mV | | -5.35 to 4.90 mV | extracted comparator |
+| off_current (project, IBIAS at zero) | at most 1 uA | 0.0003 uA | 0.049 uA (ff_125C_1v98) | extracted |
 | off_clock (project) | CLK low | low | low | extracted |
+| pin_xi, pin_xo, pin_xixo (project, extracted capacitors) | at most 1.5, 1.5, 0.3 pF | 0.660, 0.251, 0.00014 pF | | extracted macro |
 | pulling (stretch) | at most 5 ppm | 0.085 ppm | 0.092 ppm (ff_n40C_1v98) | extracted core |
-| xosc_core.area_um2, xosc_reg.area_um2 | | 63,397 um2, 45,187 um2 | | layout |
-| model_agreement (settled amplitude, model against transistors) | at most 10 % | 0.45 % | 2.03 % (ss_n40C_1v62) | model, extracted |
-| phase_noise (10 kHz) | at most -120 dBc/Hz | -124.5 dBc/Hz | -123.2 dBc/Hz (ff_n40C_1v98) | model, from .noise of the extracted core |
-| phase_noise_1k (stretch, 1 kHz) | at most -135 dBc/Hz | -112.2 dBc/Hz | -111.0 dBc/Hz (ff_n40C_1v98), unmet | model, from .noise of the extracted core |
+| area_um2 of xosc_core, xosc_reg, xosc_cmp, xosc_top | | 63,397, 45,187, 11,084, 146,310 um2 | | layout |
+| model_agreement (settled amplitude, model against transistors) | at most 10 % | 0.42 % | 2.00 % (ss_n40C_1v62) | model, extracted |
+| phase_noise (10 kHz) | at most -120 dBc/Hz | -124.5 dBc/Hz | -123.3 dBc/Hz (ff_n40C_1v98) | model, from .noise of the extracted core |
+| phase_noise_1k (stretch, 1 kHz) | at most -135 dBc/Hz | -112.3 dBc/Hz | -111.0 dBc/Hz (ff_n40C_1v98), unmet | model, from .noise of the extracted core |
 | counter_bench, counter_reset | 0 failures, 0 unknown bits | 0, 0 | | RTL in Icarus |
 | counter_routed | 0 violations | 0 | | routed counter |
 | counter_slack_slow, counter_slack_fast | at least 0 ns | | 0.741 ns, 0.096 ns (hold) | routed counter |
 
-Both drawn blocks pass DRC (KLayout's deck and Magic's full rules, zero errors), LVS (61 devices and
-7 ports for the core, 54 devices and 6 ports for the regulator) and extraction in their analog
-configurations. Two planted layout faults are caught there:
+Every drawn block and the macro pass DRC (KLayout's deck and Magic's full rules, zero errors), LVS
+and extraction in their analog configurations, the macro with 167 devices and 7 ports and its LEF
+passing the LEF check. Three planted layout faults are caught there:
 `tests/faults/core_screen_source_unit.patch` (a source unit's switch strapped to VSS, as the
-always-on unit) turns screen_ratio to 0.649-0.692, and `tests/faults/reg_rectifier_strap.patch`
-(the rectifier's XM1 drains strapped to G2's rail) fails LVS. The two planted faults of
-`signoff/xosc.toml` are caught as well: the model fault moves model_agreement to 51-168 %, and
-the counter fault gives 35 failures.
+always-on unit) moves screen_ratio out of its window, `tests/faults/reg_rectifier_strap.patch`
+(the rectifier's XM1 drains strapped to G2's rail) and `tests/faults/cmp_mirror_finger.patch` (one
+finger of the comparator's mirror output xm6 with its drain on d1) fail LVS. The two planted
+faults of `signoff/xosc.toml` are caught as well.
 
 The CLK frequency is read with 0.15 ns steps, which lower it by about 19 ppm (see the ringing
 test). At the settled point the gain device keeps at least 0.16 V of VDS above VDSAT at its
@@ -285,11 +287,11 @@ router reaches the macro only at its pins. `make png` draws the pictures below f
 |---|---|---|---|---|
 | xosc_core | 63,397 um2 | 3,179 fF | 203 | 41 |
 | xosc_reg | 45,187 um2 | 2,061 fF | 194 | 48 |
-| xosc_cmp | AREA_CMP um2 | WIRING_CMP fF | 65 | 27 |
-| xosc_top | AREA_TOP um2 (421.24 x 344.02 um) | WIRING_TOP fF | 463, with the kit cells apart | |
+| xosc_cmp | 11,084 um2 | 655 fF | 68 | 27 |
+| xosc_top | 146,313 um2 (421.24 x 347.34 um) | 6,227 fF | 466, with the kit cells apart | |
 
 Area and wiring capacitance are the sign-off figures `CELL.area_um2` and the extracted wiring of
-each cell, from its own configuration in the CI run of commit RUN.
+each cell, from its own configuration in the CI run of commit f671c5c.
 
 ![xosc_top](doc/xosc_top.png)
 
@@ -316,8 +318,9 @@ trunks in metal2, and the MIM arrays are strapped in metal4. The matching drawn 
   turned so that drains face drains, between the hysteresis switches and the tail units. The
   gain-stage pair xm3/xm4 is interdigitated in ABBA order in its own row, and its mirror xm5/xm6 is
   split into two fingers each and interdigitated with dummies. Every resistor of the two bias
-  strings and the two loads is two equal bars of 0.35 x 50 um in one array of 24 bars, with the
-  loads mirrored between the two input strings and a dummy at each end. xcin and xcref are equal
+  strings and of the loads is two equal bars of 0.35 x 50 um in one array of 28 bars with a dummy
+  at each end. Each load is two such resistors in parallel, and the four sit in ABBA order between
+  the two input strings. xcin and xcref are equal
   15.7 um MIM units side by side, xcin with its bottom plate on XI and xcref on VSS. The fast nets
   (pa, pb, o2) have the trunks nearest the rows.
 - Each transistor row sits in its own tap ring, and VSS is the only ground. The MIM arrays,
@@ -338,10 +341,10 @@ edge take them down to the comparator and the clock row.
 | XI | bottom | metal3 | 2.0 um | x = 40.6 um |
 | XO | bottom | metal3 | 2.0 um | x = 2.2 um |
 | SCREEN | top | metal4 | 1.0 um | x = 24.5 um |
-| IBIAS | right | metal5 | 1.6 um | y = 271.5 um |
+| IBIAS | right | metal5 | 1.6 um | y = 274.8 um |
 | CLK | right | metal3 | 1.0 um | y = 10.85 um |
-| VDD | right | metal5 | 4.0 um | y = 333.7 um |
-| VSS | right | metal5 | 4.0 um | y = 327.7 um |
+| VDD | right | metal5 | 4.0 um | y = 337.0 um |
+| VSS | right | metal5 | 4.0 um | y = 331.0 um |
 
 To place the macro, put the XI and XO pads next to its bottom edge and bond them short. Keep every
 other signal, CLK above all, out of the strip between those two pins and their pads, route nothing
@@ -352,9 +355,9 @@ the testbenches assume. Feed VDD and VSS at the right edge from a quiet supply, 
 macro, which draws about 0.3 mA. IBIAS sinks 10 uA and should be routed away from CLK. SCREEN has a
 weak pull-down and can be left to the tester.
 
-The pin capacitance on the extracted macro is PIN_XI pF on XI, PIN_XO pF on XO and PIN_XIXO fF
+The pin capacitance on the extracted macro is 0.660 pF on XI, 0.251 pF on XO and 0.14 fF
 between them (project rows pin_xi, pin_xo and pin_xixo, at most 1.5, 1.5 and 0.3 pF, in the CI run
-of commit RUN). These are the extracted capacitors only, since the devices' own capacitance is in
+of commit f671c5c). These are the extracted capacitors only, since the devices' own capacitance is in
 their models. Of XI's share, 451 fF is Magic's metal4 to metal3 overlap over Cc's MIM units, which
 lies in parallel with Cc, and 54 fF is the macro's own top-level wiring, 44 fF of it to VSS. XI
 passes under the blocks' metal4 straps at 0.6 um crossings, which couple it by about 3 fF each to
@@ -369,29 +372,31 @@ and each estimate is now set to the extracted value:
 
 | net | estimate before | extracted top-level wiring | estimate now |
 |---|---|---|---|
-| XI | 30 fF | 53.7 fF | 54 fF |
-| XO | 15 fF | 2.2 fF | 2 fF |
+| XI | 30 fF | 54.2 fF | 54 fF |
+| XO | 15 fF | 2.1 fF | 2 fF |
 | XI to XO | 2 fF | 0.004 fF | 0.004 fF |
-| icore | 20 fF | 36.6 fF | 37 fF |
-| cmp_out | 10 fF | 11.1 fF | 11 fF |
+| icore | 20 fF | 36.8 fF | 37 fF |
+| cmp_out | 10 fF | 12.0 fF | 12 fF |
 | clk_n | 5 fF | 1.7 fF | 2 fF |
 | screen_b | 5 fF | 14.4 fF | 14 fF |
-| enable | 5 fF | 22.1 fF | 22 fF |
+| enable | 5 fF | 22.4 fF | 22 fF |
 | screen_i | none | 10.2 fF | 10 fF |
 | IBIAS | none | 17.9 fF | 18 fF |
-| SCREEN | none | 8.2 fF | 8 fF |
-| CLK | none | 6.6 fF | 7 fF |
+| SCREEN | none | 8.5 fF | 8 fF |
+| CLK | none | 5.7 fF | 6 fF |
 
 signoff/xosc_top.toml judges rneg on the whole extracted macro, with every block and wire between
-the pins in place: RNEG_TOP (CI run of commit RUN).
+the pins in place: 336.5 ohm at ss_125C_1v62 and 392.2 ohm at tt (CI run of commit f671c5c).
 
 ### Extracted netlists
 
 Magic writes every finger as a transistor of its own, which made whole-circuit runs four to six
 times slower. `make extracted` therefore takes Magic's netlist from `signoff extract` and merges the
 fingers that share model, size and all four nets into one device of nf fingers (`xosc.merge`), and
-folds each coupling capacitor under 1 fF into capacitance to ground on both of its nets.
-signoff/xosc.toml simulates that netlist, which signoff matches to the schematic and to Magic's
+folds each coupling capacitor under 1 fF into capacitance to ground on both of its nets. The
+comparator keeps every coupling, because couplings under 1 fF from its output side back to its
+input side decide whether it starts at 20 mV at ss_125C_1v62 (design notes). signoff/xosc.toml
+simulates that netlist, which signoff matches to the schematic and to Magic's
 capacitance. The analog configurations judge their rows on Magic's own netlist.
 
 ## Using it
@@ -418,20 +423,21 @@ the test command prints.
 | `make crossings` | zcore, regsweep and cmpchar at the four crossings of process, supply, temperature and passives that CI does not run, recorded in `doc/results/crossings.txt` |
 | `make dcrange` | the core alone with ICORE stepped from 49 down to 6 uA at about 300 and 450 mV on XI, XO's rest level and the headroom at the five corners, recorded in `doc/results/dcrange.txt` |
 | `python3 -m xosc.envelope_loop doc/results/regsweep.txt tt=MV ...` | the envelope loop's gain and margin at the settled and mid-cut points, from the regulator sweep and osc's settled amplitudes, recorded in `doc/results/envelope_loop.txt` |
-| `signoff sim sweeps/xosc_sweeps.toml cmpchar --corner tt` | the comparator alone: duty at 250 mV and 20 mV, delays, hysteresis and current |
+| `make cmpchar` | the extracted comparator alone at the five corners: duty at 250 mV and 20 mV, delays, hysteresis, offset and current, recorded in `doc/results/cmpchar.txt` |
+| `signoff sim sweeps/xosc_sweeps.toml cmpchar --corner tt` | the same on the comparator's schematic |
 
 CI (`.ci/run`) installs what it uses, runs `make test`, and prints its wall time and its CPU time
 (user and system, children included). It fails when the CPU time passes 210 CPU-minutes, so that a
 2-core machine still ends within CI's 120-minute limit. The run that the results come from took
-1,258 s and 136.9 CPU-minutes on 8 cores (commit 2268795), which is within the architecture's 45
+1,333 s and 148.1 CPU-minutes on 8 cores (commit f671c5c), which is within the architecture's 45
 minutes and the specification's aim of 30 minutes. Its spec check of `signoff/xosc.toml`
-took 951 s and its two planted faults 272 s. The two analog configurations ran beside it.
+took 1,040 s and its two planted faults 262 s. The four analog configurations ran beside it.
 
 The bench times in the table below are the wall times of each run in that CI run, from the first to
 the last file written in its run folder, one ngspice thread each, with all 8 cores busy. Every bench stays under a third of its time-out (30 minutes for
-osc, regulation, envelope, screen_settle, model and counter_flow; 10 minutes for the rest). Runs
-that read only an envelope now use 2.5 ns steps, and the envelope runs last 150 us, so the
-envelope takes 86-123 s a run where the previous release took 359-421 s.
+osc, regulation, envelope, screen_settle, model and counter_flow, and for cmp_start and reg_start
+in the comparator's and the regulator's own configurations, which run on Magic's netlist of every
+finger; 10 minutes for the rest). The analog configurations' times are given after the slash.
 
 ## Testbenches
 
@@ -446,23 +452,23 @@ an earlier cut of the regulator).
 
 | bench | kind | figures | time a run |
 |---|---|---|---|
-| zcore | .ac across XI-XO in place of the motional arm, at start-up bias, SCREEN low and high | rneg_ohm, screen_ratio, gm_ms, gm_gds | 4-5 s |
-| osc | command (`xosc/osc.py`): 18 us transients at 2.5 ns started at several motional currents, the XI envelope's growth rate from 8 us, its zero by false position down to a 20 mV bracket, then a 14 us run there at 0.15 ns with edges read over its last 4 us | amp_mv, gate_mv, drive_uw, duty_pct, idd_ua, fclk_ppm, XO extremes, vds_margin_v | 138-243 s |
-| regulation | command (`xosc/regulation.py`): osc's search and one settled run at 2.5 ns with crystals of Rm 50 and 115 ohm | amp_, gate_, drive_ and vds_margin_rm50 and rm115, spread_pct | 125-179 s |
-| envelope | the whole circuit from 200 mV, 150 us at 2.5 ns, at Rm 100 and (rows with `at`) 50 and 115 ohm; an exponential fit to the tail, from the last point 5 % away from the end, gives the final value; overshoot and hunting are read only from a run that ends within 2 % of it | overshoot_pct, hunting_cycles, final_gap_pct, settled_mv, tail_tau_us, loop_gain, phase_margin_deg | 86-123 s |
-| screen_settle | the whole circuit with SCREEN high from 200 mV, 110 us at 2.5 ns | icore_drift_pct, missing_edges | 67-79 s |
+| zcore | .ac across XI-XO in place of the motional arm, at start-up bias, SCREEN low and high | rneg_ohm, screen_ratio, gm_ms, gm_gds | 5-7 s / 5-8 s (core), 13-21 s (macro) |
+| osc | command (`xosc/osc.py`): 18 us transients at 2.5 ns started at several motional currents, the XI envelope's growth rate from 8 us, its zero by false position down to a 20 mV bracket, then a 14 us run there at 0.15 ns with edges read over its last 4 us | amp_mv, gate_mv, drive_uw, duty_pct, idd_ua, fclk_ppm, XO extremes, vds_margin_v | 130-357 s |
+| regulation | command (`xosc/regulation.py`): osc's search and one settled run at 2.5 ns with crystals of Rm 50 and 115 ohm | amp_, gate_, drive_ and vds_margin_rm50 and rm115, spread_pct | 128-161 s |
+| envelope | the whole circuit from 200 mV, 150 us at 2.5 ns, at Rm 100 and (rows with `at`) 50 and 115 ohm; an exponential fit to the tail, from the last point 5 % away from the end, gives the final value; overshoot and hunting are read only from a run that ends within 2 % of it | overshoot_pct, hunting_cycles, final_gap_pct, settled_mv, tail_tau_us, loop_gain, phase_margin_deg | 91-112 s |
+| screen_settle | the whole circuit with SCREEN high from 200 mV, 110 us at 2.5 ns | icore_drift_pct, missing_edges | 63-73 s |
 | dcloop | command (`xosc/dcloop.py`): double injection at the DC loop's sense input, in a copy of the netlist | pm_deg, crossover_khz | 2 s |
-| reg_start | VDD ramp of 1 us and 100 us, IBIAS rising with it, then a released Lm current | t_start_us | 25-41 s |
-| reg_start_ibias | VDD steady, IBIAS at zero for 1 ms, then stepped, then a released Lm current; CLK checked by `xosc/edges_post.py` from 1 us after the release | t_start_us, missing_edges | 58-69 s |
-| cmp_start | comparator, its inverters and the regulator (for ENABLE) on a VDD ramp, 20 mV at XI | t_start_us | CMPSTART_TIME |
-| cmp_offset | the comparator alone (`signoff/xosc_cmp.toml`): the coupling gain from a 250 mV sine, then the gate swept at about 1 mV/us through the bias string with XI at rest, each threshold read where OUT leaves its rail | offset_mv, hyst_mv, coupling_gain | OFFSET_TIME |
+| reg_start | VDD ramp of 1 us and 100 us, IBIAS rising with it, then a released Lm current | t_start_us | 25-40 s / 126-246 s |
+| reg_start_ibias | VDD steady, IBIAS at zero for 1 ms, then stepped, then a released Lm current; CLK checked by `xosc/edges_post.py` from 1 us after the release | t_start_us, missing_edges | 57-68 s |
+| cmp_start | comparator, its inverters and the regulator (for ENABLE) on a VDD ramp, 20 mV at XI | t_start_us | 14-112 s / 59-346 s |
+| cmp_offset | the comparator alone (`signoff/xosc_cmp.toml`): the coupling gain from a 250 mV sine, then the gate swept at about 1 mV/us through the bias string with XI at rest, each threshold read where OUT leaves its rail | offset_mv, hyst_mv, coupling_gain | 12-17 s |
 | pins | command (`xosc/pins.py`, `signoff/xosc_top.toml`): the extracted capacitors of the macro on XI, on XO and between them | xi_pf, xo_pf, xixo_pf | under 1 s |
-| cmp_screen | the whole circuit with SCREEN high, started at 20 mV | missing_edges | 32-35 s |
+| cmp_screen | the whole circuit with SCREEN high, started at 20 mV | missing_edges | 33-34 s |
 | off_current | the whole circuit with IBIAS at zero, 40 us from the operating point | idd_off_ua, clk_high | 2 s |
-| model | command (`xosc/model.py`): the block runs of the Model section, then two 18 us growth runs of the whole circuit at 2.5 ns | amp_err_pct, pn10k_dbc, pn1k_dbc, F_db, fc_khz, ql, t_start_us, t_start_screen_ms, overshoot_pct, fl_ppm | 102-121 s |
-| counter_tb | command (`xosc/counter_tb.py`): Icarus Verilog on `benches/counter_tb.sv`, once | failures, reset_unknown | 7 s |
-| counter_flow | command (`xosc/counter_flow.py`): the stock OpenROAD flow on two threads, then OpenSTA at four Liberty corners, once | violations, slack_slow_ns, slack_fast_ns, cells, area_um2 | 136 s |
-| pull | command (`xosc/pull.py`): the core alone, ICORE searched to Re Z = -Rm at fs, at 1.62/1.8/1.98 V and -40/27/125 C | pull_ppm, fl_nominal_ppm | 9-11 s |
+| model | command (`xosc/model.py`): the block runs of the Model section, then two 18 us growth runs of the whole circuit at 2.5 ns | amp_err_pct, pn10k_dbc, pn1k_dbc, F_db, fc_khz, ql, t_start_us, t_start_screen_ms, overshoot_pct, fl_ppm | 92-99 s |
+| counter_tb | command (`xosc/counter_tb.py`): Icarus Verilog on `benches/counter_tb.sv`, once | failures, reset_unknown | 6 s |
+| counter_flow | command (`xosc/counter_flow.py`): the stock OpenROAD flow on two threads, then OpenSTA at four Liberty corners, once | violations, slack_slow_ns, slack_fast_ns, cells, area_um2 | 113 s |
+| pull | command (`xosc/pull.py`): the core alone, ICORE searched to Re Z = -Rm at fs, at 1.62/1.8/1.98 V and -40/27/125 C | pull_ppm, fl_nominal_ppm | 8-9 s |
 
 reg_start and reg_start_ibias judge ICORE against the start-up value of an operating point of the
 same deck at the final supply (within 10 %) and XO against 4/9 of VDD (within 50 mV), with XI still.
@@ -486,8 +492,8 @@ The measurement code is in `xosc/` and is tested on known answers in `tests/`.
 ## Known limits
 
 Mismatch moves the set point more than the plan allowed. Over the eight fixed-seed samples at tt the
-settled amplitude spreads over 283.6-321.3 mV, a standard deviation of 13.8 mV (4.5 %), in the CI
-run of commit 2268795, against the +-3 % that the architecture leaves
+settled amplitude spreads over 282.3-319.6 mV, a standard deviation of 13.6 mV (4.5 %), in the CI
+run of commit f671c5c, against the +-3 % that the architecture leaves
 for mismatch. The threshold is a chain of small mirrors (I_r from one unit of the PTAT mirror, the
 servo that holds XM2 at I_r, the VGS/R copy, the threshold diode), and at tt their ratios vary by
 1.5-5 % (one sigma in an operating-point run over the samples made during development and not kept
@@ -528,7 +534,7 @@ cmp_offset at the five corners without mismatch, both on the extracted comparato
 - Its hysteresis is 1.88-2.63 mV at XI over the corners, just under the 2 mV aimed at
   at ff_n40C_1v98. cmpchar sweeps its gate faster and reads 2.2-4.4 mV.
 - Its offset sits at the budget of 6 mV at 3 sigma. The row cmp_offset holds over its 30
-  fixed-seed samples (OFFSET_FINAL), but another draw of 30 (`--seed 2`) gives -6.36 to 5.71 mV.
+  fixed-seed samples (-5.35 to 4.90 mV, mean -0.23 mV, sigma 1.71 mV), but another draw of 30 (`--seed 2`) gives -6.36 to 5.71 mV.
   The input pair gives about 58 % of the variance and the gain-stage pair about 24 %, and the
   larger pairs tried cost more duty in delay mismatch than the offset is worth (design notes).
 
