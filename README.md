@@ -274,7 +274,8 @@ includes the leaf cells, or lets the sign-off command supply them.
 
 Every block is drawn, each by one Magic Tcl script (`layout/xosc_core.tcl`, `layout/xosc_reg.tcl`,
 `layout/xosc_cmp.tcl`) that places the kit's own device generators and wires them with straight
-metal. A fourth script, `layout/xosc_top.tcl`, assembles them with the kit's sky130_fd_sc_hd cells
+metal. The regulator and the comparator share their row, bus and capacitor procedures in
+`layout/rows.tcl`. A fourth script, `layout/xosc_top.tcl`, assembles them with the kit's sky130_fd_sc_hd cells
 and the SCREEN pull-down into the macro xosc_top. `make layout` builds the blocks' .mag and GDS
 under `build/layout/`, and `make macro` builds `build/layout/xosc_top.gds` and the macro's LEF,
 `build/lef/xosc_top.lef`. Magic writes the LEF with `lef write -hide`, which puts every pin at the
