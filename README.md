@@ -526,7 +526,8 @@ point.
 
 The comparator alone meets the plan's budgets at 250 mV but not all of them at 20 mV or at every
 corner, though no row holds them (`make cmpchar`, recorded in `doc/results/cmpchar.txt`, and
-cmp_offset at the five corners without mismatch, both on the extracted comparator):
+`signoff sim signoff/xosc_cmp.toml cmp_offset --samples 0` at the five corners, a development
+run of the final comparator that is not kept in the project, both on the extracted comparator):
 
 - At 250 mV on XI its rise and fall delays differ by at most 1.12 ns (ss_125C_1v62), inside the
   1.5 ns aimed at, and its own duty is 48.9-52.0 %. At 20 mV they differ by up to 4.1 ns
