@@ -6,9 +6,12 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 DRAWN := xosc_core xosc_reg xosc_cmp
 FOLDED := xosc_core xosc_reg
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Cores for signoff's runs. Eight ngspice runs at once on this machine's eight cores took about a
+# fifth more CPU time each than one alone, and 24 at once two fifths more; six took about as much as one.
+SIGNOFF_JOBS ?= 6
 CORNERS := tt ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98 ff_125C_1v98
 
-.PHONY: test unit layout macro extracted png signoff pending run counter datasheet regsweep crossings dcrange wiring cmpchar clean
+.PHONY: test unit layout macro extracted png signoff pending run counter datasheet regsweep crossings grid dcrange wiring cmpchar clean
 
 test: unit layout macro extracted signoff pending
 
@@ -54,15 +57,16 @@ build/lvs/xosc_top.sp: cells/xosc_top.sp cells/xosc_core.sp cells/xosc_reg.sp ce
 		grep -v '^Cwire_' cells/xosc_top.sp; \
 		cat cells/xosc_core.sp cells/xosc_reg.sp cells/xosc_cmp.sp; } > $@
 
-# Magic's extraction through signoff, then each set of parallel fingers as one device for the
-# whole-circuit benches of signoff/xosc.toml. The comparator keeps every coupling, because its
-# start at 20 mV hangs on couplings under 1 fF from its output side back to its input side.
+# Magic's extraction through signoff (layout/extract.toml), then each set of parallel fingers as one
+# device for the benches of signoff/xosc.toml, signoff/xosc_reg.toml and signoff/xosc_cmp.toml.
+# The comparator keeps every coupling, because its start at 20 mV hangs on couplings under 1 fF
+# from its output side back to its input side.
 extracted: layout
 	@mkdir -p build/merged
 	@for cell in $(DRAWN); do \
-		echo "== signoff extract signoff/$$cell.toml $$cell"; \
+		echo "== signoff extract layout/extract.toml $$cell"; \
 		rm -f build/extracted/$$cell.spice build/merged/$$cell.spice; \
-		signoff extract signoff/$$cell.toml $$cell || exit 1; \
+		signoff extract layout/extract.toml $$cell || exit 1; \
 	done
 	@for cell in $(FOLDED); do \
 		$(PYTHON) -m xosc.merge build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
@@ -74,21 +78,16 @@ png: layout macro
 		$(PYTHON_EXE) layout/png.py build/layout/$$cell.gds doc/$$cell.png || exit 1; \
 	done
 
-# The configurations run side by side, since the drawn blocks' own runs would otherwise wait
-# for the long whole-circuit run. Each log is printed once all have ended.
+# The configurations run one after another, each on SIGNOFF_JOBS cores, so that no more runs share
+# the machine than it has cores for. Side by side they had run up to 40 ngspice runs at once.
 signoff: extracted macro
 	@mkdir -p build/logs
-	@pids=""; \
+	@failed=0; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		echo "== signoff run $$config, log build/logs/signoff-$$name.log"; \
-		signoff run $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
-	done; \
-	failed=0; \
-	for pid in $$pids; do wait $$pid || failed=1; done; \
-	for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		cat build/logs/signoff-$$(basename $$config .toml).log; \
+		echo "== signoff run -j $(SIGNOFF_JOBS) $$config, log build/logs/signoff-$$name.log"; \
+		signoff run -j $(SIGNOFF_JOBS) $$config > build/logs/signoff-$$name.log 2>&1 || failed=1; \
+		cat build/logs/signoff-$$name.log; \
 	done; \
 	exit $$failed
 
@@ -122,17 +121,29 @@ regsweep:
 crossings:
 	@mkdir -p doc/results
 	@config=$${SWEEPS:-sweeps/xosc_sweeps.toml}; out=build/crossings; failed=0; \
-	crossings="ss_n40C_1v98 ff_125C_1v62 ss_125C_1v62_rclow ff_n40C_1v98_rchigh"; \
-	echo "# make crossings: zcore, regsweep and cmpchar once at each crossing corner that CI does not run (schematic)" > doc/results/crossings.txt; \
-	output=$$(signoff sim $$config zcore regsweep cmpchar --corner $$(echo $$crossings | tr ' ' ',') --samples 0 -j $${JOBS:-6} --out $$out 2>&1) || { echo "$$output" | tail -20; failed=1; }; \
+	crossings="ss_n40C_1v98 ss_n40C_1v98_rclow ff_125C_1v62 ss_125C_1v62_rclow ff_n40C_1v98_rchigh"; \
+	benches="zcore regsweep cmpchar vloop vloop_step"; \
+	echo "# make crossings: $$benches once at each crossing corner that CI does not run (schematic)" > doc/results/crossings.txt; \
+	output=$$(signoff sim $$config $$benches --corner $$(echo $$crossings | tr ' ' ',') --samples 0 -j $${JOBS:-6} --out $$out 2>&1) || { echo "$$output" | tail -20; failed=1; }; \
 	for corner in $$crossings; do \
-		for bench in zcore regsweep cmpchar; do \
+		for bench in $$benches; do \
 			echo "== $$bench $$corner" >> doc/results/crossings.txt; \
-			cat $$out/spec/$$bench/$$corner/run.log $$out/spec/$$bench/$$corner/post.log 2>/dev/null \
-				| grep -E '^[a-z][a-z0-9_]*_(ohm|ratio|ms|gds|v|ua|mv|ns|pct|db|gain) = ' | grep -vE '^(i|r)_[0-9]+mv_' >> doc/results/crossings.txt || { echo "no figures" >> doc/results/crossings.txt; failed=1; }; \
+			cat $$out/spec/$$bench/$$corner/run.log $$out/spec/$$bench/$$corner/post.log $$out/spec/$$bench/$$corner/command.log 2>/dev/null \
+				| grep -E '^[a-z][a-z0-9_]*_(ohm|ratio|ms|gds|v|ua|mv|ns|pct|db|gain|deg|khz) = ' | grep -vE '^(i|r)_[0-9]+mv_' >> doc/results/crossings.txt || { echo "no figures" >> doc/results/crossings.txt; failed=1; }; \
 		done; \
 	done; \
 	cat doc/results/crossings.txt; exit $$failed
+
+# every combination of process, supply, temperature and passives, on the three extracted blocks
+GRID_BENCHES ?= vloop vloop_step
+grid: extracted
+	@mkdir -p doc/results
+	@corners=$$($(PYTHON) sweeps/grid.py) || exit 1; out=build/grid; \
+	echo "# make grid: $(GRID_BENCHES) at tt and the 40 corners of sweeps/grid.py (extracted blocks)" > doc/results/grid.txt; \
+	output=$$(signoff sim sweeps/xosc_grid.toml $(GRID_BENCHES) --corner tt,$$corners --samples 0 -j $${JOBS:-6} --out $$out 2>&1); status=$$?; \
+	echo "$$output" | grep -E "^($$(echo $(GRID_BENCHES) | tr ' ' '|')) " >> doc/results/grid.txt || { echo "grid: no figures"; status=1; }; \
+	[ $$status -eq 0 ] || echo "$$output" | tail -20; \
+	cat doc/results/grid.txt; exit $$status
 
 dcrange:
 	@mkdir -p doc/results

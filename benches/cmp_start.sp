@@ -9,6 +9,8 @@ xosc_cmp start-up on a supply ramp
 .csparam v90={0.9*vdd}
 .csparam tstop={tramp+10u}
 .csparam tcheck={tramp+9.8u}
+* the input starts 1 us before VDD reaches 90 %, or with the ramp when that is sooner
+.param tsine={max(0, 0.9*tramp-1u)}
 
 * supply ramp
 vsup vsupply 0 pwl(0 0 {tramp} {vdd})
@@ -22,7 +24,7 @@ rbias ibias vss 10meg
 cbias ibias vss 1p
 
 * crystal pin drive
-vin src vss dc 0.8 sin(0.8 {amp*sqrt(1+(1e8*rsource*cpin)**2)} 15.915e6)
+vin src vss dc 0.8 sin(0.8 {amp*sqrt(1+(1e8*rsource*cpin)**2)} 15.915e6 {tsine})
 rsrc src xi {rsource}
 cxi xi vss {cpin}
 
@@ -37,12 +39,20 @@ xinv4 n1 vss vss vdd vdd clk sky130_fd_sc_hd__inv_4
 xload clk vss vss vdd vdd clkb sky130_fd_sc_hd__inv_4
 cclk clk vss 100f
 
+* time step once the input runs
+* Two quadrature sines, each across its own 1 pF capacitor, start with the input. Their truncation
+* error holds the step near 0.5 ns while CLK is checked and leaves the 20 ns step of the ramp before it.
+Vpace1 pace1 0 sin(0 1 300meg {tsine})
+Vpace2 pace2 0 sin(0 1 300meg {tsine} 0 90)
+Cpace1 pace1 0 1p
+Cpace2 pace2 0 1p
+
 .option method=trap
 .save v(xi) v(clk) v(vdd) v(enable)
 
 .control
 set num_threads=1
-tran 0.1n $&tstop 0 0.5n
+tran 0.1n $&tstop 0 20n
 meas tran t90 when v(vdd)=$&v90 rise=1
 meas tran tenable when v(enable)=$&vhalf rise=1
 let t_enable_us = (tenable - t90)*1e6

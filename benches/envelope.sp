@@ -15,6 +15,11 @@ Istart xi xm1 pwl(0 0.76m 1n 0)
 
 * Only the envelope is read, so the step is the largest at which the crystal's known-answer decay
 * test still holds within 2 %. Trapezoidal steps keep the envelope and only lower the frequency.
+* The truncation tolerance is looser than ngspice's 7, which drops the shorter steps and rejected
+* points at CLK's edges. Over the corners the settled value moved by at most 0.18 mV and the
+* overshoot by at most 0.03 points (CI runs of commits 4b87279 and cf53e90), for 8 % and 21 % less
+* CPU time at tt and ss_125C_1v62.
+.option trtol=20
 .control
 set num_threads=1
 save v(xi)

@@ -33,6 +33,14 @@ Istart xi xm1 pwl(0 {ikick} {tkick} {ikick} {tkick+1n} 0)
 
 xtop xi xo screen ibias clk vdd 0 xosc_top
 
+* time step after the release
+* Two quadrature sines, each across its own 1 pF capacitor, start at the release. Their truncation
+* error holds the step near 5 ns while XI swings and leaves the 50 ns step of the start window before it.
+Vpace1 pace1 0 sin(0 1 30meg {tkick})
+Vpace2 pace2 0 sin(0 1 30meg {tkick} 0 90)
+Cpace1 pace1 0 1p
+Cpace2 pace2 0 1p
+
 .option method=trap
 
 .control
@@ -55,8 +63,9 @@ print icore_op_ua xo_op
 set icore_ref = "$&icore_op"
 
 * supply ramp, then the swing
+* The step is coarse until the release, because the start window reads only DC levels.
 save v(vdd) v(xo) v(xi) $icore_id_vectors
-tran 1n $&tstop 0 5n
+tran 1n $&tstop 0 50n
 let icore = $icore_id
 let vstart = v(vdd)[0]
 

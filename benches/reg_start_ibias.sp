@@ -33,7 +33,7 @@ Istart xi xm1 pwl(0 {ikick} {tkick} {ikick} {tkick+1n} 0)
 
 * time step after the release
 * Two quadrature sines, each across its own 1 pF capacitor, start at the release. Their truncation
-* error holds the step near 0.5 ns while CLK is checked and leaves the 20 ns step before it.
+* error holds the step near 0.5 ns while CLK is checked and leaves the 200 ns step before it.
 * A pulse would do it with breakpoints, but ngspice shortens the step after every breakpoint.
 Vpace1 pace1 0 sin(0 1 300meg {tkick})
 Vpace2 pace2 0 sin(0 1 300meg {tkick} 0 90)
@@ -64,7 +64,7 @@ set icore_ref = "$&icore_op"
 * IBIAS step, then the swing
 * The step stays coarse until the release, because nothing moves before the IBIAS edge and the start window reads only DC levels.
 save v(xo) v(xi) v(clk) $icore_id_vectors i(vsup)
-tran 10n $&tstop 0 20n
+tran 10n $&tstop 0 200n
 let icore = $icore_id
 
 * idle levels with IBIAS at zero

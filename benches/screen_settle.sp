@@ -14,6 +14,11 @@ Rscreen screen_drive screen 100
 * start Lm at 0.76 mA, about 200 mV peak on XI, from the operating point
 Istart xi xm1 pwl(0 0.76m 1n 0)
 
+* CLK's edges are counted, a crystal cycle each, and no edge time is read, so the truncation
+* tolerance is looser than ngspice's 7, as in the envelope bench: it drops the shorter steps and
+* rejected points at CLK's edges.
+.option trtol=20
+
 .control
 set num_threads=1
 

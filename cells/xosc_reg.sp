@@ -62,14 +62,17 @@ XCf1 CF VDD sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57 $ about 1 us with XRf, fa
 XCf2 CF VDD sky130_fd_pr__cap_mim_m3_1 w=22.57 l=22.57
 
 * set-point current, VGS over a resistor
-* The loop holds XMva's VGS at Ip/8 across XRv. XCv makes VD the loop's dominant pole.
+* The loop holds XMva's VGS at Ip/8 across XRv. VB and VX each put a pole near 5 MHz, so the
+* loop's gain is kept near 600, VD carries 3.6 pF as the dominant pole and XRz adds a zero near 3 MHz.
 XMvl VD PG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 1 unit, Ip/8 into XMva
 XMva VD VX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ CTAT VGS near 0.6 V
-XMvc VB VD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ turns the loop, no VGS stacked on VX
+XMvc VB VD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=2.16 ps=2.16 $ turns the loop; strong inversion takes its gm from 34 to 15 uS, 0.15 V of VDS margin at ss_n40C_1v62
 XMvd VB VB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 2 units of 1 uA
 XMvp VX VB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 2 units, feeds XRv
 XRv VX VSS VSS sky130_fd_pr__res_high_po w=1.41 l=1228.5 $ 13 bars of XRp's size, about 280k and 2 uA
-XCv VD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, a step at VX settles with about 12 % undershoot
+XRz VD VZ VSS sky130_fd_pr__res_high_po w=0.35 l=15 $ about 14k; more pushes the crossover up into the VB and VX poles
+XCv1 VZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCv2 VZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XMvhold VD D VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ holds the loop off without IBIAS, which PG's leakage would start
 XMvt T VB VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 2 units, VGS/R into the threshold diode
 XMtd T T VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ unit of XMtn, same VDS as XMmd

@@ -50,7 +50,10 @@ Operating conditions
 
 Every figure of this datasheet was simulated under the conditions below. You must keep your
 crystal, load capacitors and pad capacitance close to them, because the negative resistance, the
-amplitude and the drive level all depend on the capacitance at the pins.
+amplitude and the drive level all depend on the capacitance at the pins. Every figure was also
+simulated with IBIAS at exactly 10 uA. About 60 % of the core's start current comes from IBIAS,
+so the start-up gm, and with it the negative resistance, falls with IBIAS. No tolerance of IBIAS
+under which the rows hold is given yet: feed it from a trimmed 10 uA reference.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +75,7 @@ amplitude and the drive level all depend on the capacitance at the pins.
    * - Pad and bond capacitance
      - 1.5 pF from each pin to VSS, 0.2 pF between XI and XO
    * - IBIAS
-     - 10 uA, constant over temperature, with a source impedance of 10 Mohm and 1 pF
+     - exactly 10 uA, constant over temperature, with a source impedance of 10 Mohm and 1 pF
    * - CLK load
      - one sky130_fd_sc_hd__inv_4 input and 100 fF
    * - SCREEN
@@ -80,7 +83,7 @@ amplitude and the drive level all depend on the capacitance at the pins.
 
 The negative resistance limit of 300 ohm is three times the Rm of the bench crystal. A crystal with
 a higher Rm has less than three times the margin. The regulator holds the amplitude of crystals
-from 50 to 115 ohm within 10 % of each other at every corner (row spread, 3.9-9.6 % in the run that
+from 50 to 115 ohm within 10 % of each other at every corner (row spread, 4.0-9.5 % in the run that
 the table names, and the curve of amplitude against Rm).
 
 Characteristics
@@ -112,8 +115,10 @@ The plots are generated from the same run as the table.
 
 .. figure:: datasheet_settled.png
 
-   Settled XI amplitude and settled supply current against temperature, one point a corner. The
-   dotted lines are the amplitude limits and the supply current limit, which applies at tt only.
+   Settled XI amplitude and supply current against temperature, one point a corner. The supply
+   current is not a settled figure: the osc bench reads it 10-14 us after the start of its last
+   run, before ICORE has settled. The dotted lines are the amplitude limits and the supply current
+   limit, which applies at tt only.
 
 .. figure:: datasheet_regulation.png
 
@@ -135,7 +140,8 @@ The plots are generated from the same run as the table.
 
    Phase noise from the model at the five corners (Leeson's equation with the noise factor and
    flicker corner from ngspice .noise). This is an estimate, since ngspice has no periodic noise
-   analysis. The triangles mark the limits at 10 kHz and at 1 kHz (the latter a stretch goal,
+   analysis. The noise run feeds ICORE from a noiseless source and leaves out the regulator's noise
+   on ICORE, so the noise factor is understated and the phase noise is optimistic. The triangles mark the limits at 10 kHz and at 1 kHz (the latter a stretch goal,
    drawn hollow).
 
 Layout
@@ -176,7 +182,7 @@ comparator and the clock row. The standard-cell rails tie into the straps and th
      - 146,313 um2
 
 Every block and the macro pass DRC (KLayout's deck and Magic's full rules) and LVS in their own
-configurations, the macro with 167 devices and 7 ports, and the macro's LEF passes the LEF check.
+configurations, the macro with 171 devices and 7 ports, and the macro's LEF passes the LEF check.
 
 .. figure:: xosc_top.png
 
@@ -210,7 +216,7 @@ opposite directions.
 
 The offset is measured by cmp_offset on the extracted comparator over 30 fixed-seed mismatch
 samples at tt, and referred to XI through the coupling gain of 0.76 from XI to the gate. The
-figures below come from the CI run of commit f671c5c.
+figures below come from the CI run of commit cf53e90, on the comparator's merged netlist.
 
 .. list-table::
    :header-rows: 1
@@ -219,19 +225,20 @@ figures below come from the CI run of commit f671c5c.
    * - Figure at XI
      - Value
    * - Mean offset
-     - -0.23 mV
+     - -0.34 mV
    * - Standard deviation
-     - 1.71 mV
+     - 1.66 mV
    * - Mean - 3 sigma
-     - -5.35 mV
+     - -5.33 mV
    * - Mean + 3 sigma
-     - 4.90 mV
+     - 4.65 mV
    * - Hysteresis over the samples
-     - 2.18 to 2.32 mV
+     - 2.14 to 2.30 mV
 
 The offset meets its budget of 6 mV at 3 sigma over these samples, but with little to spare. Most
 of the variance comes from the input pair and the gain-stage pair, and another draw of 30 samples
-gives -6.36 to 5.71 mV, so you should expect the spread itself to sit at the budget. Larger pairs
+gave -6.36 to 5.71 mV (on Magic's netlist of every finger, which the comparator's configuration
+used before this release), so you should expect the spread itself to sit at the budget. Larger pairs
 would cost more duty in delay mismatch than the offset is worth at 250 mV, where 6 mV moves the
 duty by about 0.8 %.
 
@@ -307,8 +314,8 @@ extends past the macro's left edge, because XO sits at the lower left corner. Ca
 adds to C3 and compresses Re Z at high gm, which raises screen_ratio by about 0.018 for each pF.
 Capacitance from each pin adds to C1 and C2 and lowers the negative resistance.
 
-The macro itself carries 0.660 pF on XI, 0.251 pF on XO and 0.14 fF between them (rows pin_xi,
-pin_xo and pin_xixo in the CI run of commit f671c5c), and the simulations include it. Your pads,
+The macro itself carries 0.661 pF on XI, 0.251 pF on XO and 0.14 fF between them (rows pin_xi,
+pin_xo and pin_xixo in the CI run of commit cf53e90), and the simulations include it. Your pads,
 their ESD devices and the bond wires may add up to 1.5 pF on each pin and 0.2 pF between them,
 which is the pad and bond capacitance simulated under Operating conditions.
 
@@ -435,16 +442,20 @@ Known limits
 
 The following limits are known in this release:
 
-- The set point spreads more over mismatch than the plan allowed: 282.3-319.6 mV over the eight
-  fixed-seed samples at tt (standard deviation 13.6 mV, 4.5 %, in the CI run of commit f671c5c that
+- The set point spreads more over mismatch than the plan allowed: 280.5-315.1 mV over the eight
+  fixed-seed samples at tt (standard deviation 11.4 mV, 3.8 %, in the CI run of commit cf53e90 that
   the table names), against 3 % aimed at. The set point
   sits low in its window so that the largest sample stays under the 80 uW drive level.
 - The drive level of 80 uW holds for the bench crystal. A crystal of Rm 115 ohm settles a few
   percent lower but dissipates more, which no row holds.
 - The phase noise at 1 kHz offset misses its stretch goal of -135 dBc/Hz at every corner in the run
-  that the table names. The model's flicker corner there is 1.2 to 2.1 MHz, set by the gain device's 1/f noise, and it rules
+  that the table names. The model's flicker corner there is 1.2 to 2.2 MHz, set by the gain device's 1/f noise, and it rules
   Leeson's equation at both 1 kHz and 10 kHz. Phase noise is an estimate from .noise, because
-  ngspice has no periodic noise analysis.
+  ngspice has no periodic noise analysis, and it is optimistic, because the noise run leaves out
+  the regulator's noise on ICORE.
+- The supply current in the table and the plot of settled figures is read 10-14 us after the
+  start of the osc bench's last run, before ICORE has settled, so it is not the settled supply
+  current. No bench reads that yet.
 - The screen counter is timed with the kit's standard-cell Liberty, which stops at 100 C and at
   1.60 and 1.95 V.
 - The comparator's offset meets its budget over the fixed-seed samples with little to spare, and

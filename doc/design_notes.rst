@@ -134,9 +134,21 @@ Envelope ringing at the slow cold corner
    and the XI bias add their own lag near 30 kHz. Thirty times keeps the crossover at 4-28 kHz with
    no hunting. Twenty times left ff_125C_1v98 2.1 % short at 150 us.
 
-VGS/R loop ringing
-   With 1 pF on VD, a current step into VX rang with 28 % undershoot. XCv is now 1.8 pF, and the
-   undershoot is 10-12 % at tt, ss_n40C_1v62 and ff_125C_1v98.
+VGS/R loop limit cycle
+   The loop that holds XMva's VGS across XRv had a gain of about 1,500, and a single 1.8 pF on VD
+   was taken as its dominant pole. VB (XMvd's 1/gm against three 16/4 PMOS gates) and VX (XRv
+   with its own capacitance) each put a pole near 5 MHz, so the phase margin was 1.7 degrees at tt
+   and -4.9 degrees at ff_n40C_1v98, where VX oscillated at 4.7 MHz with 151 mV peak-to-peak and
+   the cut carried the line onto ICORE and into XI's zero crossings (vloop and vloop_step on the
+   extracted blocks of commit ea4b29b). An earlier step check at three corners had shown only
+   10-12 % undershoot. XMvc now runs in strong inversion (0.5/2), which takes the loop gain to
+   about 600, VD carries 3.6 pF, and XRz (about 14 kohm) in series with the two capacitors adds a
+   zero near 3 MHz. XCv alone would have needed about 13 pF, and a source resistor on XMvc left
+   it in triode at ss_n40C_1v62, where VB sits at 0.37 V. The margin is now 74.1-81.4 degrees
+   over the 41 corners of ``make grid`` and VX is still 15 us after an IBIAS step at every one.
+   In a development run at ff_n40C_1v98 (0.15 ns steps from about 290 mV, not kept) the crystal
+   period wanders by 1.75 ps rms over 20-40 us, with no line on ICORE above 0.03 mV between 1 and
+   12 MHz.
 
 Regulator sweep at the default tolerance
    Alone, with a sine drive and regular steps, the regulator's rectifier gate (biased through
@@ -291,6 +303,45 @@ osc over its CPU budget
    Up to six 30 us search runs and a 24 us run at 0.15 ns took about 8 CPU-minutes a corner
    against 5. Search runs are now 18 us with the rate read from 8 us, narrowed by false position,
    and the settled run is 14 us with the edges read over its last 4 us (142-202 CPU-s a run).
+
+CI over its CPU budget on a slower machine
+   CI of commit 922c22e took 360.8 CPU-minutes against its budget of 210 on a machine that runs
+   the same work about twice as slowly as the one the benches were sized on. The start benches held
+   0.5-20 ns steps through supply ramps and idle windows where only DC levels are read, osc's
+   mismatch samples each ran the 0.15 ns settled run that only the frequency row needs, the
+   regulation bench searched for amplitudes that the envelope runs with the same crystals already
+   settle to, and the five configurations side by side ran up to 40 ngspice runs on eight cores,
+   each then taking about two fifths more CPU time than alone. The start benches now take
+   20-200 ns steps until their checked windows, where pacing sines bring the step down; samples
+   settle at the growth step; osc's search starts at 280 and 320 mV and stops at a 40 mV bracket;
+   regulation reads the envelope runs with Rm 50 and 115 ohm; the drawn blocks are signed off on
+   their merged netlists; and the configurations run one after another on six cores (CI of commit
+   4b87279: 193.8 CPU-minutes). The model's
+   block runs at 2.5 ns in place of 1 ns were tried and dropped: at ss_125C_1v62 a Gm window no
+   longer held whole cycles (15.95 of 16), and the model bench failed.
+
+   The landing CI of commit 8fbea35 then printed 213.9 CPU-minutes, over the budget again, for the
+   work that took 186.9 here. Two causes were left. The windows of the model's block runs were cut
+   at the samples inside them, so at 2.5 ns steps their ends fell up to a step short; they now
+   interpolate both ends, and the block runs take 2.5 ns (the model's CPU time at tt fell from 145
+   to 93 CPU-s). And runs at the 2.5 ns step that read no CLK edge kept ngspice's truncation
+   tolerance of 7, which shortened and rejected steps at every CLK edge; they now take 20 (the
+   regulation bench fell from 365 to 316 CPU-s at tt and from 425 to 296 at ss_125C_1v62, its
+   settled amplitudes moving by at most 0.27 mV). The 0.15 ns settled run keeps 7: it had no
+   rejected points to drop, and the figures of its late window, which is not settled, moved (fclk
+   by 7 ppm and idd by 32 uA at tt). CI of commit cf53e90 took 156.8 CPU-minutes, still above the
+   aim of 150. Two further cuts were tried and dropped. A coarse start for the settled run at tt,
+   with pacing sines from 9.5 us, saved at most a quarter of its CPU time, since about one paced
+   step in three was rejected, and moved idd by 20-31 uA and fclk by up to 17 ppm. Four pacing
+   sines in place of two in cmp_start left the share of rejected steps at about 36 % (tt and
+   ss_n40C_1v62).
+
+Block configurations that could not extract
+   Once signoff/xosc_reg.toml and signoff/xosc_cmp.toml named the merged netlists as their
+   extracted views, ``make extracted`` failed in CI after 74 s: signoff reads a configuration's
+   extracted netlist before it extracts, and the merged one is made from that extraction. The
+   blocks now extract through layout/extract.toml, which names only their layouts and schematics;
+   its netlist of the regulator equals the one from the block configuration.
 
 Start-up benches judged against their own final values
    reg_start and reg_start_ibias compared ICORE and XO with their own final levels, so a regulator
@@ -538,6 +589,12 @@ Kit cells off their sites
    places a cell's FIXED_BBOX corner at the box where the cell has one, and the corner of its
    outline otherwise, so the kit cells landed offset by their well overhang. The macro script now
    reads the move back from the placed instance.
+
+ENABLE riser blocked by a new capacitor strap
+   The VGS/R loop's second capacitor, XCv2, went to the foot of the regulator's left column with
+   its zero node VZ on a trunk right of ENABLE. Its metal4 strap then crossed ENABLE's x below the
+   trunk's landing, and the macro script stopped with "ENABLE: allm4 in the way". VZ's trunk now
+   lies left of ENABLE, so no strap below ENABLE's landing crosses its riser.
 
 Lone via pads
    Stacked vias gave metal3 and metal4 minimum-area and notch errors. Pads on a trunk now keep the

@@ -8,7 +8,11 @@ the plan and the specification (numbered R2-1 to R2-3), and a third from a revie
 circuit's netlists and benches, with two runs of the whole circuit (R3-1 to R3-10). The layout risks
 of the core and the regulator were reviewed before those blocks were drawn (L-1 to L-4), and L-5
 and L-6 cover the comparator's layout and the assembly of the macro. A review of the first
-release, with the drawn blocks, the model and the counter, gave R4-1 to R4-7. The last column
+release, with the drawn blocks, the model and the counter, gave R4-1 to R4-7. A review of the
+drawn macro gave R5-1 to R5-6, and a review of the plan for the admitted crystals and the modes
+gave P5-1 to P5-5. Most of those fix the plan and are not built yet, which their last column says
+and ``signoff/pending`` lists. R6-1 is a later finding on the regulator's VGS/R loop, and R6-2 one
+on the documents. The last column
 names the test or run that covers each case. A run named "signoff run" is the whole sign-off of ``signoff/xosc.toml`` at its
 five corners.
 
@@ -133,9 +137,10 @@ five corners.
      - The rectified current is averaged in a capacitor-loaded diode, and ICORE follows it through a
        continuous cut past a threshold (R4-1), so nothing integrates.
      - The project's rows screen_settle and screen_settle_clock (SCREEN high from 200 mV, every
-       corner), and the envelope rows at Rm 50, 100 and 115 ohm (envelope, envelope_rm50_115,
-       envelope_hunting, envelope_hunting_rm50_115), every corner. The envelope loop's margin at
-       the five corners is recorded in ``doc/results/envelope_loop.txt``.
+       corner), and the envelope rows at Rm 50, 100 and 115 ohm (envelope, envelope_rm50,
+       envelope_rm115, envelope_hunting, envelope_hunting_rm50, envelope_hunting_rm115), every
+       corner. The envelope loop's margin at the five corners is recorded in
+       ``doc/results/envelope_loop.txt``.
    * - R3-2
      - Ten res_high_po used widths of 0.5 or 1 um, which the kit cannot draw, so no layout could
        match them.
@@ -273,8 +278,8 @@ five corners.
        thirty times the excess takes ICORE down, so the crystal settles on the slope.
      - The regulation bench at every corner (rows amplitude_rm50, amplitude_rm115,
        gate_amplitude_rm50, gate_amplitude_rm115, headroom_rm50, headroom_rm115, drive_rm50 and
-       spread), and the envelope rows envelope_tau and envelope_tau_rm50_115, whose fitted time
-       constant gives the loop gain, in the signoff run that the README names.
+       spread), and the envelope rows envelope_tau, envelope_tau_rm50 and envelope_tau_rm115,
+       whose fitted time constant gives the loop gain, in the signoff run that the README names.
    * - R4-2
      - With a strong crystal the cut drops ICORE far below I_settle, and the DC loop lets XO's mean
        fall to about 0.43 V, so the drain clips.
@@ -291,8 +296,9 @@ five corners.
      - Overshoot and hunting are printed only from a run that ends within 2 % of its fitted final
        value, so their rows fail on an unsettled run.
      - Unit tests ``test_still_rising_record_reads_no_overshoot_or_hunting`` and
-       ``test_linear_ramp_reads_no_overshoot_or_hunting``; rows envelope_end and
-       envelope_end_rm50_115.
+       ``test_linear_ramp_reads_no_overshoot_or_hunting``, and
+       ``test_an_unsettled_run_prints_no_overshoot_or_hunting`` for the regulation bench; rows
+       envelope_end, envelope_end_rm50 and envelope_end_rm115.
    * - R4-4
      - phase_margin returned 270 degrees for an inverted loop, so an operating point on the unstable
        balance of a positive-feedback loop passed dc_loop.
@@ -320,3 +326,84 @@ five corners.
      - minor
      - End dummies on the switch, source and cascode rows.
      - screen_ratio on the extracted core in ``signoff/xosc_core.toml``.
+   * - R5-1
+     - The DC loop's bias and its reference's enable come from ICORE, so a strong crystal (Rm 15 ohm
+       at ff_n40C_1v98) that the cut takes under about 5 uA collapses XO's rest level.
+     - serious
+     - In the plan: bias and enable from a current that the cut does not touch, the DC loop in range
+       from ICORE = 0, admitted crystals Rm 10-115 ohm and Lm 3.3-10 mH.
+     - None yet. The core still takes its bias from ICORE (XMB1), ``make dcrange`` stops at 6 uA and
+       no row runs Rm 10 or 15 ohm. Pending as admitted_crystals.
+   * - R5-2
+     - osc and regulation judge a 14-18 us window, so an envelope that cycles over tens of
+       microseconds can read as settled.
+     - serious
+     - In the plan: every admitted crystal also in the 150 us envelope bench, and osc and regulation
+       fail a run whose last 4 us differ by more than 2 % from the 4 us before.
+     - None yet. Pending as admitted_crystals.
+   * - R5-3
+     - The set point's mismatch sigma of 4.5 % leaves the gate row 1.4 sigma from its limit at
+       ss_n40C_1v62, and the MIM corner moves the set point by 10 %.
+     - serious
+     - In the plan: sigma of 2 % or less, a MIM-only rectifier divider, 269-337 mV over corners,
+       crossings and four sigma.
+     - None yet. Sigma is 3.8 % over eight samples at tt in the CI run of commit 922c22e, and no
+       30-sample set-point bench exists. Pending as setpoint_sigma.
+   * - R5-4
+     - A crystal of Lm 3.3 mH closes the envelope at about 1.2 us at ss_n40C_1v62, against a 1 us
+       filter, about 12 % overshoot (hand arithmetic).
+     - serious
+     - In the plan: every envelope pole clear of the fastest admitted crystal, or L0 bounded.
+     - None yet. Pending as admitted_crystals.
+   * - R5-5
+     - IBIAS 14 % over 10 uA takes screen_ratio over 0.42 at ff_n40C_1v98.
+     - minor
+     - The datasheet gives the IBIAS tolerance under which the screen holds.
+     - None yet. Pending as ibias_tolerance.
+   * - R5-6
+     - A fresh-clone CI run passed the 210 CPU-minute budget.
+     - serious
+     - In the plan: aim at 150 CPU-minutes, start benches of the analog configurations on the merged
+       extraction, osc's mismatch samples without the 0.15 ns run.
+     - CI's printed CPU time: 156.8 CPU-minutes in the CI run of commit cf53e90 (174.8 for the same
+       code in commit ebe5fc1, 373.7 for commit
+       922c22e), with both fixes built, the start benches paced, regulation read from its envelope
+       runs, the configurations run one after another, the model's block runs at 2.5 ns and
+       envelope-only runs at trtol 20. Above the aim; pending as ci_cpu_time.
+   * - P5-1
+     - EN low with IBIAS still driven lets the pin rise to its source's limit and turn the IP on.
+     - serious
+     - In the plan: ENABLE = EN and IBIAS detected, a series switch on IBIAS, a bench source with
+       compliance to VDD.
+     - None yet. The modes are not built. Pending as modes.
+   * - P5-2
+     - With Lm 3.3 mH the envelope crosses over above the DC loop and at the filter.
+     - serious
+     - In the plan: Rm (1 + L0) at most 1,500 ohm at every corner, with L0 at least 5 at Rm 115 ohm.
+     - None yet. Pending as admitted_crystals.
+   * - P5-3
+     - The amplitude budget did not close: 243.8 mV on the gate at the low end, 81.5 uW at the high.
+     - serious
+     - In the plan: +-3 % over corners and crossings, sigma at most 1.7 %, aim 302 mV.
+     - None yet. Pending as setpoint_sigma.
+   * - P5-4
+     - A restart from rest gives runt pulses on CLK for 9-40 us.
+     - serious
+     - In the plan: a glitch-free clock gate (sky130_fd_sc_hd__dlclkp) and a CLKRDY output.
+     - None yet. Pending as modes.
+   * - P5-5
+     - A clock monitor that shares the screen counter's count reads zero or a frozen 4,095.
+     - serious
+     - In the plan: the monitor's own free-running Gray counter.
+     - None yet. Pending as modes.
+   * - R6-1
+     - The VGS/R loop had 1.7 degrees of margin at tt and oscillated at 4.7 MHz at ff_n40C_1v98.
+     - serious
+     - XMvc in strong inversion, and 3.6 pF with a 14 kohm zero on VD.
+     - Rows vloop_margin, vloop_margin_mismatch and vloop_ring; ``make grid``.
+   * - R6-2
+     - The documents called osc's supply current settled, did not say that F leaves out the
+       regulator's noise, and gave no IBIAS tolerance.
+     - minor
+     - Wording corrected in the README and the datasheet.
+     - None; pending as idd_settled and ibias_tolerance.

@@ -18,7 +18,8 @@ cellname rename (UNNAMED) xosc_reg
 puts "xosc_reg: drawing"
 
 # Give every net one metal3 trunk in the bus
-set trunkNets {XI G1 VSS G2 C2 C CF VDD M T ICORE IBIAS N Q S2 D ENABLE VB VD VX PG NG RS}
+# VZ stays left of ENABLE, because XCv2's metal4 strap to it would cross the macro's ENABLE riser.
+set trunkNets {XI G1 VSS G2 C2 C CF VDD M T ICORE IBIAS N Q S2 D VZ ENABLE VB VD VX PG NG RS}
 set index 0
 foreach net $trunkNets {
     set trunkX($net) [expr {0.5 + $index}]
@@ -141,7 +142,7 @@ set legend {
     A {XMn1 5 0.5 NG NG VSS}
     B {XMn2 5 0.5 NG PG RS}
     v {XMva 2 2 VX VD VSS}
-    w {XMvc 2 1 VD VB VSS}
+    w {XMvc 0.5 2 VD VB VSS}
     X {XD 5 0.5 VSS VSS VSS}
     Y {XD 2 2 VSS VSS VSS}
 }
@@ -165,6 +166,13 @@ via1 [expr {$left - 0.6}] [lindex $ends 0]
 to_trunk G2 [lindex $ends 0] [expr {$left - 0.6}]
 via1 [expr {$left - 0.6}] [lindex $ends end]
 to_trunk G1 [lindex $ends end] [expr {$left - 0.6}]
+
+# Fold the zero resistor into two bars beside XRb, so both ends face the bus
+lassign [resistor_chain XRz 0.35 7.5 2 [expr {$resX + 42.0}] $cy] left right ends
+via1 [expr {$left - 0.6}] [lindex $ends 0]
+to_trunk VD [lindex $ends 0] [expr {$left - 0.6}]
+via1 [expr {$left - 0.6}] [lindex $ends end]
+to_trunk VZ [lindex $ends end] [expr {$left - 0.6}]
 
 set cy [expr {$cy - 10.5}]
 lassign [resistor_chain XRf 0.35 50 10 [expr {$resX + 27.1}] $cy] left right ends
@@ -202,12 +210,13 @@ set y [right_cap XCm 24 24 $x0 $y M VSS]
 set y 0.0
 set y [left_cap XCc1 22.57 22.57 -3.0 $y C VDD]
 set y [left_cap XCc2 22.57 22.57 -3.0 $y C VDD]
-set y [left_cap XCv 30 30 -3.0 $y VD VSS]
+set y [left_cap XCv1 30 30 -3.0 $y VZ VSS]
 set y [left_cap XCg2 30 30 -3.0 $y G2 VSS]
 set y [left_cap XCx 12 12 -3.0 $y G1 XI]
 set y [left_cap XCa 10.5 10.5 -3.0 $y G1 VSS]
 set y [left_cap XCf1 22.57 22.57 -3.0 $y CF VDD]
 set y [left_cap XCf2 22.57 22.57 -3.0 $y CF VDD]
+set y [left_cap XCv2 30 30 -3.0 $y VZ VSS]
 
 # Draw the trunks, then port labels in schematic order and probe labels
 puts "xosc_reg: bus and labels"
@@ -224,7 +233,7 @@ foreach net {XI IBIAS ICORE ENABLE VDD VSS} {
     port make $index
     incr index
 }
-foreach net {C CF M N Q G1 G2 C2 S2 T VB VD VX PG NG RS D} {
+foreach net {C CF M N Q G1 G2 C2 S2 T VB VD VZ VX PG NG RS D} {
     square metal3 $trunkX($net) $labelY($net) 0.2
     label $net c metal3
 }

@@ -107,8 +107,8 @@ Cw0 sense VSS 2e-15
 
 
 def test_break_moves_only_the_sense_gate():
-    from xosc import dcloop
-    text = dcloop.break_loop(CORE, SCHEMATIC)
+    from xosc import loops
+    text = loops.break_loop(CORE, SCHEMATIC)
     assert "XMSENSE tail sense_loop mirror VSS" in text
     assert "XMSENSE a sense b b" in text
     assert "Vprobe sense_loop sense dc 0 ac {probe_v}" in text
@@ -117,8 +117,8 @@ def test_break_moves_only_the_sense_gate():
 
 
 def test_break_moves_every_extracted_finger():
-    from xosc import dcloop
-    text = dcloop.break_loop(EXTRACTED, SCHEMATIC)
+    from xosc import loops
+    text = loops.break_loop(EXTRACTED, SCHEMATIC)
     assert "X0 tail sense_loop mirror VSS" in text
     assert "X2 mirror sense_loop tail VSS" in text
     assert "X1 out ref mirror VSS" in text
@@ -127,10 +127,35 @@ def test_break_moves_every_extracted_finger():
 
 
 def test_break_without_sense_device_fails():
-    from xosc import dcloop
-    with pytest.raises(dcloop.SimulationError):
-        dcloop.break_loop(CORE.replace("XMSENSE tail sense", "XMSENSE tail other"), SCHEMATIC)
-    with pytest.raises(dcloop.SimulationError):
-        dcloop.break_loop(EXTRACTED.replace("sense mirror", "other mirror").replace("mirror sense", "mirror other"), SCHEMATIC)
-    with pytest.raises(dcloop.SimulationError):
-        dcloop.break_loop(CORE, SCHEMATIC.replace("XMSENSE", "XMINPUT"))
+    from xosc import loops
+    with pytest.raises(loops.SimulationError):
+        loops.break_loop(CORE.replace("XMSENSE tail sense", "XMSENSE tail other"), SCHEMATIC)
+    with pytest.raises(loops.SimulationError):
+        loops.break_loop(EXTRACTED.replace("sense mirror", "other mirror").replace("mirror sense", "mirror other"), SCHEMATIC)
+    with pytest.raises(loops.SimulationError):
+        loops.break_loop(CORE, SCHEMATIC.replace("XMSENSE", "XMINPUT"))
+
+
+REGULATOR_SCHEMATIC = """* regulator
+.subckt xosc_reg XI IBIAS ICORE ENABLE VDD VSS
+XMva VD VX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
+XMvc VB VD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2
+.ends xosc_reg
+"""
+
+REGULATOR = """* cells
+.subckt xosc_reg XI IBIAS ICORE ENABLE VDD VSS
+X4 vd vx VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
+X9 vb vd VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2
+.ends xosc_reg
+"""
+
+
+def test_break_moves_the_vgsr_gate_only():
+    from xosc import loops
+    text = loops.break_loop(REGULATOR, REGULATOR_SCHEMATIC, loops.LOOPS["vgsr"])
+    assert "X9 vb vd_loop VSS VSS" in text
+    assert "X4 vd vx VSS VSS" in text
+    assert text.count("Vprobe vd_loop vd dc 0 ac {probe_v}") == 1
+    with pytest.raises(loops.SimulationError):
+        loops.break_loop(REGULATOR.replace("X9 vb vd", "X9 vb vx"), REGULATOR_SCHEMATIC, loops.LOOPS["vgsr"])

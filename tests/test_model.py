@@ -236,6 +236,24 @@ def test_fundamental_of_a_sine_at_every_phase_over_eight_cycles():
         assert all(abs(np.angle(value) - (phase - np.pi / 2)) < 1e-3 for value in amplitudes)
 
 
+def test_fundamental_over_whole_cycles_on_a_coarse_step():
+    # at a 2.5 ns step the samples inside a 16-cycle window span less than 16 cycles; its ends are
+    # interpolated, so the window holds whole cycles
+    f = model_runs.F0
+    t = np.arange(0, 40 / f, 2.5e-9)
+    v = 0.8 + 0.3 * np.cos(2 * np.pi * f * t - 0.5)
+    start = 3.3e-9 + 7 / f
+    phasor = model_runs.fundamental(t, v, f, start, start + 16 / f)
+    assert abs(abs(phasor) - 0.3) < 3e-3
+    assert abs(np.angle(phasor) + 0.5) < 1e-2
+
+
+def test_window_mean_takes_the_window_ends():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 2.0, 3.0])
+    assert abs(model_runs.window_mean(t, v, 0.5, 2.5) - 1.5) < 1e-12
+
+
 def test_fundamental_needs_whole_cycles():
     f = model_runs.F0
     t = np.linspace(0, 10.5 / f, 2001)

@@ -200,7 +200,7 @@ def test_gain_device_peak_without_a_finger_column_fails():
 
 # settled point with a fake oscillator
 
-def test_settle_without_clock_uses_the_growth_step(monkeypatch):
+def test_settle_finds_the_zero_and_scales_to_it(monkeypatch):
     zero = 305.0
     calls = []
 
@@ -209,17 +209,16 @@ def test_settle_without_clock_uses_the_growth_step(monkeypatch):
         calls.append((name, rm))
         return amplitude, -20.0 * (amplitude - zero)
 
-    def settled(name, start, rm, step, stop_us, clock):
-        calls.append((name, step, stop_us, clock))
+    def settled(name, start, rm, step, stop_us, frequency=True):
+        calls.append((name, step, stop_us, frequency))
         amplitude = 1.03 * start
         return (amplitude, -20.0 * (amplitude - zero)), 0.94 * amplitude, osc.motional_current(amplitude * 1e-3), {"vds_margin_v": 0.2}
 
     monkeypatch.setattr(osc, "growth_point", growth)
     monkeypatch.setattr(osc, "settled_run", settled)
-    figures = osc.settle(50.0, clock=False, prefix="rm50_")
+    figures = osc.settle(50.0, frequency=False)
     print(figures, calls[-1])
-    assert calls[-1] == ("rm50_settled", osc.GROWTH_STEP, osc.GROWTH_STOP_US, False)
-    assert all(call[0].startswith("rm50_") for call in calls)
+    assert calls[-1] == ("settled", osc.GROWTH_STEP, osc.GROWTH_STOP_US, False)
     assert all(call[1] == 50.0 for call in calls[:-1])
     assert figures["amp_mv"] == pytest.approx(zero, abs=0.05)
     assert figures["gate_mv"] == pytest.approx(0.94 * zero, abs=0.05)
@@ -227,14 +226,27 @@ def test_settle_without_clock_uses_the_growth_step(monkeypatch):
     assert figures["vds_margin_v"] == 0.2
 
 
-def test_settle_with_clock_uses_the_final_step(monkeypatch):
+@pytest.mark.parametrize("frequency, step, stop_us", [
+    (True, osc.FINAL_STEP, osc.FINAL_STOP_US),
+    (False, osc.GROWTH_STEP, osc.GROWTH_STOP_US),
+])
+def test_settled_run_takes_the_final_step_only_where_it_reads_a_frequency(monkeypatch, frequency, step, stop_us):
     steps = []
     monkeypatch.setattr(osc, "growth_point", lambda name, start, rm: (start, -20.0 * (start - 290.0)))
 
-    def settled(name, start, rm, step, stop_us, clock):
-        steps.append((step, stop_us, clock))
+    def settled(name, start, rm, step, stop_us, frequency=True):
+        steps.append((step, stop_us, frequency))
         return (start, -20.0 * (start - 290.0)), 270.0, 1.1e-3, {}
 
     monkeypatch.setattr(osc, "settled_run", settled)
-    osc.settle(100.0)
-    assert steps == [(osc.FINAL_STEP, osc.FINAL_STOP_US, True)]
+    osc.settle(100.0, frequency=frequency)
+    assert steps == [(step, stop_us, frequency)]
+
+
+def test_a_seed_marks_a_mismatch_sample(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert osc.mismatch_sample()
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert not osc.mismatch_sample()
+    monkeypatch.delenv("SIGNOFF_SEED")
+    assert not osc.mismatch_sample()

@@ -5,9 +5,12 @@ import pytest
 from xosc import measure, regulation
 
 
-def settled(amplitude, gate, drive, margin):
-    return {"amp_mv": amplitude, "gate_mv": gate, "drive_uw": drive, "vds_margin_v": margin,
-            "xo_min_v": 0.3, "xo_max_v": 1.1}
+def settled(amplitude, gate, drive, margin, overshoot=0.1):
+    figures = {"amp_mv": amplitude, "gate_mv": gate, "drive_uw": drive, "vds_margin_v": margin,
+               "xo_min_v": 0.3, "xo_max_v": 1.1, "final_gap_pct": 0.01, "tail_tau_us": 11.0}
+    if overshoot is not None:
+        figures.update({"overshoot_pct": overshoot, "hunting_cycles": 0})
+    return figures
 
 
 STRONG = settled(330.0, 310.0, 41.5, 0.21)
@@ -29,9 +32,18 @@ def test_figures_of_both_crystals():
     print(printed)
     assert printed == {
         "amp_rm50_mv": 330.0, "gate_rm50_mv": 310.0, "drive_rm50_uw": 41.5, "vds_margin_rm50_v": 0.21,
+        "final_gap_rm50_pct": 0.01, "tail_tau_rm50_us": 11.0, "overshoot_rm50_pct": 0.1, "hunting_rm50_cycles": 0,
         "amp_rm115_mv": 300.0, "gate_rm115_mv": 282.0, "drive_rm115_uw": 78.0, "vds_margin_rm115_v": 0.35,
+        "final_gap_rm115_pct": 0.01, "tail_tau_rm115_us": 11.0, "overshoot_rm115_pct": 0.1, "hunting_rm115_cycles": 0,
         "spread_pct": pytest.approx(100 * 30 / 315),
     }
+
+
+def test_an_unsettled_run_prints_no_overshoot_or_hunting():
+    printed = regulation.figures_of({50.0: STRONG, 115.0: settled(300.0, 282.0, 78.0, 0.35, overshoot=None)})
+    assert "overshoot_rm50_pct" in printed and "hunting_rm50_cycles" in printed
+    assert "overshoot_rm115_pct" not in printed and "hunting_rm115_cycles" not in printed
+    assert "final_gap_rm115_pct" in printed
 
 
 def test_spread_takes_the_lower_rm_first_in_either_order():

@@ -543,7 +543,7 @@ def plot_settled(pyplot, config, spec_folder, path):
         amplitude_axes.axhline(limit, color="grey", linestyle=":")
     current_axes.axhline(row_named(config, "idd").maximum, color="grey", linestyle=":", label="idd limit at tt")
     amplitude_axes.set_ylabel("settled XI amplitude (mV peak)")
-    current_axes.set_ylabel("supply current, settled (uA)")
+    current_axes.set_ylabel("supply current (uA),\n10-14 us into osc's run", fontsize=9)
     for axes in (amplitude_axes, current_axes):
         axes.set_xlabel("temperature (C)")
         axes.grid(alpha=0.3)

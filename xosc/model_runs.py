@@ -17,10 +17,15 @@ RAMP_US = 0.2
 
 # Gm runs: each step settles for its length less the last 16 cycles, which are read. After an
 # amplitude step the gain device's Gm is within 1 % in 1.5 us at tt, while XO's mean keeps moving.
-# A 1 ns step moves no Gm of the table by more than 0.15 % from its value at 0.5 ns.
+# A 1 ns step moves no Gm of the table by more than 0.15 % from its value at 0.5 ns, and a 2.5 ns
+# step by at most 0.72 % from its value at 1 ns (design notes, CI over its CPU budget).
 GM_STEP_US = 2.5
 GM_FIRST_US = 5.0
-GM_TIME_STEP = "1n"
+GM_TIME_STEP = "2.5n"
+
+# I(A) runs take the same step: at 2.5 ns ICORE moves from its value at 1 ns by at most 1.3 % where
+# it is above 1 uA, and by 3.4 % where it is least (16 nA, at the end of the cut).
+REGULATOR_TIME_STEP = "2.5n"
 
 # I(A) runs: a coarse pass over the whole range, then fine steps across every coarse interval where
 # ICORE falls. Each step is read over its last 8 cycles, by when ICORE has moved at least 92 % of a
@@ -50,12 +55,9 @@ def fundamental(t, v, frequency, start, stop):
     fitted first would take part of the sine with it, up to 24 / (2 pi n)^2 of its amplitude over
     n cycles (1 % over 8 cycles), by an amount that depends on the sine's phase.
     """
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    keep = (t >= start) & (t <= stop)
-    if t.shape != v.shape or np.count_nonzero(keep) < 20:
+    t, v = clipped(t, v, start, stop)
+    if t.size < 20:
         raise measure.MeasureError(f"too few samples for a fundamental between {start:.4g} and {stop:.4g} s")
-    t, v = t[keep], v[keep]
     span = t[-1] - t[0]
     if abs(span * frequency - round(span * frequency)) > 0.05 or round(span * frequency) < 1:
         raise measure.MeasureError(f"a fundamental needs whole cycles, not {span * frequency:.2f}")
@@ -68,8 +70,26 @@ def fundamental(t, v, frequency, start, stop):
 
 
 def window_mean(t, v, start, stop):
-    keep = (np.asarray(t) >= start) & (np.asarray(t) <= stop)
-    return measure.time_mean(np.asarray(t)[keep], np.asarray(v)[keep])
+    return measure.time_mean(*clipped(t, v, start, stop))
+
+
+def clipped(t, v, start, stop):
+    """The samples of v within [start, stop], with its two ends interpolated where the record covers them.
+
+    A window's ends then fall on start and stop whatever the time step, so that a window of whole
+    cycles holds whole cycles also where the step is a sizeable part of a cycle.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.size < 2:
+        raise measure.MeasureError("a window needs two samples or more, with as many values as times")
+    keep = (t > start) & (t < stop)
+    times, values = t[keep], v[keep]
+    if t[0] <= start:
+        times, values = np.insert(times, 0, start), np.insert(values, 0, np.interp(start, t, v))
+    if stop <= t[-1]:
+        times, values = np.append(times, stop), np.append(values, np.interp(stop, t, v))
+    return times, values
 
 
 def steps_pwl(values, first_us, step_us, ramp_us=RAMP_US):
@@ -191,7 +211,7 @@ Cenable enable 0 5f
 * 0.2 % from 0.25 to 1 ns steps.
 .option reltol=1e-4"""
     control = f"""save v(xi) i(vmeas)
-tran 1n {stop:.4f}u 0 1n
+tran {REGULATOR_TIME_STEP} {stop:.4f}u 0 {REGULATOR_TIME_STEP}
 wrdata {name}.txt v(xi) i(vmeas)"""
     print(f"model: regulator alone, {len(amplitudes_mv)} XI amplitudes from {min(amplitudes_mv):.0f} to "
           f"{max(amplitudes_mv):.0f} mV, {stop:.0f} us", flush=True)

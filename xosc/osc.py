@@ -16,12 +16,17 @@ C3 = 5e-12 + 0.2e-12 + 0.3e-12
 OMEGA = 1.0 / math.sqrt(LM * CM)
 
 # search runs, envelope only
-SEARCH_START_MV = (250.0, 330.0)
+# The first two runs start about the settled amplitudes seen so far (280-316 mV at every corner,
+# mismatch sample and crystal of the CI run of commit 922c22e), so that they mostly bracket the
+# zero at once; where they don't, the search steps out from them.
+SEARCH_START_MV = (280.0, 320.0)
 SEARCH_RUNS = 6
 SEARCH_STEP_MV = (20.0, 150.0)
 SEARCH_OVERSHOOT = 0.1
 SEARCH_LIMIT_MV = (40.0, 900.0)
-REFINE_SPAN_MV = 20.0
+# A bracket of 40 mV is narrow enough: the settled run then starts within a few mV of the zero, and the
+# zero is interpolated between it and the nearer end, over which the rate is close to a straight line.
+REFINE_SPAN_MV = 40.0
 GROWTH_STOP_US = 18.0
 
 # A growth run reads only the envelope, so it takes the largest step at which the crystal's
@@ -33,7 +38,9 @@ GROWTH_STEP = "2.5n"
 GROWTH_FROM_US = 8.0
 
 # The settled run keeps the 0.15 ns step because it reads a frequency. Its edges are read over
-# the last 4 us only (about 64 cycles), to keep the run short.
+# the last 4 us only (about 64 cycles), to keep the run short. A mismatch sample has no frequency
+# row, so its settled run takes the growth runs' step and length and reads no frequency, which
+# trapezoidal steps lower by an error that grows with the square of the step (about 19 ppm at 0.15 ns).
 FINAL_STEP = "0.15n"
 FINAL_STOP_US = 14.0
 LATE_SPAN_US = 4.0
@@ -52,7 +59,16 @@ def motional_current(amplitude_v):
     return OMEGA * (C1 + 2 * C3) * amplitude_v
 
 
-def simulate(name, start_ma, step, stop_us, vectors, rm):
+# A run that reads no CLK edge takes a looser truncation tolerance than ngspice's 7. At the 2.5 ns
+# step that drops the shorter steps and rejected points at CLK's edges. The regulation bench's
+# settled amplitudes moved by at most 0.27 mV at tt and ss_125C_1v62, for 15-30 % less CPU time.
+# The 0.15 ns settled run keeps ngspice's tolerance: it had no rejected points to drop, and its late
+# figures moved (fclk by 7 ppm and idd by 32 uA at tt).
+ENVELOPE_TRTOL = 20
+
+
+def simulate(name, start_ma, step, stop_us, vectors, rm, edges=True):
+    """Columns of one run of the whole circuit from a motional current; edges=False where no CLK edge is read."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     output = f"{name}.txt"
     body = f""".include {spice.ROOT}/benches/crystal.sp
@@ -60,6 +76,8 @@ def simulate(name, start_ma, step, stop_us, vectors, rm):
 * start Lm at its peak current from the operating point
 Istart xi xm1 pwl(0 {start_ma:.6f}m 1n 0)
 """
+    if not edges:
+        body += f".option trtol={ENVELOPE_TRTOL}\n"
     control = f"""save {' '.join(vectors)}
 tran {step} {stop_us}u 0 {step}
 wrdata {output} {' '.join(vectors)}"""
@@ -196,7 +214,7 @@ def search(run_point):
 def growth_point(name, amplitude_mv, rm):
     """XI amplitude and envelope growth rate once the regulator has settled."""
     start_ma = motional_current(amplitude_mv * 1e-3) * 1e3
-    columns = simulate(name, start_ma, GROWTH_STEP, GROWTH_STOP_US, ["v(xi)"], rm)
+    columns = simulate(name, start_ma, GROWTH_STEP, GROWTH_STOP_US, ["v(xi)"], rm, edges=False)
     amplitude, rate = envelope_point(window(columns, GROWTH_FROM_US), "v(xi)")
     print(f"osc: {name}: XI {amplitude:.1f} mV peak, growth rate {rate:+.0f} 1/s", flush=True)
     return amplitude, rate
@@ -216,17 +234,35 @@ def gain_device_peak(columns, found):
     return current, vdsat
 
 
-def settled_run(name, amplitude_mv, rm, step, stop_us, clock):
-    """Envelope point, gate amplitude, motional current and late figures of one run started at amplitude_mv.
+def late_figures(late, found):
+    """XO's extremes and mean, and the gain device's least VDS - VDSAT where its current is within 10 % of its peak."""
+    drain_current, vdsat = gain_device_peak(late, found)
+    peak = drain_current >= 0.9 * drain_current.max()
+    headroom = late["v(xo)"] - late[f"v({GAIN_SOURCE})"] - vdsat
+    return {
+        "xo_min_v": float(np.min(late["v(xo)"])),
+        "xo_max_v": float(np.max(late["v(xo)"])),
+        "xo_mean_v": measure.time_mean(late["time"], late["v(xo)"]),
+        "vds_margin_v": float(np.min(headroom[peak])),
+    }
 
-    The headroom is read over the last LATE_SPAN_US of the run, and with clock set so are the CLK
-    edges, the duty, the supply current and the frequency.
-    """
-    found = gain_fingers()
+
+def settled_vectors(found, clock=True):
+    """Vectors of a settled run: the envelopes, XO, the gain device's source and fingers, and with clock CLK and the supply."""
     vectors = ["v(xi)", f"v({GAIN_GATE})", "v(xo)", "i(lm)", f"v({GAIN_SOURCE})"]
     if clock:
         vectors += ["v(clk)", "i(vsup)", "v(vdd)"]
-    vectors += [probes.vector(CORE_PATH, finger, parameter) for finger in found for parameter in ("id", "vdsat")]
+    return vectors + [probes.vector(CORE_PATH, finger, parameter) for finger in found for parameter in ("id", "vdsat")]
+
+
+def settled_run(name, amplitude_mv, rm, step, stop_us, frequency=True):
+    """Envelope point, gate amplitude, motional current and late figures of one run started at amplitude_mv.
+
+    The headroom, the CLK edges, the duty, the supply current and, with frequency set, the frequency
+    are read over the last LATE_SPAN_US of the run.
+    """
+    found = gain_fingers()
+    vectors = settled_vectors(found)
     start_ma = motional_current(amplitude_mv * 1e-3) * 1e3
     columns = simulate(name, start_ma, step, stop_us, vectors, rm)
 
@@ -239,23 +275,13 @@ def settled_run(name, amplitude_mv, rm, step, stop_us, clock):
 
     # headroom over the last cycles
     late = window(columns, stop_us - LATE_SPAN_US)
-    drain_current, vdsat = gain_device_peak(late, found)
-    peak = drain_current >= 0.9 * drain_current.max()
-    headroom = late["v(xo)"] - late[f"v({GAIN_SOURCE})"] - vdsat
-    t = late["time"]
-    figures = {
-        "xo_min_v": float(np.min(late["v(xo)"])),
-        "xo_max_v": float(np.max(late["v(xo)"])),
-        "xo_mean_v": measure.time_mean(t, late["v(xo)"]),
-        "vds_margin_v": float(np.min(headroom[peak])),
-    }
-    if clock:
-        figures.update(clock_figures(late))
+    figures = late_figures(late, found)
+    figures.update(clock_figures(late, frequency))
     return (amplitude, rate), gate, motional * 1e-3, figures
 
 
-def clock_figures(late):
-    """Duty, supply current and CLK frequency from the last cycles of a settled run."""
+def clock_figures(late, frequency=True):
+    """Duty, supply current and, with frequency set, CLK frequency from the last cycles of a settled run."""
     t = late["time"]
     vdd = measure.time_mean(t, late["v(vdd)"])
     rising = measure.crossings(t, late["v(clk)"], vdd / 2, rising=True)
@@ -264,11 +290,13 @@ def clock_figures(late):
     cycles = (t[-1] - t[0]) * fs
     if abs(rising.size - cycles) > 2:
         raise SimulationError(f"CLK gave {rising.size} rising edges in {cycles:.1f} crystal cycles")
-    return {
+    figures = {
         "duty_pct": 100 * measure.duty(rising, falling),
         "idd_ua": -1e6 * measure.time_mean(t, late["i(vsup)"]),
-        "fclk_ppm": 1e6 * (measure.frequency(rising) / fs - 1),
     }
+    if frequency:
+        figures["fclk_ppm"] = 1e6 * (measure.frequency(rising) / fs - 1)
+    return figures
 
 
 def settled_figures(zero_mv, settled_mv, gate_mv, motional_a, rm):
@@ -287,17 +315,17 @@ def settled_figures(zero_mv, settled_mv, gate_mv, motional_a, rm):
     }
 
 
-def settle(rm, clock=True, prefix=""):
+def settle(rm, frequency=True):
     """Figures at the zero of the growth rate with a crystal of Rm.
 
     The search runs are followed by one settled run aimed at the estimate, whose point joins the others
-    for the zero. It takes FINAL_STEP with clock set, since it then reads a frequency, and otherwise
-    the growth runs' own step and length.
+    for the zero. It takes FINAL_STEP where it reads a frequency, and otherwise the growth runs' own
+    step and length.
     """
-    estimate, points, start = search(lambda name, amplitude: growth_point(prefix + name, amplitude, rm))
+    estimate, points, start = search(lambda name, amplitude: growth_point(name, amplitude, rm))
     print(f"osc: growth rate is zero near {estimate:.1f} mV with Rm {rm:g} ohm", flush=True)
-    step, stop_us = (FINAL_STEP, FINAL_STOP_US) if clock else (GROWTH_STEP, GROWTH_STOP_US)
-    point, gate, motional, figures = settled_run(prefix + "settled", start, rm, step, stop_us, clock)
+    step, stop_us = (FINAL_STEP, FINAL_STOP_US) if frequency else (GROWTH_STEP, GROWTH_STOP_US)
+    point, gate, motional, figures = settled_run("settled", start, rm, step, stop_us, frequency=frequency)
 
     # zero from the settled run and its neighbours
     points = [p for p in points if abs(p[0] - point[0]) > 0.01] + [point]
@@ -333,9 +361,14 @@ def run_command(bench, compute):
     return 0
 
 
+def mismatch_sample():
+    """Whether signoff runs this bench as a mismatch sample, which it gives a seed."""
+    return bool(os.environ.get("SIGNOFF_SEED", ""))
+
+
 def main(argv=None):
     options = arguments(argv)
-    return run_command("osc", lambda: settle(options.rm))
+    return run_command("osc", lambda: settle(options.rm, frequency=not mismatch_sample()))
 
 
 if __name__ == "__main__":

@@ -1,13 +1,23 @@
-"""Settled point with a strong and a weak crystal"""
+"""Envelope and settled point with a strong and a weak crystal"""
 
 import sys
 
-from xosc import measure, osc
+from xosc import envelope_post, measure, osc
 
 CRYSTALS_OHM = (50.0, 115.0)
 
-# osc's figures that are printed for each crystal, with its Rm in the name
-FIGURES = ("amp_mv", "gate_mv", "drive_uw", "vds_margin_v")
+# Each crystal's run is the envelope bench's: Lm started at 0.76 mA, about 200 mV peak on XI, from
+# the operating point, 150 us at the envelope step (benches/envelope.sp). The settled figures are
+# read over its last LATE_SPAN_US and scaled to the final value of the fit to its tail.
+START_MA = 0.76
+STEP = "2.5n"
+STOP_US = 150.0
+LATE_SPAN_US = osc.LATE_SPAN_US
+
+# figures printed for each crystal, with its Rm in the name
+SETTLED_FIGURES = ("amp_mv", "gate_mv", "drive_uw", "vds_margin_v")
+ENVELOPE_FIGURES = ("final_gap_pct", "tail_tau_us")
+SETTLED_ONLY = ("overshoot_pct", "hunting_cycles")
 
 
 def named(rm, name):
@@ -24,26 +34,51 @@ def spread_pct(strong_mv, weak_mv):
 
 
 def figures_of(results):
-    """Printed figures from the settled figures of each crystal, {rm: figures}."""
+    """Printed figures from the figures of each crystal's run, {rm: figures}.
+
+    Overshoot and hunting are printed only where the run settled (envelope_post.settling), so a
+    row on them fails for want of its figure where it did not.
+    """
     if len(results) != 2:
         raise measure.MeasureError(f"the spread needs two crystals, got {len(results)}")
     printed = {}
     for rm, figures in results.items():
-        for name in FIGURES:
+        for name in SETTLED_FIGURES + ENVELOPE_FIGURES:
             if name not in figures:
                 raise measure.MeasureError(f"no {name} for the crystal of Rm {rm:g} ohm")
             printed[named(rm, name)] = figures[name]
+        for name in SETTLED_ONLY:
+            if name in figures:
+                printed[named(rm, name)] = figures[name]
     strong, weak = sorted(results)
     printed["spread_pct"] = spread_pct(results[strong]["amp_mv"], results[weak]["amp_mv"])
     return printed
 
 
+def crystal_run(rm):
+    """Envelope and settled figures of one 150 us run with a crystal of Rm."""
+    found = osc.gain_fingers()
+    columns = osc.simulate(f"rm{rm:g}", START_MA, STEP, STOP_US, osc.settled_vectors(found, clock=False), rm, edges=False)
+
+    figures = envelope_post.settling(columns["time"], columns["v(xi)"])
+    if "overshoot_pct" not in figures:
+        print(f"regulation: the run with Rm {rm:g} ohm ends {figures['final_gap_pct']:.1f} % from its fitted "
+              f"final value, so overshoot and hunting are not read", flush=True)
+
+    # settled figures over the last cycles, scaled from their XI amplitude to the fitted final value
+    late = osc.window(columns, STOP_US - LATE_SPAN_US)
+    end_mv, _ = osc.envelope_point(late, "v(xi)")
+    gate_mv, _ = osc.envelope_point(late, f"v({osc.GAIN_GATE})")
+    motional_ma, _ = osc.envelope_point(late, "i(lm)")
+    figures.update(osc.settled_figures(figures["settled_mv"], end_mv, gate_mv, motional_ma * 1e-3, rm))
+    figures.update(osc.late_figures(late, found))
+    print(f"regulation: Rm {rm:g} ohm settles at {figures['amp_mv']:.1f} mV (XI {end_mv:.1f} mV over the last "
+          f"{LATE_SPAN_US:g} us), tail time constant {figures['tail_tau_us']:.1f} us", flush=True)
+    return figures
+
+
 def settle_crystals():
-    results = {}
-    for rm in CRYSTALS_OHM:
-        print(f"regulation: crystal of Rm {rm:g} ohm", flush=True)
-        results[rm] = osc.settle(rm, clock=False, prefix=f"rm{rm:g}_")
-    return figures_of(results)
+    return figures_of({rm: crystal_run(rm) for rm in CRYSTALS_OHM})
 
 
 def main():

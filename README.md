@@ -26,11 +26,11 @@ core's gm to one third so that a production tester can reject parts with little 
 
 ## Results
 
-All figures below come from one run of `.ci/run` in a fresh clone of commit f671c5c, which took
-1,333 s and 148.1 CPU-minutes on 8 cores (`make test`: 273 unit tests, the layouts and the macro,
-then `signoff run` on the five configurations in `signoff/`, all ending SIGNOFF PASS). It covers
-the five corners of the specification, eight fixed-seed mismatch samples at tt for the
-whole-circuit rows and 30 for the comparator's offset. Worst is the value nearest its limit. The
+All figures below come from one run of `.ci/run` in a fresh clone of commit cf53e90, which took
+1,922 s and 156.8 CPU-minutes on 8 cores (`make test`: 284 unit tests, the layouts and the macro,
+then `signoff run` on the five configurations in `signoff/`, all ending SIGNOFF PASS). Later
+commits change only documents, a comment in the envelope deck and the label of one plot's axis. It covers the five corners of the specification, eight fixed-seed mismatch samples at
+tt for the whole-circuit rows, 20 for the VGS/R loop's margin and 30 for the comparator's offset. Worst is the value nearest its limit. The
 core, the regulator and the comparator are simulated from their extracted layouts in every row,
 and the kit's inverters from the kit's netlists. signoff's own table marks the rows of
 `signoff/xosc.toml` "on the schematic", since the kit's inverters and the top level's wiring are
@@ -40,46 +40,48 @@ netlists there, and the rows of the four analog configurations "on the layout".
 |---|---|---|---|---|
 | rneg (-Re Z at fs, start-up bias) | at least 300 ohm | 392.3 ohm | 336.8 ohm (ss_125C_1v62) | extracted blocks; 336.5 ohm on the whole extracted macro |
 | screen_ratio | 0.25-0.42 | 0.389 | 0.4114 (ff_n40C_1v98) | extracted (both configurations) |
-| amplitude (XI, peak, settled) | 250-450 mV | 299.7 mV | 283.6 mV (ss_n40C_1v62); 283.6-299.7 mV over the corners | extracted |
-| amplitude_mismatch | 250-450 mV | | 282.3-319.6 mV over 8 samples | extracted |
-| gate_amplitude (project) | 250-450 mV | 279.2 mV | 266.8 mV (ss_n40C_1v62) | extracted |
-| drive_level | at most 80 uW | 63.2 uW | 63.2 uW (tt) | extracted |
-| drive_level_mismatch (project) | at most 80 uW | | 71.9 uW (sample 3) | extracted |
-| amplitude_rm50, amplitude_rm115 (project, regulation bench) | 250-450 mV | 312.6, 295.6 mV | 292.5-314.4 mV, 280.5-295.6 mV | extracted |
-| gate_amplitude_rm50, gate_amplitude_rm115 (project) | 250-450 mV | 291.8, 275.2 mV | 275.8 mV (ss_n40C_1v62), 263.3 mV (ff_125C_1v98) | extracted |
-| spread (project, Rm 50 against 115 ohm) | at most 15 % | 5.6 % | 9.7 % (ss_125C_1v62) | extracted |
-| drive_rm50 (project) | at most 80 uW | 34.0 uW | 34.4 uW (ff_125C_1v98) | extracted |
-| headroom, headroom_rm50, headroom_rm115 (project, VDS - VDSAT at the current peak) | at least 0.1 V | 0.272, 0.324, 0.314 V | 0.156, 0.184, 0.207 V (ss_125C_1v62) | extracted |
-| duty, duty_mismatch | 45-55 % | 51.0 % | 52.6 % (ss_125C_1v62), 49.3 % (ss_n40C_1v62); samples 50.3-51.7 % | extracted |
-| idd (settled, tt only) | at most 400 uA | 274.5 uA | | extracted |
-| clock_typ, clock (CLK above fs) | 0-1000 ppm | 234.5 ppm | 42.4-254.7 ppm | extracted |
-| envelope (overshoot, Rm 100 ohm) | 0-10 % | 0.05 % | 0.41 % (ss_n40C_1v62) | extracted |
-| envelope_rm50_115 (project) | 0-10 % | | 0.45 % (ss_n40C_1v62, Rm 50) | extracted |
-| envelope_end, envelope_end_rm50_115 (project) | at most 2 % | 0.002 % | 0.25 %, 0.33 % (ss_125C_1v62) | extracted |
-| envelope_hunting, envelope_hunting_rm50_115 (project) | no swing out of 1 % | 0 | 0 at every corner and crystal | extracted |
-| envelope_tau, envelope_tau_rm50_115 (project) | at most 50 us | 10.9 us | 25.9 us, 26.8 us (ss_125C_1v62) | extracted |
+| amplitude (XI, peak, settled) | 250-450 mV | 299.3 mV | 283.6 mV (ss_n40C_1v62); 283.6-299.3 mV over the corners | extracted |
+| amplitude_mismatch | 250-450 mV | | 280.5-315.1 mV over 8 samples | extracted |
+| gate_amplitude (project) | 250-450 mV | 279.0 mV | 266.8 mV (ss_n40C_1v62) | extracted |
+| drive_level | at most 80 uW | 62.8 uW | 62.8 uW (tt) | extracted |
+| drive_level_mismatch (project) | at most 80 uW | | 70.1 uW (sample 6) | extracted |
+| amplitude_rm50, amplitude_rm115 (project, regulation bench) | 250-450 mV | 310.3, 293.2 mV | 286.4-315.6 mV, 275.0-293.2 mV | extracted |
+| gate_amplitude_rm50, gate_amplitude_rm115 (project) | 250-450 mV | 289.5, 272.8 mV | 269.4, 258.1 mV (ss_n40C_1v62) | extracted |
+| spread (project, Rm 50 against 115 ohm) | at most 15 % | 5.7 % | 9.5 % (ss_125C_1v62) | extracted |
+| drive_rm50 (project) | at most 80 uW | 33.5 uW | 34.7 uW (ff_125C_1v98) | extracted |
+| headroom, headroom_rm50, headroom_rm115 (project, VDS - VDSAT at the current peak) | at least 0.1 V | 0.278, 0.368, 0.327 V | 0.155, 0.268, 0.236 V (ss_125C_1v62) | extracted |
+| duty, duty_mismatch | 45-55 % | 51.0 % | 52.6 % (ss_125C_1v62), 49.3 % (ss_n40C_1v62); samples 48.4-52.1 % | extracted |
+| idd (tt only; osc reads it 10-14 us after its settled run starts, before ICORE has settled) | at most 400 uA | 244.3 uA | | extracted |
+| clock_typ, clock (CLK above fs) | 0-1000 ppm | 238.8 ppm | 196.0-258.0 ppm | extracted |
+| envelope (overshoot, Rm 100 ohm) | 0-10 % | 0.04 % | 0.38 % (ss_n40C_1v62) | extracted |
+| envelope_rm50, envelope_rm115 (project, regulation bench) | 0-10 % | 0.06, 0.03 % | 0.42, 0.34 % (ss_n40C_1v62) | extracted |
+| envelope_end, envelope_end_rm50, envelope_end_rm115 (project) | at most 2 % | 0.002 % | 0.25 % (ss_125C_1v62), 0.14 % (ff_125C_1v98), 0.33 % (ss_125C_1v62) | extracted |
+| envelope_hunting, envelope_hunting_rm50, envelope_hunting_rm115 (project) | no swing out of 1 % | 0 | 0 at every corner and crystal | extracted |
+| envelope_tau, envelope_tau_rm50, envelope_tau_rm115 (project) | at most 50 us | 10.9, 10.9, 11.1 us | 25.9 us (ss_125C_1v62 and ff_125C_1v98), 24.2 us (ff_125C_1v98), 26.8 us (ss_125C_1v62 and ff_125C_1v98) | extracted |
 | screen_settle (project, ICORE drift, SCREEN high) | at most 5 % | 0.24 % | 0.42 % (ss_n40C_1v62) | extracted |
 | screen_settle_clock, cmp_screen (project) | 0 missed cycles | 0 | 0 | extracted |
 | dc_loop (phase margin) | at least 60 deg | 129.9 deg | 118.0 deg (ss_n40C_1v62) | extracted |
-| reg_start (1 us and 100 us ramps) | at most 50 us | | 24.3 us (ss_n40C_1v62, 1 us) | extracted (both configurations) |
-| reg_start_ibias (project) | at most 50 us | 15.9 us | 21.7 us (ss_125C_1v62) | extracted |
+| vloop_margin, vloop_margin_mismatch (project, VGS/R loop's phase margin) | at least 60 deg | 77.8 deg | 74.1 deg (ff_n40C_1v98); samples 76.3-79.2 deg over 20 | extracted |
+| vloop_ring (project, VX 15-20 us after a 5 % IBIAS step) | at most 1 mV | 0 mV | 0 mV at every corner | extracted |
+| reg_start (1 us and 100 us ramps) | at most 50 us | | 24.3 us (ss_n40C_1v62, 1 us) in both configurations | extracted (both configurations) |
+| reg_start_ibias (project) | at most 50 us | 16.0 us | 21.6 us (ss_125C_1v62) | extracted |
 | reg_start_ibias_clock (project) | 0 missed cycles | 0 | 0 | extracted |
-| cmp_start (20 mV input, 1 us and 100 us ramps) | at most 20 us | 0 us | 5.6 us (ss_n40C_1v62, 100 us, while VDD still rises); 5.8 us on Magic's own netlist | extracted (both configurations) |
-| cmp_offset (project, 3 sigma over 30 samples) | within 6 mV | | -5.35 to 4.90 mV | extracted comparator |
-| off_current (project, IBIAS at zero) | at most 1 uA | 0.0003 uA | 0.049 uA (ff_125C_1v98) | extracted |
+| cmp_start (20 mV input, 1 us and 100 us ramps) | at most 20 us | 0 us | 5.6 us (ss_n40C_1v62, 100 us, while VDD still rises) in the whole circuit, 5.7 us in the comparator's configuration | extracted (both configurations) |
+| cmp_offset (project, 3 sigma over 30 samples) | within 6 mV | | -5.33 to 4.65 mV | extracted comparator |
+| off_current (project, IBIAS at zero) | at most 1 uA | 0.0003 uA | 0.048 uA (ff_125C_1v98) | extracted |
 | off_clock (project) | CLK low | low | low | extracted |
-| pin_xi, pin_xo, pin_xixo (project, extracted capacitors) | at most 1.5, 1.5, 0.3 pF | 0.660, 0.251, 0.00014 pF | | extracted macro |
+| pin_xi, pin_xo, pin_xixo (project, extracted capacitors) | at most 1.5, 1.5, 0.3 pF | 0.661, 0.251, 0.00014 pF | | extracted macro |
 | pulling (stretch) | at most 5 ppm | 0.085 ppm | 0.092 ppm (ff_n40C_1v98) | extracted core |
-| area_um2 of xosc_core, xosc_reg, xosc_cmp, xosc_top | | 63,397, 45,187, 11,084, 146,310 um2 | | layout |
-| model_agreement (settled amplitude, model against transistors) | at most 10 % | 0.42 % | 2.00 % (ss_n40C_1v62) | model, extracted |
+| area_um2 of xosc_core, xosc_reg, xosc_cmp, xosc_top | | 63,397, 45,187, 11,084, 146,313 um2 | | layout |
+| model_agreement (settled amplitude, model against transistors) | at most 10 % | 0.45 % | 2.01 % (ss_n40C_1v62) | model, extracted |
 | phase_noise (10 kHz) | at most -120 dBc/Hz | -124.5 dBc/Hz | -123.3 dBc/Hz (ff_n40C_1v98) | model, from .noise of the extracted core |
-| phase_noise_1k (stretch, 1 kHz) | at most -135 dBc/Hz | -112.3 dBc/Hz | -111.0 dBc/Hz (ff_n40C_1v98), unmet | model, from .noise of the extracted core |
+| phase_noise_1k (stretch, 1 kHz) | at most -135 dBc/Hz | -112.3 dBc/Hz | -111.1 dBc/Hz (ff_n40C_1v98), unmet | model, from .noise of the extracted core |
 | counter_bench, counter_reset | 0 failures, 0 unknown bits | 0, 0 | | RTL in Icarus |
 | counter_routed | 0 violations | 0 | | routed counter |
 | counter_slack_slow, counter_slack_fast | at least 0 ns | | 0.741 ns, 0.096 ns (hold) | routed counter |
 
 Every drawn block and the macro pass DRC (KLayout's deck and Magic's full rules, zero errors), LVS
-and extraction in their analog configurations, the macro with 167 devices and 7 ports and its LEF
+and extraction in their analog configurations, the macro with 171 devices and 7 ports and its LEF
 passing the LEF check. Three planted layout faults are caught there:
 `tests/faults/core_screen_source_unit.patch` (a source unit's switch strapped to VSS, as the
 always-on unit) moves screen_ratio out of its window, `tests/faults/reg_rectifier_strap.patch`
@@ -88,9 +90,12 @@ finger of the comparator's mirror output xm6 with its drain on d1) fail LVS. The
 faults of `signoff/xosc.toml` are caught as well.
 
 The CLK frequency is read with 0.15 ns steps, which lower it by about 19 ppm (see the ringing
-test). At the settled point the gain device keeps at least 0.16 V of VDS above VDSAT at its
-current peak (ss_125C_1v62), and XO swings between 0.24 V (ss_125C_1v62) and 1.22 V
-(ff_n40C_1v98).
+test). At the settled point the gain device keeps at least 0.15 V of VDS above VDSAT at its
+current peak (ss_125C_1v62), and XO swings between 0.23 V (ss_125C_1v62) and 1.16 V
+(ff_n40C_1v98). A mismatch sample's duty is read at 2.5 ns steps, 14-18 us into its last run, and
+is the least steady figure: between the CI runs of commits 4b87279 and cf53e90, whose sample runs
+started within 0.05 mV of each other, the samples' duty moved by up to 0.9 points (49.3-51.8 %
+then, 48.4-52.1 % now), where the corners' duty, read at 0.15 ns, moved by under 0.01.
 
 ## Regulator
 
@@ -113,21 +118,30 @@ over XRp) and VGS/R falls with temperature, and both resistors are bars of one s
 XRp's bars), so their ratio carries no sheet or contact resistance. Taking half of I_r back out of
 the threshold steepens its fall with temperature to match n Ut.
 
+The VGS/R current comes from a loop of its own. XMva's drain (VD) drives XMvc, and the XMvd mirror
+returns XMvc's current into XRv at XMva's gate (VX). The loop gain is about 600 (XMvc runs in
+strong inversion), VB and VX each put a pole near 5 MHz, and VD carries 3.6 pF through XRz, which
+makes the dominant pole and adds a zero near 3 MHz. Over tt and the 40 corners of `make grid`
+(`doc/results/grid.txt`, extracted blocks of commit 922c22e) the phase margin is 74.1-81.4 degrees at a crossover of
+0.95-2.45 MHz, and VX is still 15 us after a 5 % IBIAS step.
+
 Two servos keep the supply out of the set point. XM2 is held at I_r by a loop whose drain node is a
 replica of the averaging diode, so XM1 and XM2 see one VDS at 1.62 and at 1.98 V. The cut is
 compared on an NMOS diode node, so every mirror into it keeps the VDS of its own reference.
 
-In the CI run of commit 2268795 every crystal of Rm 50, 100 and 115 ohm settles on the cut at every
+In the CI run of commit cf53e90 every crystal of Rm 50, 100 and 115 ohm settles on the cut at every
 corner: the envelope's tail gives a relative slope L0 of 5.5 (ss_125C_1v62 and ff_125C_1v98,
-Rm 115 ohm) to 112 (ss_n40C_1v62, Rm 50 ohm), and the amplitude moves 3.9-9.6 % between Rm 50 and
-115 ohm (row spread). `doc/results/envelope_loop.txt` gives the loop's margin at each point.
+Rm 115 ohm) to 112 (ss_n40C_1v62 and ff_n40C_1v98, Rm 50 ohm), and the amplitude moves 4.0-9.5 %
+between Rm 50 and 115 ohm (row spread). `doc/results/envelope_loop.txt` gives the loop's margin at each point.
 
-At the four crossings that CI does not run (`make crossings`, `doc/results/crossings.txt`, and
-`signoff sim sweeps/xosc_sweeps.toml osc --corner ss_n40C_1v98,ff_125C_1v62,ss_125C_1v62_rclow,ff_n40C_1v98_rchigh --samples 0`,
-all on the schematics) rneg is 360.4-430.0 ohm and screen_ratio 0.382-0.401. The osc bench settles
-at 277.9 mV (ss_n40C_1v98), 297.5 mV (ff_125C_1v62), 328.2 mV with 74.8 uW (ss_125C_1v62 with R and
-C low) and 259.9 mV (ff_n40C_1v98 with R and C high). At the last crossing the gain device's gate
-swings 245.1 mV, under the 250 mV of the row gate_amplitude, which is listed in `signoff/pending`.
+At the five crossings that CI does not run (`make crossings`, `doc/results/crossings.txt`, and
+`signoff sim sweeps/xosc_sweeps.toml osc --corner ss_n40C_1v98,ss_n40C_1v98_rclow,ff_125C_1v62,ss_125C_1v62_rclow,ff_n40C_1v98_rchigh --samples 0`,
+all on the schematics) rneg is 360.4-434.0 ohm, screen_ratio 0.382-0.409 and the VGS/R loop's
+phase margin 79.3-83.5 degrees. The osc bench settles at 277.5 mV (ss_n40C_1v98), 313.9 mV with
+67.7 uW (ss_n40C_1v98 with R and C low), 297.3 mV (ff_125C_1v62), 328.0 mV with 74.9 uW
+(ss_125C_1v62 with R and C low) and 260.5 mV (ff_n40C_1v98 with R and C high). At the last crossing
+the gain device's gate swings 245.4 mV, under the 250 mV of the row gate_amplitude, which is listed
+in `signoff/pending`.
 The MIM corner moves the set point because XM1's gate capacitance, which does not follow it, is
 about 40 % of the rectifier's input divider. A regulator sweep of ff_n40C_1v98 with only C high
 moves the cut 10 % down, and with only R high 3.5 %.
@@ -148,9 +162,9 @@ regulator at the corner of the run (`xosc/model_runs.py`), and shares nothing wi
 | parameter | block run |
 |---|---|
 | C1, C2, C3, Rf and the remaining pin conductances | .ac of the whole circuit at rest in its fixture, with the gain device's own current taken out through a 0 V source in a copy of the netlist |
-| Gm(A, I), normal and SCREEN | the core alone, a stepped sine current across the pins at 3 x 8 (normal) and 2 x 7 (SCREEN) points, at 1, 1/2 and 1/4 (SCREEN 1 and 1/2) of the start ICORE, 2.5 us a step at 1 ns; the fundamental of the gain device's current over that of XI, fitted together with a line |
-| I(A) and the filter time | the regulator alone: 12 XI amplitudes from 0 to 480 mV at 4 us a step, then at most 24 steps of 3 us across every coarse interval where ICORE falls by more than 5 % of its range, at 1 ns with reltol 1e-4 |
-| F and fc | .noise of the core alone at ICORE = I(A) of the settled point, with `.option sparse`, since KLU breaks .noise |
+| Gm(A, I), normal and SCREEN | the core alone, a stepped sine current across the pins at 3 x 8 (normal) and 2 x 7 (SCREEN) points, at 1, 1/2 and 1/4 (SCREEN 1 and 1/2) of the start ICORE, 2.5 us a step at 2.5 ns; the fundamental of the gain device's current over that of XI, fitted together with a line over a window of whole cycles whose ends are interpolated |
+| I(A) and the filter time | the regulator alone: 12 XI amplitudes from 0 to 480 mV at 4 us a step, then at most 24 steps of 3 us across every coarse interval where ICORE falls by more than 5 % of its range, at 2.5 ns with reltol 1e-4 |
+| F and fc | .noise of the core alone at ICORE = I(A) of the settled point, fed from a noiseless bench source, with `.option sparse`, since KLU breaks .noise |
 
 The settled amplitude is where Rm + Re Zc(A, I(A)) turns positive. The bench then runs the whole
 circuit from 0.96 and 1.04 times that amplitude, as the osc bench's growth runs, and finds the
@@ -160,8 +174,11 @@ zero lies outside). model_agreement is the difference over the transistors' figu
 Phase noise follows Leeson's equation with 2FkT/Ps at 290 K, Ps = Rm Im^2/2, QL = wLm/(Rm + Re Zc)
 with no signal current in the gain device, and F and fc from .noise. F is the white noise referred
 in series with Rm at f0 (the core's open-circuit noise across the pins plus 4kTRm) over 4kTRm, and
-fc is the offset where the 1/f part of that referred noise equals its white part. This is an
-estimate from .noise, because ngspice has no periodic noise analysis. The res_high_po resistors
+fc is the offset where the 1/f part of that referred noise equals its white part. The noise run
+feeds ICORE from a noiseless bench source, so it leaves out the regulator's noise on ICORE, which
+the core's 1:10 source mirror carries to XO: F is understated and the phase-noise figures are
+optimistic, by an amount that no bench of the project measures. This is also an estimate from
+.noise, because ngspice has no periodic noise analysis. The res_high_po resistors
 appear in the noise summary, and the bench fails if they do not.
 
 The envelope follows dA/dt = -(A / 2Lm)(Rm + Re Zc(A, I)), with ICORE following I(A) through the
@@ -175,21 +192,21 @@ run, and the figures amp_rm50_mv, amp_rm100_mv and amp_rm115_mv) for the datashe
 amplitude against Rm.
 The pulling figure is f_L = fs[1 + Cm/(2(C0 + CL))] with CL from Im Zc at the settled point.
 
-The table gives the model bench's figures in the CI run of commit 2268795.
+The table gives the model bench's figures in the CI run of commit cf53e90.
 
 | corner | model, mV | transistors, mV | error | Rm 50 / 115, mV | F | fc | QL | 10 kHz | 1 kHz | start-up | SCREEN start-up | f_L |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 298.6 | 299.9 | 0.45 % | 311.6 / 294.5 | 12.3 dB | 1.64 MHz | 9,623 | -124.5 dBc/Hz | -112.2 dBc/Hz | 1.05 ms | 6.0 ms | 279 ppm |
-| ss_n40C_1v62 | 278.2 | 284.0 | 2.03 % | 287.1 / 275.5 | 11.6 dB | 2.10 MHz | 9,641 | -123.5 dBc/Hz | -111.3 dBc/Hz | 1.03 ms | 5.9 ms | 279 ppm |
-| ss_125C_1v62 | 287.9 | 291.1 | 1.11 % | 309.5 / 281.2 | 12.4 dB | 1.17 MHz | 9,663 | -125.5 dBc/Hz | -113.3 dBc/Hz | 1.25 ms | 12.5 ms | 278 ppm |
-| ff_n40C_1v98 | 289.6 | 292.4 | 0.96 % | 298.6 / 286.9 | 12.0 dB | 2.19 MHz | 9,578 | -123.2 dBc/Hz | -111.0 dBc/Hz | 0.92 ms | 4.2 ms | 280 ppm |
-| ff_125C_1v98 | 295.6 | 293.2 | 0.83 % | 317.0 / 288.9 | 12.7 dB | 1.21 MHz | 9,601 | -125.3 dBc/Hz | -113.1 dBc/Hz | 1.08 ms | 7.1 ms | 279 ppm |
+| tt | 298.4 | 299.8 | 0.45 % | 311.5 / 294.3 | 12.3 dB | 1.63 MHz | 9,632 | -124.5 dBc/Hz | -112.3 dBc/Hz | 1.05 ms | 6.0 ms | 279 ppm |
+| ss_n40C_1v62 | 278.1 | 283.8 | 2.01 % | 287.0 / 275.4 | 11.6 dB | 2.10 MHz | 9,647 | -123.5 dBc/Hz | -111.3 dBc/Hz | 1.03 ms | 5.9 ms | 279 ppm |
+| ss_125C_1v62 | 287.4 | 290.6 | 1.11 % | 309.1 / 280.7 | 12.4 dB | 1.16 MHz | 9,668 | -125.5 dBc/Hz | -113.3 dBc/Hz | 1.25 ms | 12.6 ms | 278 ppm |
+| ff_n40C_1v98 | 295.8 | 297.2 | 0.49 % | 305.2 / 292.9 | 12.1 dB | 2.20 MHz | 9,594 | -123.3 dBc/Hz | -111.1 dBc/Hz | 0.92 ms | 4.2 ms | 280 ppm |
+| ff_125C_1v98 | 295.2 | 292.6 | 0.87 % | 316.6 / 288.4 | 12.7 dB | 1.21 MHz | 9,611 | -125.3 dBc/Hz | -113.1 dBc/Hz | 1.08 ms | 7.1 ms | 279 ppm |
 
 The model's envelope shows no overshoot at any corner, as the transistor envelope runs do. Its
-amplitudes with Rm 50 and 115 ohm lie within 2-6 % of the regulation bench's transistor figures
-(`doc/datasheet_regulation.png`). f_L lies above the osc bench's CLK frequency by 27 ppm
-(ff_125C_1v98), 47 (ss_125C_1v62), 50 (tt) and 82 ppm (ss_n40C_1v62), of which about 19 ppm are
-the osc bench's 0.15 ns steps, and by 238 ppm at ff_n40C_1v98 (Known limits). The res_high_po resistors make 1.3-2.6 % of the
+amplitudes with Rm 50 and 115 ohm lie within 0.2-0.6 % of the regulation bench's transistor figures
+(`doc/datasheet_regulation.png`). f_L lies above the osc bench's CLK frequency by 22 ppm
+(ff_n40C_1v98), 28 (ff_125C_1v98), 40 (tt), 44 (ss_125C_1v62) and 83 ppm (ss_n40C_1v62), of which
+about 19 ppm are the osc bench's 0.15 ns steps. The res_high_po resistors make 1.3-2.6 % of the
 pin noise (`res_noise_pct`), and the gain units' 1/f noise sets fc.
 
 The planted fault `tests/faults/model_top_screen_swapped.patch` swaps the core's SCREEN and
@@ -218,7 +235,7 @@ fails, and never leaves an old pass or hangs the tester.
 
 | parameter | default | meaning |
 |---|---|---|
-| WAIT_CYCLES | 500,000 | start-up wait, 50 ms, about four times the model's slowest SCREEN start-up (12.5 ms at ss_125C_1v62, CI run of commit 2268795) |
+| WAIT_CYCLES | 500,000 | start-up wait, 50 ms, about four times the model's slowest SCREEN start-up (12.6 ms at ss_125C_1v62, CI run of commit cf53e90) |
 | SETTLE_CYCLES | 8 | from the release of the clear to the first sample |
 | WINDOW_CYCLES (N) | 1,000 | window, 100 us |
 | COUNT_MIN, COUNT_MAX | 1,576, 1,608 | band, 15.76-16.08 MHz; the testbench's crystal-rate clock gives 1,592 |
@@ -287,12 +304,14 @@ router reaches the macro only at its pins. `make png` draws the pictures below f
 | cell | area | wiring capacitance | transistors as drawn (fingers) | after the finger merge |
 |---|---|---|---|---|
 | xosc_core | 63,397 um2 | 3,179 fF | 203 | 41 |
-| xosc_reg | 45,187 um2 | 2,061 fF | 194 | 48 |
+| xosc_reg | 45,187 um2 | 2,207 fF | 194 | 48 |
 | xosc_cmp | 11,084 um2 | 655 fF | 68 | 27 |
-| xosc_top | 146,313 um2 (421.24 x 347.34 um) | 6,227 fF | 466, with the kit cells apart | |
+| xosc_top | 146,313 um2 (421.24 x 347.34 um) | 6,335 fF | 466, with the kit cells apart | |
 
 Area and wiring capacitance are the sign-off figures `CELL.area_um2` and the extracted wiring of
-each cell, from its own configuration in the CI run of commit f671c5c.
+each cell, from its own configuration in the CI run of commit cf53e90. The regulator's is read from
+its merged netlist, where couplings under 1 fF lie to ground (2,166 fF on Magic's own netlist in
+the CI run of commit 922c22e).
 
 ![xosc_top](doc/xosc_top.png)
 
@@ -356,11 +375,11 @@ the testbenches assume. Feed VDD and VSS at the right edge from a quiet supply, 
 macro, which draws about 0.3 mA. IBIAS sinks 10 uA and should be routed away from CLK. SCREEN has a
 weak pull-down and can be left to the tester.
 
-The pin capacitance on the extracted macro is 0.660 pF on XI, 0.251 pF on XO and 0.14 fF
+The pin capacitance on the extracted macro is 0.661 pF on XI, 0.251 pF on XO and 0.14 fF
 between them (project rows pin_xi, pin_xo and pin_xixo, at most 1.5, 1.5 and 0.3 pF, in the CI run
-of commit f671c5c). These are the extracted capacitors only, since the devices' own capacitance is in
+of commit cf53e90). These are the extracted capacitors only, since the devices' own capacitance is in
 their models. Of XI's share, 451 fF is Magic's metal4 to metal3 overlap over Cc's MIM units, which
-lies in parallel with Cc, and 54 fF is the macro's own top-level wiring, 44 fF of it to VSS. XI
+lies in parallel with Cc, and 55.6 fF is the macro's own top-level wiring. XI
 passes under the blocks' metal4 straps at 0.6 um crossings, which couple it by about 3 fF each to
 the comparator's inp and to VDD and 1.6 fF to the regulator's G1.
 
@@ -386,8 +405,12 @@ and each estimate is now set to the extracted value:
 | SCREEN | none | 8.5 fF | 8 fF |
 | CLK | none | 5.7 fF | 6 fF |
 
+The regulator's ENABLE trunk now lies 1 um further right, and the macro extracts 24.7 fF on
+enable and 55.6 fF on XI (`make wiring` on commit 922c22e), within 12 % of the estimates, which
+were kept.
+
 signoff/xosc_top.toml judges rneg on the whole extracted macro, with every block and wire between
-the pins in place: 336.5 ohm at ss_125C_1v62 and 392.2 ohm at tt (CI run of commit f671c5c).
+the pins in place: 336.5 ohm at ss_125C_1v62 and 392.2 ohm at tt (CI run of commit cf53e90).
 
 ### Extracted netlists
 
@@ -398,7 +421,10 @@ folds each coupling capacitor under 1 fF into capacitance to ground on both of i
 comparator keeps every coupling, because couplings under 1 fF from its output side back to its
 input side decide whether it starts at 20 mV at ss_125C_1v62 (design notes). signoff/xosc.toml
 simulates that netlist, which signoff matches to the schematic and to Magic's
-capacitance. The analog configurations judge their rows on Magic's own netlist.
+capacitance, as do signoff/xosc_reg.toml and signoff/xosc_cmp.toml. The core's and the macro's
+configurations judge their rows on Magic's own netlist. Since the block configurations want their
+merged netlists to exist already, `make extracted` extracts through a configuration of its own,
+`layout/extract.toml`.
 
 ## Using it
 
@@ -421,7 +447,8 @@ the test command prints.
 | `make counter` | the counter's testbench and its OpenROAD flow |
 | `make datasheet LABEL="..." [RUN=build/signoff/xosc]` | regenerates `doc/datasheet_table.rst` and the datasheet's plots from a finished sign-off run |
 | `make regsweep` | the regulator alone at the five corners, recorded in `doc/results/regsweep.txt` |
-| `make crossings` | zcore, regsweep and cmpchar at the four crossings of process, supply, temperature and passives that CI does not run, recorded in `doc/results/crossings.txt` |
+| `make crossings` | zcore, regsweep, cmpchar, vloop and vloop_step at the five crossings of process, supply, temperature and passives that CI does not run, recorded in `doc/results/crossings.txt` |
+| `make grid [GRID_BENCHES="vloop vloop_step"]` | the whole circuit on the extracted blocks at tt and every combination of process (tt, ss, ff, sf, fs), supply, temperature and passives, with the corners that `sweeps/grid.py` writes into `sweeps/xosc_grid.toml`, recorded in `doc/results/grid.txt` |
 | `make dcrange` | the core alone with ICORE stepped from 49 down to 6 uA at about 300 and 450 mV on XI, XO's rest level and the headroom at the five corners, recorded in `doc/results/dcrange.txt` |
 | `python3 -m xosc.envelope_loop doc/results/regsweep.txt tt=MV ...` | the envelope loop's gain and margin at the settled and mid-cut points, from the regulator sweep and osc's settled amplitudes, recorded in `doc/results/envelope_loop.txt` |
 | `make cmpchar` | the extracted comparator alone at the five corners: duty at 250 mV and 20 mV, delays, hysteresis, offset and current, recorded in `doc/results/cmpchar.txt` |
@@ -429,16 +456,23 @@ the test command prints.
 
 CI (`.ci/run`) installs what it uses, runs `make test`, and prints its wall time and its CPU time
 (user and system, children included). It fails when the CPU time passes 210 CPU-minutes, so that a
-2-core machine still ends within CI's 120-minute limit. The run that the results come from took
-1,333 s and 148.1 CPU-minutes on 8 cores (commit f671c5c), which is within the architecture's 45
-minutes and the specification's aim of 30 minutes. Its spec check of `signoff/xosc.toml`
-took 1,040 s and its two planted faults 262 s. The four analog configurations ran beside it.
+2-core machine still ends within CI's 120-minute limit; the aim is 150. `make signoff` runs the
+five configurations one after another, each on SIGNOFF_JOBS = 6 cores. The run that the results
+come from, of commit cf53e90 on 8 cores of a 2.0 GHz Xeon, took 1,922 s and 156.8 CPU-minutes; its
+spec check of `signoff/xosc.toml` took 1,254 s and its two planted faults 311 s. This machine runs
+the same work about twice as slowly as the one of earlier releases (the counter's OpenROAD flow,
+which no circuit change touches, took 210 s here against 113 s there). On it the tree of commit
+922c22e took 373.7 CPU-minutes and failed the budget; the design notes ("CI over its CPU budget on a
+slower machine") give what was cut. Runs of one tree spread, and so do machines: commit ebe5fc1,
+the same code with only documents and comments changed, took 174.8 CPU-minutes here; the code of
+commit 4b87279 took 193.8 and 186.9 CPU-minutes in two runs here, and the landing CI printed 213.9
+for the same work. The miss of the 150 CPU-minute aim is listed in `signoff/pending`.
 
-The bench times in the table below are the wall times of each run in that CI run, from the first to
-the last file written in its run folder, one ngspice thread each, with all 8 cores busy. Every bench stays under a third of its time-out (30 minutes for
-osc, regulation, envelope, screen_settle, model and counter_flow, and for cmp_start and reg_start
-in the comparator's and the regulator's own configurations, which run on Magic's netlist of every
-finger; 10 minutes for the rest). The analog configurations' times are given after the slash.
+The bench times in the table below are the wall times of each run in the CI run of commit cf53e90,
+from the first to the last file written in its run folder, one ngspice thread each, with six runs
+at a time. The time-outs are 30 minutes for osc, regulation, envelope, screen_settle, model and
+counter_flow and 10 minutes for the rest; every run ends within a third of its time-out. The
+analog configurations' times are given after the slash.
 
 ## Testbenches
 
@@ -446,39 +480,47 @@ Every bench uses the same fixture (`benches/fixture.sp`, `benches/crystal.sp`): 
 Dyke crystal (Lm 10 mH, Cm 10 fF, Rm 100 ohm unless a row sets `rm`, C0 5 pF), 24 pF from each pin to VSS, 1.5 pF of pad
 on each pin and 0.2 pF between them, a 10 uA IBIAS source with 10 Mohm and 1 pF, VDD through 1 ohm,
 and an inv_4 input with 100 fF on CLK. Runs use trapezoidal integration with one thread, at most
-0.15 ns steps where a frequency is read and 2.5 ns where only an envelope is. At 2.5 ns the
+0.15 ns steps where a frequency is read and 2.5 ns where only an envelope is. The 2.5 ns runs that
+read no CLK edge time (envelope, screen_settle, regulation, and the growth runs of osc and the
+model) take a truncation tolerance (trtol) of 20 in place of ngspice's 7, which shortened and
+rejected steps at every CLK edge; the settled envelopes moved by at most 0.27 mV with it. The start benches
+(reg_start, reg_start_ibias, cmp_start) take 20-200 ns steps through ramps and idle windows, where
+only DC levels are read, and two pacing sines, each across its own 1 pF capacitor, bring the step
+down to about 0.5 ns (5 ns in reg_start) from where XI swings or CLK is checked. At 2.5 ns the
 crystal with a linear resistor still decays within 1.54 % of -(Rm + R)/(2 Lm) (unit test), and the
 settled envelope reads the same as at 0.5 ns (288.74 and 288.76 mV in a development run at tt on
 an earlier cut of the regulator).
 
 | bench | kind | figures | time a run |
 |---|---|---|---|
-| zcore | .ac across XI-XO in place of the motional arm, at start-up bias, SCREEN low and high | rneg_ohm, screen_ratio, gm_ms, gm_gds | 5-7 s / 5-8 s (core), 13-21 s (macro) |
-| osc | command (`xosc/osc.py`): 18 us transients at 2.5 ns started at several motional currents, the XI envelope's growth rate from 8 us, its zero by false position down to a 20 mV bracket, then a 14 us run there at 0.15 ns with edges read over its last 4 us | amp_mv, gate_mv, drive_uw, duty_pct, idd_ua, fclk_ppm, XO extremes, vds_margin_v | 130-357 s |
-| regulation | command (`xosc/regulation.py`): osc's search and one settled run at 2.5 ns with crystals of Rm 50 and 115 ohm | amp_, gate_, drive_ and vds_margin_rm50 and rm115, spread_pct | 128-161 s |
-| envelope | the whole circuit from 200 mV, 150 us at 2.5 ns, at Rm 100 and (rows with `at`) 50 and 115 ohm; an exponential fit to the tail, from the last point 5 % away from the end, gives the final value; overshoot and hunting are read only from a run that ends within 2 % of it | overshoot_pct, hunting_cycles, final_gap_pct, settled_mv, tail_tau_us, loop_gain, phase_margin_deg | 91-112 s |
-| screen_settle | the whole circuit with SCREEN high from 200 mV, 110 us at 2.5 ns | icore_drift_pct, missing_edges | 63-73 s |
-| dcloop | command (`xosc/dcloop.py`): double injection at the DC loop's sense input, in a copy of the netlist | pm_deg, crossover_khz | 2 s |
-| reg_start | VDD ramp of 1 us and 100 us, IBIAS rising with it, then a released Lm current | t_start_us | 25-40 s / 126-246 s |
-| reg_start_ibias | VDD steady, IBIAS at zero for 1 ms, then stepped, then a released Lm current; CLK checked by `xosc/edges_post.py` from 1 us after the release | t_start_us, missing_edges | 57-68 s |
-| cmp_start | comparator, its inverters and the regulator (for ENABLE) on a VDD ramp, 20 mV at XI | t_start_us | 14-112 s / 59-346 s |
-| cmp_offset | the comparator alone (`signoff/xosc_cmp.toml`): the coupling gain from a 250 mV sine, then the gate swept at about 1 mV/us through the bias string with XI at rest, each threshold read where OUT leaves its rail | offset_mv, hyst_mv, coupling_gain | 12-17 s |
-| pins | command (`xosc/pins.py`, `signoff/xosc_top.toml`): the extracted capacitors of the macro on XI, on XO and between them | xi_pf, xo_pf, xixo_pf | under 1 s |
-| cmp_screen | the whole circuit with SCREEN high, started at 20 mV | missing_edges | 33-34 s |
-| off_current | the whole circuit with IBIAS at zero, 40 us from the operating point | idd_off_ua, clk_high | 2 s |
-| model | command (`xosc/model.py`): the block runs of the Model section, then two 18 us growth runs of the whole circuit at 2.5 ns | amp_err_pct, pn10k_dbc, pn1k_dbc, F_db, fc_khz, ql, t_start_us, t_start_screen_ms, overshoot_pct, fl_ppm | 92-99 s |
-| counter_tb | command (`xosc/counter_tb.py`): Icarus Verilog on `benches/counter_tb.sv`, once | failures, reset_unknown | 6 s |
-| counter_flow | command (`xosc/counter_flow.py`): the stock OpenROAD flow on two threads, then OpenSTA at four Liberty corners, once | violations, slack_slow_ns, slack_fast_ns, cells, area_um2 | 113 s |
-| pull | command (`xosc/pull.py`): the core alone, ICORE searched to Re Z = -Rm at fs, at 1.62/1.8/1.98 V and -40/27/125 C | pull_ppm, fl_nominal_ppm | 8-9 s |
+| zcore | .ac across XI-XO in place of the motional arm, at start-up bias, SCREEN low and high | rneg_ohm, screen_ratio, gm_ms, gm_gds | 13-14 s / 8-9 s (core), 14-19 s (macro) |
+| osc | command (`xosc/osc.py`): 18 us transients at 2.5 ns started at motional currents for 280 and 320 mV (stepping out where these don't bracket the zero), the XI envelope's growth rate from 8 us, its zero by false position down to a 40 mV bracket, then a 14 us run there at 0.15 ns with edges read over its last 4 us; a mismatch sample, which has no frequency row, takes that run at 2.5 ns over 18 us and prints no fclk_ppm | amp_mv, gate_mv, drive_uw, duty_pct, idd_ua, fclk_ppm, XO extremes, vds_margin_v | 69-102 s (samples), 194-271 s (corners) |
+| regulation | command (`xosc/regulation.py`): the envelope bench's run with crystals of Rm 50 and 115 ohm; the amplitude is the fit's final value, the gate amplitude and the drive level are scaled to it from the last 4 us, the headroom is read there | amp_, gate_, drive_, vds_margin_, overshoot_, final_gap_, hunting_ and tail_tau_rm50 and rm115, spread_pct | 305-374 s |
+| envelope | the whole circuit from 200 mV, 150 us at 2.5 ns, bench crystal (the regulation bench runs the same with Rm 50 and 115 ohm); an exponential fit to the tail, from the last point 5 % away from the end, gives the final value; overshoot and hunting are read only from a run that ends within 2 % of it | overshoot_pct, hunting_cycles, final_gap_pct, settled_mv, tail_tau_us, loop_gain, phase_margin_deg | 157-212 s |
+| screen_settle | the whole circuit with SCREEN high from 200 mV, 110 us at 2.5 ns | icore_drift_pct, missing_edges | 116-148 s |
+| dcloop | command (`xosc/loops.py dc`): double injection at the DC loop's sense input, in a copy of the netlist | pm_deg, crossover_khz, dc_gain_db | 5-6 s |
+| vloop | command (`xosc/loops.py vgsr`): the same at XMvc's gate, which opens the regulator's VGS/R loop, whole circuit at its start-up operating point | pm_deg, crossover_khz, dc_gain_db | 2-4 s |
+| vloop_step | the whole circuit with XI at rest, IBIAS stepped from 10 to 10.5 uA at 1 us, 21 us at 5 ns | ring_mv (VX peak-to-peak over 16-21 us), early_mv | 6-7 s |
+| reg_start | VDD ramp of 1 us and 100 us, IBIAS rising with it, 50 ns steps, then a released Lm current at about 5 ns steps | t_start_us | 22-53 s / 16-40 s |
+| reg_start_ibias | VDD steady, IBIAS at zero for 1 ms, then stepped, 200 ns steps, then a released Lm current at about 0.5 ns steps; CLK checked by `xosc/edges_post.py` from 1 us after the release | t_start_us, missing_edges | 53-85 s |
+| cmp_start | comparator, its inverters and the regulator (for ENABLE) on a VDD ramp at 20 ns steps, 20 mV at XI (15.9 MHz) from 1 us before VDD reaches 90 %, at about 0.5 ns steps from then | t_start_us | 35-75 s / 29-69 s |
+| cmp_offset | the comparator alone (`signoff/xosc_cmp.toml`): the coupling gain from a 250 mV sine, then the gate swept at about 1 mV/us through the bias string with XI at rest, each threshold read where OUT leaves its rail | offset_mv, hyst_mv, coupling_gain | 3-4 s |
+| pins | command (`xosc/pins.py`, `signoff/xosc_top.toml`): the extracted capacitors of the macro on XI, on XO and between them | xi_pf, xo_pf, xixo_pf | 0-8 s |
+| cmp_screen | the whole circuit with SCREEN high, started at 20 mV | missing_edges | 66-75 s |
+| off_current | the whole circuit with IBIAS at zero, 40 us from the operating point | idd_off_ua, clk_high | 3-5 s |
+| model | command (`xosc/model.py`): the block runs of the Model section, then two 18 us growth runs of the whole circuit at 2.5 ns | amp_err_pct, pn10k_dbc, pn1k_dbc, F_db, fc_khz, ql, t_start_us, t_start_screen_ms, overshoot_pct, fl_ppm | 89-101 s |
+| counter_tb | command (`xosc/counter_tb.py`): Icarus Verilog on `benches/counter_tb.sv`, once | failures, reset_unknown | 11 s |
+| counter_flow | command (`xosc/counter_flow.py`): the stock OpenROAD flow on two threads, then OpenSTA at four Liberty corners, once | violations, slack_slow_ns, slack_fast_ns, cells, area_um2 | 210 s |
+| pull | command (`xosc/pull.py`): the core alone, ICORE searched to Re Z = -Rm at fs, at 1.62/1.8/1.98 V and -40/27/125 C | pull_ppm, fl_nominal_ppm | 14-16 s |
 
 reg_start and reg_start_ibias judge ICORE against the start-up value of an operating point of the
 same deck at the final supply (within 10 %) and XO against 4/9 of VDD (within 50 mV), with XI still.
 They then release a current in Lm for about 450 mV on XI, above the set point at every corner, and
 require ICORE to fall, so a regulator that never cuts fails.
 
-The pull bench is the only one that feeds a block from a bench source: it sets the core's ICORE
-from a current source with 10 Mohm, because no block of the IP biases the core at gm_crit in
-small signal. The regulator's and comparator's coupling capacitors are estimated there as 0.45 pF
+The pull bench feeds the core's ICORE from a bench source, as the model's Gm and noise runs do
+(Model). It sets ICORE from a current source with 10 Mohm, because no block of the IP biases the
+core at gm_crit in small signal. The regulator's and comparator's coupling capacitors are estimated there as 0.45 pF
 on XI, with the earlier top-level estimates of 60 fF on XO and 10 fF between the pins. Those two
 still stand for wiring that the extracted core now carries itself, so the pull bench partly counts it
 twice. At the row's 0.053 ppm against 5 ppm this does not matter, and the estimates were not
@@ -493,8 +535,8 @@ The measurement code is in `xosc/` and is tested on known answers in `tests/`.
 ## Known limits
 
 Mismatch moves the set point more than the plan allowed. Over the eight fixed-seed samples at tt the
-settled amplitude spreads over 282.3-319.6 mV, a standard deviation of 13.6 mV (4.5 %), in the CI
-run of commit f671c5c, against the +-3 % that the architecture leaves
+settled amplitude spreads over 280.5-315.1 mV, a standard deviation of 11.4 mV (3.8 %), in the CI
+run of commit cf53e90, against the +-3 % that the architecture leaves
 for mismatch. The threshold is a chain of small mirrors (I_r from one unit of the PTAT mirror, the
 servo that holds XM2 at I_r, the VGS/R copy, the threshold diode), and at tt their ratios vary by
 1.5-5 % (one sigma in an operating-point run over the samples made during development and not kept
@@ -503,26 +545,37 @@ point sits low in its window so that the largest sample stays under the 80 uW dr
 leaves less room at the low end of the gate row.
 
 The drive limit applies to the bench crystal. A crystal of Rm 115 ohm settles a few percent lower
-but dissipates more for the same amplitude. The regulation bench prints its drive level, 63.6-71.2 uW
-over the corners in the CI run of commit 2268795, but no row holds it.
+but dissipates more for the same amplitude. The regulation bench prints its drive level, 62.1-70.5 uW
+over the corners in the CI run of commit cf53e90, but no row holds it.
 
 In SCREEN mode the core's class-C limit at the start current sets the amplitude, below the cut (the
-model settles at 99-157 mV with SCREEN high over the corners, CI run of commit 2268795), so the row screen_settle shows that SCREEN mode settles but does not exercise
+model settles at 99-157 mV with SCREEN high over the corners, CI run of commit cf53e90), so the row screen_settle shows that SCREEN mode settles but does not exercise
 the regulator's slope.
 
 On the way to the set point ICORE rises with the swing, to 42-53 uA just under the cut (6-17 uA
 over the start current, `make regsweep`), so the core briefly draws up to about 530 uA. The settled
-current is cut back to what the crystal needs.
+current is cut back to what the crystal needs. No bench reads the supply current once ICORE has
+settled: osc reads idd 10-14 us after the start of its 14 us settled run, which starts from the
+start-up operating point, while ICORE is still settling, so its figure is
+not the settled supply current (pending as idd_settled).
 
 The loop gain of the envelope loop follows the rectifier's n Ut slope, so it is highest at the cold
-corners (time constant of the envelope's tail 3.5-5.5 us) and lowest hot (25-27 us), in the CI
-run of commit 2268795.
+corners (time constant of the envelope's tail 3.5-4.2 us) and lowest hot (24-27 us), in the CI
+run of commit cf53e90.
 
 With IBIAS at zero after a supply ramp, the core leaves its bias loop slowly. In a 2 ms transient
 of the whole circuit on a 1 us ramp at ff_125C_1v98, made outside CI while the off_current deck was
 written, the supply current is 1.06 uA 10 us after a 1 us ramp and 0.93 uA at 40-300 us, and falls to 0.07 uA by
 2 ms. The row off_current reads the static current, from a transient started at the operating
 point.
+
+cmp_start cannot fail on a comparator that starts late or not at all. Its check window ends 9.9 us
+(1 us ramp) and 19.8 us (100 us ramp) after VDD reaches 90 %, and a comparator that still misses
+cycles at the end of that window reads about the window's length, under the row's 20 us. The
+folded comparator netlist of the design notes ("Merged comparator netlist") missed 130 of 157
+cycles and read 9.9 us. Every run in the CI run of commit cf53e90 follows every cycle from 5.7 us on
+at the latest, with the rest of its window clean, but the bench's window is pending as
+cmp_start_window.
 
 The comparator alone meets the plan's budgets at 250 mV but not all of them at 20 mV or at every
 corner, though no row holds them (`make cmpchar`, recorded in `doc/results/cmpchar.txt`, and
@@ -536,12 +589,12 @@ run of the final comparator that is not kept in the project, both on the extract
 - Its hysteresis is 1.88-2.63 mV at XI over the corners, just under the 2 mV aimed at
   at ff_n40C_1v98. cmpchar sweeps its gate faster and reads 2.2-4.4 mV.
 - Its offset sits at the budget of 6 mV at 3 sigma. The row cmp_offset holds over its 30
-  fixed-seed samples (-5.35 to 4.90 mV, mean -0.23 mV, sigma 1.71 mV), but another draw of 30 (`--seed 2`) gives -6.36 to 5.71 mV.
+  fixed-seed samples (-5.33 to 4.65 mV, mean -0.34 mV, sigma 1.66 mV, on the merged netlist), but another draw of 30 (`--seed 2`) gave -6.36 to 5.71 mV on Magic's netlist of every finger.
   The input pair gives about 58 % of the variance and the gain-stage pair about 24 %, and the
   larger pairs tried cost more duty in delay mismatch than the offset is worth (design notes).
 
-XO rests at 4/9 of VDD, so at 1.62 V it sits at 0.64-0.65 V once settled (osc in the CI run of
-commit 2268795), 0.15 V under the 0.8 V of the plan. The gain device still keeps 0.16 V of VDS
+XO rests at 4/9 of VDD, so at 1.62 V it sits at 0.64 V once settled (osc in the CI run of
+commit cf53e90), 0.15 V under the 0.8 V of the plan. The gain device still keeps 0.15 V of VDS
 above VDSAT at its current peak there.
 
 The core alone keeps XO within 24 mV of its rest level at every point of `make dcrange`
@@ -551,20 +604,15 @@ near 300 mV, so the larger swing stands for a margin, not for a settled point. W
 the headroom falls just below zero at the slow corners, from XO's swing and not from the DC loop,
 but the cut holds the swing near 300 mV long before ICORE and the swing reach that.
 
-The stretch row phase_noise_1k is missed at every corner in the CI run of commit 2268795 (-111.0 to
+The stretch row phase_noise_1k is missed at every corner in the CI run of commit cf53e90 (-111.1 to
 -113.3 dBc/Hz against -135 dBc/Hz). The model puts the flicker corner at 1.2-2.2 MHz, set by the
 gain device's 1/f noise. Above the resonator's half-bandwidth f0/(2QL) of about 830 Hz, Leeson's
-1/f term rules at both offsets, and the row phase_noise holds with 3.2 dB to spare at its worst
+1/f term rules at both offsets, and the row phase_noise holds with 3.3 dB to spare at its worst
 corner. Meeting the 1 kHz row at this F would need an fc below about 8 kHz.
 
-CLK reads 42 ppm above fs at ff_n40C_1v98, against 198-252 ppm at the other corners and about 280
-ppm that the model's pulling figure gives (CI run of commit 2268795). The first CI run of this
-regulator, on an earlier commit of this release that is not in the history, read 28 ppm there,
-while a schematic run of an earlier cut of the regulator read 269 ppm. The cause was not found in this release. The figure is inside the row
-clock (0-1000 ppm), which asks for one clean CLK edge a crystal cycle between fs and fp.
-
-The model's figures rest on a linear .noise of the core at its settled bias, with the 1/f noise of
-the devices referred straight to the crystal's offset. No conversion of the core's low-frequency
+The model's figures rest on a linear .noise of the core at its settled bias, with ICORE from a
+noiseless bench source, so the regulator's noise on ICORE is left out and the phase noise is
+optimistic (Model), and with the 1/f noise of the devices referred straight to the crystal's offset. No conversion of the core's low-frequency
 noise into phase noise by the crystal's non-linear drive is modelled, so the 1 kHz figure is the
 least certain one.
 
@@ -587,6 +635,10 @@ For this release they mean:
 | `signoff/xosc.toml` | SIGNOFF PASS | every row of the specification and every project row holds at the five corners and over the mismatch samples on the three extracted blocks, the counter is clean, and both planted faults are caught |
 
 The stretch rows are printed and gate nothing: pulling holds, and phase_noise_1k is missed (Known
-limits). `signoff/pending` holds no row of signoff's. Under a key of the project's own it lists the
-gate amplitude that the crossing ff_n40C_1v98 with R and C high misses outside CI (Regulator). Only
-SIGNOFF PASS on every configuration signs off a release.
+limits). `signoff/pending` holds no row of signoff's. Under keys of the project's own it lists the
+gate amplitude that the crossing ff_n40C_1v98 with R and C high misses outside CI (Regulator), the
+CPU time by which CI misses its aim of 150 CPU-minutes (Using it), and the parts of the plan that the
+design review fixed but that are not built yet: the admitted crystals, the set point's mismatch
+budget, the datasheet's IBIAS tolerance, a supply current read from a settled window, a cmp_start
+window that can fail a late comparator, and the modes. Only SIGNOFF PASS on every
+configuration signs off a release.
