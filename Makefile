@@ -6,9 +6,11 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 DRAWN := xosc_core xosc_reg xosc_cmp
 FOLDED := xosc_core xosc_reg
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# Cores for signoff's runs. Eight ngspice runs at once on this machine's eight cores took about a
-# fifth more CPU time each than one alone, and 24 at once two fifths more; six took about as much as one.
-SIGNOFF_JOBS ?= 6
+# Cores for signoff's runs. CPU time, which CI's budget counts, grows with the runs that share the
+# machine: on 8 cores of a 2.6 GHz Xeon shared with other work, one 30 us whole-circuit run took
+# 20.6 CPU-s alone, 21.1-26.7 with two at once, 23.7-27.6 with four and 27.1-32.5 with six. Four
+# at once keep most of the wall-time gain.
+SIGNOFF_JOBS ?= 4
 CORNERS := tt ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98 ff_125C_1v98
 
 .PHONY: test unit layout macro extracted png signoff pending run counter datasheet regsweep crossings grid dcrange wiring cmpchar clean

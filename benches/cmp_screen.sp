@@ -17,7 +17,9 @@ Istart xi xm1 pwl(0 0.076m 1n 0)
 .control
 set num_threads=1
 save v(xi) v(clk)
-tran 0.5n 16u 0 0.5n
+* CLK's edges are counted, a crystal cycle each. At 1 ns steps every corner counted the same cycles,
+* with the same XI amplitude to 0.01 mV, as at 0.5 ns, in half the CPU time (development runs).
+tran 1n 16u 0 1n
 wrdata edges.txt v(xi) v(clk)
 quit
 .endc

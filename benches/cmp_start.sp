@@ -41,9 +41,13 @@ cclk clk vss 100f
 
 * time step once the input runs
 * Two quadrature sines, each across its own 1 pF capacitor, start with the input. Their truncation
-* error holds the step near 0.5 ns while CLK is checked and leaves the 20 ns step of the ramp before it.
-Vpace1 pace1 0 sin(0 1 300meg {tsine})
-Vpace2 pace2 0 sin(0 1 300meg {tsine} 0 90)
+* error holds the step near 1 ns while CLK is checked and leaves the 20 ns step of the ramp before it.
+* Only ss_n40C_1v62 on the 100 us ramp moved with the step: there the comparator still misses cycles
+* while VDD rises, and the last miss came 8.55, 5.60 and 8.80 us after VDD at 90 % with steps near
+* 1, 0.5 and 0.25 ns (8.74, 5.66 and 8.62 us with the regulator's schematic). Every other run of
+* both configurations read the same at 1 and 0.5 ns, in about 40 % less CPU time (development runs).
+Vpace1 pace1 0 sin(0 1 150meg {tsine})
+Vpace2 pace2 0 sin(0 1 150meg {tsine} 0 90)
 Cpace1 pace1 0 1p
 Cpace2 pace2 0 1p
 

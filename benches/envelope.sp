@@ -20,10 +20,15 @@ Istart xi xm1 pwl(0 0.76m 1n 0)
 * overshoot by at most 0.03 points (CI runs of commits 4b87279 and cf53e90), for 8 % and 21 % less
 * CPU time at tt and ss_125C_1v62.
 .option trtol=20
+
+* The run lasts 120 us, over four of the slowest tail time constant (27 us, hot corners). The
+* records of the CI run of commit d8af920, cut at 120 us, read within 1.0 % of the fitted final
+* value where the full 150 us read within 0.33 %, with settled values within 0.2 mV and overshoot
+* within 0.03 points, over this bench and the regulation bench's crystals at every corner.
 .control
 set num_threads=1
 save v(xi)
-tran 2.5n 150u 0 2.5n
+tran 2.5n 120u 0 2.5n
 wrdata envelope.txt v(xi)
 quit
 .endc

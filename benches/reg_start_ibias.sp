@@ -33,10 +33,12 @@ Istart xi xm1 pwl(0 {ikick} {tkick} {ikick} {tkick+1n} 0)
 
 * time step after the release
 * Two quadrature sines, each across its own 1 pF capacitor, start at the release. Their truncation
-* error holds the step near 0.5 ns while CLK is checked and leaves the 200 ns step before it.
+* error holds the step near 1 ns while CLK is checked and leaves the 200 ns step before it.
 * A pulse would do it with breakpoints, but ngspice shortens the step after every breakpoint.
-Vpace1 pace1 0 sin(0 1 300meg {tkick})
-Vpace2 pace2 0 sin(0 1 300meg {tkick} 0 90)
+* At every corner the figures read the same as with steps near 0.5 ns, in about 30 % less CPU time
+* (development runs).
+Vpace1 pace1 0 sin(0 1 150meg {tkick})
+Vpace2 pace2 0 sin(0 1 150meg {tkick} 0 90)
 Cpace1 pace1 0 1p
 Cpace2 pace2 0 1p
 

@@ -228,6 +228,59 @@ def test_crystal_rings_at_analytic_frequency_and_decay(tmp_path, step):
         assert abs(ppm) < 20
 
 
+# frequency through trapezoidal steps
+
+@pytest.mark.parametrize("step", ["0.15n", "0.3n", "1n"])
+def test_trapezoidal_frequency_of_ringing_crystal_is_analytic(tmp_path, step):
+    deck = (CASES / "ring.sp").read_text().replace("TMAX", step)
+    run_deck(deck, tmp_path, "ring")
+    data = measure.read_wrdata(tmp_path / "ring.txt", 2)
+    keep = data[:, 0] > 2e-6
+    t, v = data[keep, 0], data[keep, 1]
+    alpha = (RM + 900.0) / (2 * LM)
+    f_analytic = math.sqrt(1 / (LM * CM) - alpha ** 2) / (2 * math.pi)
+    edges = measure.crossings(t, v, 0.0)
+    raw = (measure.frequency(edges) / f_analytic - 1) * 1e6
+    ppm = (measure.trapezoidal_frequency(t, edges) / f_analytic - 1) * 1e6
+    print(f"step {step}: frequency {raw:+.2f} ppm from analytic, {ppm:+.3f} ppm corrected")
+    assert abs(ppm) < 0.5
+    # the uncorrected frequency is low by about (w h)^2 / 12
+    h = float(step.rstrip("n")) * 1e-9
+    expected = -1e6 * (2 * math.pi * f_analytic * h) ** 2 / 12
+    assert abs(raw - expected) < 0.05 * abs(expected) + 0.5
+
+
+def test_trapezoidal_frequency_of_even_steps_inverts_the_turn():
+    f, h = 15.9e6, 1e-9
+    w = 2 * math.pi * f
+    turn = 2 * math.atan(w * h / 2)
+    t = np.arange(0, 4001) * h
+    # edges where the discrete phase passes whole turns
+    edges = np.arange(1, 60) * 2 * math.pi / turn * h
+    assert abs(measure.trapezoidal_frequency(t, edges) / f - 1) < 1e-12
+    assert measure.frequency(edges) < f * (1 - 5e-4)
+
+
+def test_trapezoidal_frequency_of_uneven_steps():
+    f = 15.9e6
+    w = 2 * math.pi * f
+    steps = np.tile([1e-9, 0.2e-9, 0.5e-9], 3000)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    phase = np.concatenate(([0.0], np.cumsum(2 * np.arctan(w * steps / 2))))
+    edges = np.interp(2 * math.pi * np.arange(1, 60), phase, t)
+    assert abs(measure.trapezoidal_frequency(t, edges) / f - 1) < 1e-7
+
+
+def test_trapezoidal_frequency_needs_steps_over_its_edges():
+    t = np.linspace(0.0, 1e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.trapezoidal_frequency(t, [0.5e-6, 0.7e-6, 1.2e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.trapezoidal_frequency(t[::-1], [0.2e-6, 0.4e-6, 0.6e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.trapezoidal_frequency(t, [0.2e-6, 0.4e-6])
+
+
 # mean over uneven steps
 
 def test_time_mean_weights_by_step():

@@ -250,3 +250,23 @@ def test_a_seed_marks_a_mismatch_sample(monkeypatch):
     assert not osc.mismatch_sample()
     monkeypatch.delenv("SIGNOFF_SEED")
     assert not osc.mismatch_sample()
+
+
+# clock figures of a settled run
+
+def test_clock_figures_take_the_frequency_back_through_the_steps():
+    """CLK following a resonance at fs + 250 ppm that 0.3 ns trapezoidal steps turn late, high half of each cycle."""
+    fs = measure.crystal_fs(osc.LM, osc.CM)
+    f = fs * (1 + 250e-6)
+    h = 0.3e-9
+    t = np.arange(0, 13334) * h
+    phase = np.arange(t.size) * 2 * np.arctan(np.pi * f * h) / (2 * np.pi)
+    clk = 0.9 + 0.9 * np.sin(2 * np.pi * phase)
+    late = {"time": t, "v(clk)": clk, "v(vdd)": np.full(t.size, 1.8), "i(vsup)": np.full(t.size, -300e-6)}
+    figures = osc.clock_figures(late)
+    raw = 1e6 * (measure.frequency(measure.crossings(t, clk, 0.9)) / fs - 1)
+    assert raw < 250 - 60
+    assert figures["fclk_ppm"] == pytest.approx(250, abs=2)
+    assert figures["duty_pct"] == pytest.approx(50, abs=0.5)
+    assert figures["idd_ua"] == pytest.approx(300)
+    assert "fclk_ppm" not in osc.clock_figures(late, frequency=False)

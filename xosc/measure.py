@@ -86,6 +86,40 @@ def frequency(edges):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def trapezoidal_frequency(t, edges):
+    """Frequency of a resonance from a train of its like edges in a run of trapezoidal steps at times t.
+
+    A trapezoidal step h turns a resonance at w through 2 atan(w h / 2), not w h, so its edges come
+    late, and the frequency that they give is low by about (w h)^2 / 12. Every reactance of the run
+    is integrated the same way, so the frequency is the w whose turns over the steps between the
+    first and the last edge add up to the whole cycles between them.
+    """
+    t = np.asarray(t, dtype=float)
+    raw = frequency(edges)
+    edges = np.asarray(edges, dtype=float)
+    first, last = edges[0], edges[-1]
+    if t.size < 2 or first < t[0] or last > t[-1] or np.any(np.diff(t) < 0):
+        raise MeasureError("the times must not fall and must span the edges")
+    # the steps that hold the edges, and the share of each that lies between them, since an edge is
+    # interpolated along its step
+    start = int(np.searchsorted(t, first, side="right")) - 1
+    stop = int(np.searchsorted(t, last, side="left"))
+    start, stop = max(start, 0), max(stop, start + 1)
+    steps = np.diff(t[start:stop + 1])
+    share = np.ones_like(steps)
+    share[0] -= (first - t[start]) / steps[0]
+    share[-1] -= (t[stop] - last) / steps[-1]
+    turns = 2 * math.pi * (edges.size - 1)
+    w = 2 * math.pi * raw
+    for _ in range(20):
+        error = np.sum(share * 2 * np.arctan(w * steps / 2)) - turns
+        change = error / np.sum(share * steps / (1 + (w * steps / 2) ** 2))
+        w -= change
+        if abs(change) < 1e-13 * w:
+            return w / (2 * math.pi)
+    raise MeasureError("the trapezoidal frequency did not converge")
+
+
 def duty(rising, falling):
     """Share of each whole period spent high, from rising to falling edges."""
     rising = np.asarray(rising, dtype=float)

@@ -37,11 +37,14 @@ GROWTH_STEP = "2.5n"
 # for tens of microseconds. The envelope measure follows the DC level, so the window can start early.
 GROWTH_FROM_US = 8.0
 
-# The settled run keeps the 0.15 ns step because it reads a frequency. Its edges are read over
-# the last 4 us only (about 64 cycles), to keep the run short. A mismatch sample has no frequency
-# row, so its settled run takes the growth runs' step and length and reads no frequency, which
-# trapezoidal steps lower by an error that grows with the square of the step (about 19 ppm at 0.15 ns).
-FINAL_STEP = "0.15n"
+# The settled run reads a frequency, the duty and the supply current over its last 4 us (about 64
+# cycles), so it takes a finer step than the growth runs, 0.3 ns. Trapezoidal steps lower a
+# resonance's frequency by about (w h)^2 / 12, 75 ppm at 0.3 ns, which the frequency takes back from
+# the run's own steps (measure.trapezoidal_frequency). At tt the late figures moved from those of the
+# 0.15 ns step by 1.5 ppm (corrected), 0.06 points of duty and 1.2 uA, for 40 % less CPU time; at
+# 0.5 ns the supply current, still settling there, read 15 uA higher. A mismatch sample has no
+# frequency row, so its settled run takes the growth runs' step and length and reads no frequency.
+FINAL_STEP = "0.3n"
 FINAL_STOP_US = 14.0
 LATE_SPAN_US = 4.0
 
@@ -62,8 +65,8 @@ def motional_current(amplitude_v):
 # A run that reads no CLK edge takes a looser truncation tolerance than ngspice's 7. At the 2.5 ns
 # step that drops the shorter steps and rejected points at CLK's edges. The regulation bench's
 # settled amplitudes moved by at most 0.27 mV at tt and ss_125C_1v62, for 15-30 % less CPU time.
-# The 0.15 ns settled run keeps ngspice's tolerance: it had no rejected points to drop, and its late
-# figures moved (fclk by 7 ppm and idd by 32 uA at tt).
+# The settled run reads CLK's edges and keeps ngspice's tolerance: at its earlier 0.15 ns step a
+# tolerance of 20 moved its late figures (fclk by 7 ppm and idd by 32 uA at tt).
 ENVELOPE_TRTOL = 20
 
 
@@ -281,7 +284,10 @@ def settled_run(name, amplitude_mv, rm, step, stop_us, frequency=True):
 
 
 def clock_figures(late, frequency=True):
-    """Duty, supply current and, with frequency set, CLK frequency from the last cycles of a settled run."""
+    """Duty, supply current and, with frequency set, CLK frequency from the last cycles of a settled run.
+
+    The frequency is taken back through the run's trapezoidal steps (measure.trapezoidal_frequency).
+    """
     t = late["time"]
     vdd = measure.time_mean(t, late["v(vdd)"])
     rising = measure.crossings(t, late["v(clk)"], vdd / 2, rising=True)
@@ -295,7 +301,7 @@ def clock_figures(late, frequency=True):
         "idd_ua": -1e6 * measure.time_mean(t, late["i(vsup)"]),
     }
     if frequency:
-        figures["fclk_ppm"] = 1e6 * (measure.frequency(rising) / fs - 1)
+        figures["fclk_ppm"] = 1e6 * (measure.trapezoidal_frequency(t, rising) / fs - 1)
     return figures
 
 

@@ -7,11 +7,12 @@ from xosc import envelope_post, measure, osc
 CRYSTALS_OHM = (50.0, 115.0)
 
 # Each crystal's run is the envelope bench's: Lm started at 0.76 mA, about 200 mV peak on XI, from
-# the operating point, 150 us at the envelope step (benches/envelope.sp). The settled figures are
-# read over its last LATE_SPAN_US and scaled to the final value of the fit to its tail.
+# the operating point, 120 us at the envelope step (benches/envelope.sp, which says why 120 us). The
+# settled figures are read over its last LATE_SPAN_US and scaled to the final value of the fit to
+# its tail.
 START_MA = 0.76
 STEP = "2.5n"
-STOP_US = 150.0
+STOP_US = 120.0
 LATE_SPAN_US = osc.LATE_SPAN_US
 
 # figures printed for each crystal, with its Rm in the name
@@ -56,7 +57,7 @@ def figures_of(results):
 
 
 def crystal_run(rm):
-    """Envelope and settled figures of one 150 us run with a crystal of Rm."""
+    """Envelope and settled figures of one 120 us run with a crystal of Rm."""
     found = osc.gain_fingers()
     columns = osc.simulate(f"rm{rm:g}", START_MA, STEP, STOP_US, osc.settled_vectors(found, clock=False), rm, edges=False)
 
