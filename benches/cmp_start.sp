@@ -11,6 +11,10 @@ xosc_cmp start-up on a supply ramp
 .csparam tcheck={tramp+9.8u}
 * the input starts 1 us before VDD reaches 90 %, or with the ramp when that is sooner
 .param tsine={max(0, 0.9*tramp-1u)}
+* Where the input runs from the start, CLK is checked from the start and 1 ns is the step
+* throughout; otherwise the step may grow to 20 ns until the input starts.
+.param paced={tsine > 0 ? 1 : 0}
+.csparam tmax={tsine > 0 ? 20n : 1n}
 
 * supply ramp
 vsup vsupply 0 pwl(0 0 {tramp} {vdd})
@@ -42,12 +46,15 @@ cclk clk vss 100f
 * time step once the input runs
 * Two quadrature sines, each across its own 1 pF capacitor, start with the input. Their truncation
 * error holds the step near 1 ns while CLK is checked and leaves the 20 ns step of the ramp before it.
+* About a third of the paced steps are rejected, so where the input runs from the start (the 1 us
+* ramp) the sines are off and the largest step is 1 ns: the same figures at every corner of both
+* configurations, with 28 % fewer Newton iterations at tt (development runs).
 * Only ss_n40C_1v62 on the 100 us ramp moved with the step: there the comparator still misses cycles
 * while VDD rises, and the last miss came 8.55, 5.60 and 8.80 us after VDD at 90 % with steps near
 * 1, 0.5 and 0.25 ns (8.74, 5.66 and 8.62 us with the regulator's schematic). Every other run of
 * both configurations read the same at 1 and 0.5 ns, in about 40 % less CPU time (development runs).
-Vpace1 pace1 0 sin(0 1 150meg {tsine})
-Vpace2 pace2 0 sin(0 1 150meg {tsine} 0 90)
+Vpace1 pace1 0 sin(0 {paced} 150meg {tsine})
+Vpace2 pace2 0 sin(0 {paced} 150meg {tsine} 0 90)
 Cpace1 pace1 0 1p
 Cpace2 pace2 0 1p
 
@@ -56,7 +63,7 @@ Cpace2 pace2 0 1p
 
 .control
 set num_threads=1
-tran 0.1n $&tstop 0 20n
+tran 0.1n $&tstop 0 $&tmax
 meas tran t90 when v(vdd)=$&v90 rise=1
 meas tran tenable when v(enable)=$&vhalf rise=1
 let t_enable_us = (tenable - t90)*1e6

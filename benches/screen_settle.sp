@@ -29,9 +29,11 @@ shell python3 $ROOT/xosc/probes.py probes.ctl xtop.xcore xosc_core icore_id=XMD:
 source probes.ctl
 
 * Neither a frequency nor a duty is read, so the step is the largest at which the crystal's
-* known-answer decay test still holds within 2 %.
+* known-answer decay test still holds within 2 %. ICORE is read over the last 20 us of an 80 us
+* run: cut at 80 us, the records of the CI run of commit 948b8e2 (110 us) drift by 0.12-0.47 %
+* against 0.11-0.42 % over their last 20 us, with every cycle clean.
 save v(xi) v(clk) $icore_id_vectors
-tran 2.5n 110u 0 2.5n
+tran 2.5n 80u 0 2.5n
 wrdata edges.txt v(xi) v(clk)
 let icore = $icore_id
 wrdata icore.txt v(xi) icore

@@ -336,6 +336,30 @@ CI over its CPU budget on a slower machine
    sines in place of two in cmp_start left the share of rejected steps at about 36 % (tt and
    ss_n40C_1v62).
 
+   The landing CI of that work (commit a662e16) printed 230.3 CPU-minutes, over the budget once
+   more; the same tree took 91.6 CPU-minutes in a fresh clone on this session's machine (8 cores of
+   a 2.6 GHz Xeon), so the landing machine ran it about 2.5 times as slowly. Four causes were cut.
+   The settled run of osc took 0.15 ns steps only so that trapezoidal integration, which lowers a
+   resonance by about (w h)^2 / 12, left fclk within 19 ppm; the frequency is now taken back
+   through the run's own steps (measure.trapezoidal_frequency, exact for a ringing crystal at 0.15
+   to 1 ns) and the run takes 0.3 ns, for 40 % less CPU time (at tt fclk 258.9 against 257.4 ppm
+   corrected at 0.15 ns, duty 0.06 points and idd 1.2 uA apart; at 0.5 ns idd, read before ICORE
+   has settled, moved by 15 uA). The comparator's benches at 20 mV and the IBIAS start's clock
+   window held the step near 0.5 ns, though every run but one read the same near 1 ns; the one,
+   ss_n40C_1v62 on the 100 us ramp in cmp_start, misses cycles while VDD still rises, and its last
+   miss came 8.55, 5.60 and 8.80 us after VDD at 90 % near 1, 0.5 and 0.25 ns, so the 0.5 ns
+   figure was the outlier. The envelope runs lasted 150 us where the slowest tail time constant is
+   27 us: cut at 120 us, every record of the CI run of commit d8af920 still ends within 1.0 % of
+   its fitted final value (0.33 % at 150 us), with settled values within 0.2 mV; 100 us would leave
+   the crystal of Rm 115 ohm 2.2 % short at ss_125C_1v62. And six runs at once each took 27-33
+   CPU-s for what took 20.6 alone on this machine, which other work shares, against 24-28 with
+   four; SIGNOFF_JOBS is now 4. A looser Newton tolerance does not help: the comparator's edges
+   cost the envelope runs about two fifths of their CPU time (10.5 against 17.3 s over 30 us with
+   its input held), through extra Newton iterations that reltol, vntol, abstol, chgtol and itl4
+   leave alone. A planted-fault run that stops once the whole circuit's zero lies more than 15 %
+   from the model's was not taken, since signoff counts a fault only where the row fails with a
+   value (design notes, Search step below zero amplitude).
+
 Block configurations that could not extract
    Once signoff/xosc_reg.toml and signoff/xosc_cmp.toml named the merged netlists as their
    extracted views, ``make extracted`` failed in CI after 74 s: signoff reads a configuration's

@@ -51,10 +51,12 @@ five corners.
      - Trapezoidal integration lowers the crystal's frequency by (w h)^2/12, so a 2 ns step reads
        the clock about 3,400 ppm low.
      - serious
-     - Steps of at most 0.15 ns where a frequency is read and 0.5 ns where only an envelope is.
-     - Unit test ``test_crystal_rings_at_analytic_frequency_and_decay``: the crystal with a linear
-       resistor rings within 20 ppm of its analytic frequency and decays within 2 % of
-       -(Rm + R)/(2 Lm) at both steps.
+     - Steps of at most 0.3 ns where a frequency is read, which is then taken back through the
+       run's own steps, and 2.5 ns where only an envelope is.
+     - Unit tests ``test_crystal_rings_at_analytic_frequency_and_decay`` (the crystal with a
+       linear resistor decays within 2 % of -(Rm + R)/(2 Lm)) and
+       ``test_trapezoidal_frequency_of_ringing_crystal_is_analytic`` (its corrected frequency
+       lies within 0.5 ppm of the analytic one at 0.15, 0.3 and 1 ns).
    * - 4
      - The gm window left out gds, Rf and the unit switches, so rneg fails slow and hot and the
        screen ratio fails fast and cold.
@@ -183,7 +185,7 @@ five corners.
      - serious
      - osc narrows its search and reads edges over fewer cycles. Envelope-only runs use 2.5 ns, at
        which the crystal's decay test still passes, and the envelope run lasts 150 us (107-153 s a
-       run). CI prints its CPU time and fails past 210 CPU-minutes (136.9 in the CI run that the
+       run; 120 us since commit 948b8e2). CI prints its CPU time and fails past 210 CPU-minutes (136.9 in the CI run that the
        README names).
      - The CI wall time and each bench's time in the README.
    * - R3-8
@@ -365,11 +367,13 @@ five corners.
      - serious
      - In the plan: aim at 150 CPU-minutes, start benches of the analog configurations on the merged
        extraction, osc's mismatch samples without the 0.15 ns run.
-     - CI's printed CPU time: 156.8 CPU-minutes in the CI run of commit cf53e90 (174.8 for the same
-       code in commit ebe5fc1, 373.7 for commit
-       922c22e), with both fixes built, the start benches paced, regulation read from its envelope
-       runs, the configurations run one after another, the model's block runs at 2.5 ns and
-       envelope-only runs at trtol 20. Above the aim; pending as ci_cpu_time.
+     - CI's printed CPU time: 83.6 CPU-minutes in the CI run of commit 948b8e2 on a 2.6 GHz
+       machine (156.8 for commit cf53e90 on a 2.0 GHz one, whose tree the landing CI printed at
+       230.3), with both fixes built, the start benches paced, regulation read from its envelope
+       runs, the configurations run one after another on four cores, the model's block runs at
+       2.5 ns, envelope-only runs at trtol 20 and 120 us, osc's frequency run at 0.3 ns with its
+       trapezoidal lag taken back, and the comparator's 20 mV benches at 1 ns. The landing CI's
+       figure is not known before it runs; pending as ci_cpu_time.
    * - P5-1
      - EN low with IBIAS still driven lets the pin rise to its source's limit and turn the IP on.
      - serious

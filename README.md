@@ -26,10 +26,10 @@ core's gm to one third so that a production tester can reject parts with little 
 
 ## Results
 
-All figures below come from one run of `.ci/run` in a fresh clone of commit cf53e90, which took
-1,922 s and 156.8 CPU-minutes on 8 cores (`make test`: 284 unit tests, the layouts and the macro,
+All figures below come from one run of `.ci/run` in a fresh clone of commit 948b8e2, which took
+1,506 s and 83.6 CPU-minutes on 8 cores (`make test`: 291 unit tests, the layouts and the macro,
 then `signoff run` on the five configurations in `signoff/`, all ending SIGNOFF PASS). Later
-commits change only documents, a comment in the envelope deck and the label of one plot's axis. It covers the five corners of the specification, eight fixed-seed mismatch samples at
+commits change only documents and the generated datasheet. It covers the five corners of the specification, eight fixed-seed mismatch samples at
 tt for the whole-circuit rows, 20 for the VGS/R loop's margin and 30 for the comparator's offset. Worst is the value nearest its limit. The
 core, the regulator and the comparator are simulated from their extracted layouts in every row,
 and the kit's inverters from the kit's netlists. signoff's own table marks the rows of
@@ -40,24 +40,24 @@ netlists there, and the rows of the four analog configurations "on the layout".
 |---|---|---|---|---|
 | rneg (-Re Z at fs, start-up bias) | at least 300 ohm | 392.3 ohm | 336.8 ohm (ss_125C_1v62) | extracted blocks; 336.5 ohm on the whole extracted macro |
 | screen_ratio | 0.25-0.42 | 0.389 | 0.4114 (ff_n40C_1v98) | extracted (both configurations) |
-| amplitude (XI, peak, settled) | 250-450 mV | 299.3 mV | 283.6 mV (ss_n40C_1v62); 283.6-299.3 mV over the corners | extracted |
+| amplitude (XI, peak, settled) | 250-450 mV | 299.5 mV | 284.8 mV (ss_n40C_1v62); 284.8-299.5 mV over the corners | extracted |
 | amplitude_mismatch | 250-450 mV | | 280.5-315.1 mV over 8 samples | extracted |
-| gate_amplitude (project) | 250-450 mV | 279.0 mV | 266.8 mV (ss_n40C_1v62) | extracted |
-| drive_level | at most 80 uW | 62.8 uW | 62.8 uW (tt) | extracted |
+| gate_amplitude (project) | 250-450 mV | 279.2 mV | 267.8 mV (ss_n40C_1v62) | extracted |
+| drive_level | at most 80 uW | 62.9 uW | 62.9 uW (tt) | extracted |
 | drive_level_mismatch (project) | at most 80 uW | | 70.1 uW (sample 6) | extracted |
-| amplitude_rm50, amplitude_rm115 (project, regulation bench) | 250-450 mV | 310.3, 293.2 mV | 286.4-315.6 mV, 275.0-293.2 mV | extracted |
-| gate_amplitude_rm50, gate_amplitude_rm115 (project) | 250-450 mV | 289.5, 272.8 mV | 269.4, 258.1 mV (ss_n40C_1v62) | extracted |
-| spread (project, Rm 50 against 115 ohm) | at most 15 % | 5.7 % | 9.5 % (ss_125C_1v62) | extracted |
+| amplitude_rm50, amplitude_rm115 (project, regulation bench) | 250-450 mV | 310.1, 293.1 mV | 286.3-315.6 mV, 275.0-293.1 mV | extracted |
+| gate_amplitude_rm50, gate_amplitude_rm115 (project) | 250-450 mV | 289.3, 272.6 mV | 269.4, 258.1 mV (ss_n40C_1v62) | extracted |
+| spread (project, Rm 50 against 115 ohm) | at most 15 % | 5.6 % | 9.5 % (ss_125C_1v62) | extracted |
 | drive_rm50 (project) | at most 80 uW | 33.5 uW | 34.7 uW (ff_125C_1v98) | extracted |
-| headroom, headroom_rm50, headroom_rm115 (project, VDS - VDSAT at the current peak) | at least 0.1 V | 0.278, 0.368, 0.327 V | 0.155, 0.268, 0.236 V (ss_125C_1v62) | extracted |
-| duty, duty_mismatch | 45-55 % | 51.0 % | 52.6 % (ss_125C_1v62), 49.3 % (ss_n40C_1v62); samples 48.4-52.1 % | extracted |
-| idd (tt only; osc reads it 10-14 us after its settled run starts, before ICORE has settled) | at most 400 uA | 244.3 uA | | extracted |
-| clock_typ, clock (CLK above fs) | 0-1000 ppm | 238.8 ppm | 196.0-258.0 ppm | extracted |
-| envelope (overshoot, Rm 100 ohm) | 0-10 % | 0.04 % | 0.38 % (ss_n40C_1v62) | extracted |
-| envelope_rm50, envelope_rm115 (project, regulation bench) | 0-10 % | 0.06, 0.03 % | 0.42, 0.34 % (ss_n40C_1v62) | extracted |
-| envelope_end, envelope_end_rm50, envelope_end_rm115 (project) | at most 2 % | 0.002 % | 0.25 % (ss_125C_1v62), 0.14 % (ff_125C_1v98), 0.33 % (ss_125C_1v62) | extracted |
+| headroom, headroom_rm50, headroom_rm115 (project, VDS - VDSAT at the current peak) | at least 0.1 V | 0.280, 0.367, 0.325 V | 0.165, 0.262, 0.231 V (ss_125C_1v62) | extracted |
+| duty, duty_mismatch | 45-55 % | 50.9 % | 52.6 % (ss_125C_1v62), 49.2 % (ss_n40C_1v62); samples 48.4-52.1 % | extracted |
+| idd (tt only; osc reads it 10-14 us after its settled run starts, before ICORE has settled) | at most 400 uA | 245.4 uA | | extracted |
+| clock_typ, clock (CLK above fs, read 10-14 us after the settled run starts) | 0-1000 ppm | 259.0 ppm | 200.5-301.2 ppm | extracted |
+| envelope (overshoot, Rm 100 ohm) | 0-10 % | 0.02 % | 0.37 % (ss_n40C_1v62) | extracted |
+| envelope_rm50, envelope_rm115 (project, regulation bench) | 0-10 % | 0.08, 0 % | 0.44, 0.32 % (ss_n40C_1v62) | extracted |
+| envelope_end, envelope_end_rm50, envelope_end_rm115 (project, at the end of the 120 us run) | at most 2 % | 0.027, 0.007, 0.063 % | 0.80 % (ss_125C_1v62), 0.50 % (ff_125C_1v98), 1.00 % (ss_125C_1v62) | extracted |
 | envelope_hunting, envelope_hunting_rm50, envelope_hunting_rm115 (project) | no swing out of 1 % | 0 | 0 at every corner and crystal | extracted |
-| envelope_tau, envelope_tau_rm50, envelope_tau_rm115 (project) | at most 50 us | 10.9, 10.9, 11.1 us | 25.9 us (ss_125C_1v62 and ff_125C_1v98), 24.2 us (ff_125C_1v98), 26.8 us (ss_125C_1v62 and ff_125C_1v98) | extracted |
+| envelope_tau, envelope_tau_rm50, envelope_tau_rm115 (project) | at most 50 us | 10.4, 10.4, 10.7 us | 26.4 us (ff_125C_1v98), 24.2 us (ff_125C_1v98), 27.3 us (ff_125C_1v98) | extracted |
 | screen_settle (project, ICORE drift, SCREEN high) | at most 5 % | 0.24 % | 0.42 % (ss_n40C_1v62) | extracted |
 | screen_settle_clock, cmp_screen (project) | 0 missed cycles | 0 | 0 | extracted |
 | dc_loop (phase margin) | at least 60 deg | 129.9 deg | 118.0 deg (ss_n40C_1v62) | extracted |
@@ -66,7 +66,7 @@ netlists there, and the rows of the four analog configurations "on the layout".
 | reg_start (1 us and 100 us ramps) | at most 50 us | | 24.3 us (ss_n40C_1v62, 1 us) in both configurations | extracted (both configurations) |
 | reg_start_ibias (project) | at most 50 us | 16.0 us | 21.6 us (ss_125C_1v62) | extracted |
 | reg_start_ibias_clock (project) | 0 missed cycles | 0 | 0 | extracted |
-| cmp_start (20 mV input, 1 us and 100 us ramps) | at most 20 us | 0 us | 5.6 us (ss_n40C_1v62, 100 us, while VDD still rises) in the whole circuit, 5.7 us in the comparator's configuration | extracted (both configurations) |
+| cmp_start (20 mV input, 1 us and 100 us ramps) | at most 20 us | 0 us | 8.6 us (ss_n40C_1v62, 100 us, while VDD still rises) in the whole circuit, 8.7 us in the comparator's configuration | extracted (both configurations) |
 | cmp_offset (project, 3 sigma over 30 samples) | within 6 mV | | -5.33 to 4.65 mV | extracted comparator |
 | off_current (project, IBIAS at zero) | at most 1 uA | 0.0003 uA | 0.048 uA (ff_125C_1v98) | extracted |
 | off_clock (project) | CLK low | low | low | extracted |
@@ -89,13 +89,19 @@ always-on unit) moves screen_ratio out of its window, `tests/faults/reg_rectifie
 finger of the comparator's mirror output xm6 with its drain on d1) fail LVS. The two planted
 faults of `signoff/xosc.toml` are caught as well.
 
-The CLK frequency is read with 0.15 ns steps, which lower it by about 19 ppm (see the ringing
-test). At the settled point the gain device keeps at least 0.15 V of VDS above VDSAT at its
-current peak (ss_125C_1v62), and XO swings between 0.23 V (ss_125C_1v62) and 1.16 V
-(ff_n40C_1v98). A mismatch sample's duty is read at 2.5 ns steps, 14-18 us into its last run, and
-is the least steady figure: between the CI runs of commits 4b87279 and cf53e90, whose sample runs
-started within 0.05 mV of each other, the samples' duty moved by up to 0.9 points (49.3-51.8 %
-then, 48.4-52.1 % now), where the corners' duty, read at 0.15 ns, moved by under 0.01.
+The CLK frequency is read over the last 4 us of osc's 14 us settled run, at 0.3 ns steps, and is
+taken back through the lag that trapezoidal steps give a resonance, from the run's own steps
+(`measure.trapezoidal_frequency`, exact for the ringing crystal of the unit tests; uncorrected,
+0.3 ns steps read about 75 ppm low). ICORE has not settled in that window, and the frequency moves
+with it: within one run the last 2 us read 15-60 ppm above the last 4 us, and between development
+runs at 0.15 and 0.3 ns the corrected figure moved by 1.5 ppm at tt, 24.5 ppm at ff_n40C_1v98 and
+-14.2 ppm at ss_n40C_1v62, where the duty moved by under 0.1 point. At the settled point the gain
+device keeps at least 0.165 V of VDS above VDSAT at its current peak (ss_125C_1v62), and XO swings
+between 0.24 V (ss_125C_1v62) and 1.17 V (ff_125C_1v98). A mismatch sample's duty is read at
+2.5 ns steps, 14-18 us into its last run, and is the least steady figure: between the CI runs of
+commits 4b87279 and cf53e90, whose sample runs started within 0.05 mV of each other, the samples'
+duty moved by up to 0.9 points (49.3-51.8 % then, 48.4-52.1 % since), where the corners' duty,
+then read at 0.15 ns, moved by under 0.01.
 
 ## Regulator
 
@@ -129,9 +135,9 @@ Two servos keep the supply out of the set point. XM2 is held at I_r by a loop wh
 replica of the averaging diode, so XM1 and XM2 see one VDS at 1.62 and at 1.98 V. The cut is
 compared on an NMOS diode node, so every mirror into it keeps the VDS of its own reference.
 
-In the CI run of commit cf53e90 every crystal of Rm 50, 100 and 115 ohm settles on the cut at every
-corner: the envelope's tail gives a relative slope L0 of 5.5 (ss_125C_1v62 and ff_125C_1v98,
-Rm 115 ohm) to 112 (ss_n40C_1v62 and ff_n40C_1v98, Rm 50 ohm), and the amplitude moves 4.0-9.5 %
+In the CI run of commit 948b8e2 every crystal of Rm 50, 100 and 115 ohm settles on the cut at every
+corner: the envelope's tail gives a relative slope L0 of 5.4 (ff_125C_1v98, Rm 115 ohm) to 133
+(ss_n40C_1v62, Rm 50 ohm), and the amplitude moves 4.0-9.5 %
 between Rm 50 and 115 ohm (row spread). `doc/results/envelope_loop.txt` gives the loop's margin at each point.
 
 At the five crossings that CI does not run (`make crossings`, `doc/results/crossings.txt`, and
@@ -192,7 +198,7 @@ run, and the figures amp_rm50_mv, amp_rm100_mv and amp_rm115_mv) for the datashe
 amplitude against Rm.
 The pulling figure is f_L = fs[1 + Cm/(2(C0 + CL))] with CL from Im Zc at the settled point.
 
-The table gives the model bench's figures in the CI run of commit cf53e90.
+The table gives the model bench's figures in the CI run of commit 948b8e2.
 
 | corner | model, mV | transistors, mV | error | Rm 50 / 115, mV | F | fc | QL | 10 kHz | 1 kHz | start-up | SCREEN start-up | f_L |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -203,10 +209,10 @@ The table gives the model bench's figures in the CI run of commit cf53e90.
 | ff_125C_1v98 | 295.2 | 292.6 | 0.87 % | 316.6 / 288.4 | 12.7 dB | 1.21 MHz | 9,611 | -125.3 dBc/Hz | -113.1 dBc/Hz | 1.08 ms | 7.1 ms | 279 ppm |
 
 The model's envelope shows no overshoot at any corner, as the transistor envelope runs do. Its
-amplitudes with Rm 50 and 115 ohm lie within 0.2-0.6 % of the regulation bench's transistor figures
-(`doc/datasheet_regulation.png`). f_L lies above the osc bench's CLK frequency by 22 ppm
-(ff_n40C_1v98), 28 (ff_125C_1v98), 40 (tt), 44 (ss_125C_1v62) and 83 ppm (ss_n40C_1v62), of which
-about 19 ppm are the osc bench's 0.15 ns steps. The res_high_po resistors make 1.3-2.6 % of the
+amplitudes with Rm 50 and 115 ohm lie within 0.1-0.6 % of the regulation bench's transistor figures
+(`doc/datasheet_regulation.png`). f_L lies 21.2 ppm below the osc bench's CLK frequency at
+ff_n40C_1v98 and 2.0 ppm below at ff_125C_1v98, and above it by 20.0 (tt), 21.4 (ss_125C_1v62) and
+78.3 ppm (ss_n40C_1v62); the CLK frequency is read before ICORE has settled (Results). The res_high_po resistors make 1.3-2.6 % of the
 pin noise (`res_noise_pct`), and the gain units' 1/f noise sets fc.
 
 The planted fault `tests/faults/model_top_screen_swapped.patch` swaps the core's SCREEN and
@@ -235,7 +241,7 @@ fails, and never leaves an old pass or hangs the tester.
 
 | parameter | default | meaning |
 |---|---|---|
-| WAIT_CYCLES | 500,000 | start-up wait, 50 ms, about four times the model's slowest SCREEN start-up (12.6 ms at ss_125C_1v62, CI run of commit cf53e90) |
+| WAIT_CYCLES | 500,000 | start-up wait, 50 ms, about four times the model's slowest SCREEN start-up (12.6 ms at ss_125C_1v62, CI run of commit 948b8e2) |
 | SETTLE_CYCLES | 8 | from the release of the clear to the first sample |
 | WINDOW_CYCLES (N) | 1,000 | window, 100 us |
 | COUNT_MIN, COUNT_MAX | 1,576, 1,608 | band, 15.76-16.08 MHz; the testbench's crystal-rate clock gives 1,592 |
@@ -309,7 +315,7 @@ router reaches the macro only at its pins. `make png` draws the pictures below f
 | xosc_top | 146,313 um2 (421.24 x 347.34 um) | 6,335 fF | 466, with the kit cells apart | |
 
 Area and wiring capacitance are the sign-off figures `CELL.area_um2` and the extracted wiring of
-each cell, from its own configuration in the CI run of commit cf53e90. The regulator's is read from
+each cell, from its own configuration in the CI run of commit 948b8e2. The regulator's is read from
 its merged netlist, where couplings under 1 fF lie to ground (2,166 fF on Magic's own netlist in
 the CI run of commit 922c22e).
 
@@ -377,7 +383,7 @@ weak pull-down and can be left to the tester.
 
 The pin capacitance on the extracted macro is 0.661 pF on XI, 0.251 pF on XO and 0.14 fF
 between them (project rows pin_xi, pin_xo and pin_xixo, at most 1.5, 1.5 and 0.3 pF, in the CI run
-of commit cf53e90). These are the extracted capacitors only, since the devices' own capacitance is in
+of commit 948b8e2). These are the extracted capacitors only, since the devices' own capacitance is in
 their models. Of XI's share, 451 fF is Magic's metal4 to metal3 overlap over Cc's MIM units, which
 lies in parallel with Cc, and 55.6 fF is the macro's own top-level wiring. XI
 passes under the blocks' metal4 straps at 0.6 um crossings, which couple it by about 3 fF each to
@@ -410,7 +416,7 @@ enable and 55.6 fF on XI (`make wiring` on commit 922c22e), within 12 % of the e
 were kept.
 
 signoff/xosc_top.toml judges rneg on the whole extracted macro, with every block and wire between
-the pins in place: 336.5 ohm at ss_125C_1v62 and 392.2 ohm at tt (CI run of commit cf53e90).
+the pins in place: 336.5 ohm at ss_125C_1v62 and 392.2 ohm at tt (CI run of commit 948b8e2).
 
 ### Extracted netlists
 
@@ -457,19 +463,18 @@ the test command prints.
 CI (`.ci/run`) installs what it uses, runs `make test`, and prints its wall time and its CPU time
 (user and system, children included). It fails when the CPU time passes 210 CPU-minutes, so that a
 2-core machine still ends within CI's 120-minute limit; the aim is 150. `make signoff` runs the
-five configurations one after another, each on SIGNOFF_JOBS = 6 cores. The run that the results
-come from, of commit cf53e90 on 8 cores of a 2.0 GHz Xeon, took 1,922 s and 156.8 CPU-minutes; its
-spec check of `signoff/xosc.toml` took 1,254 s and its two planted faults 311 s. This machine runs
-the same work about twice as slowly as the one of earlier releases (the counter's OpenROAD flow,
-which no circuit change touches, took 210 s here against 113 s there). On it the tree of commit
-922c22e took 373.7 CPU-minutes and failed the budget; the design notes ("CI over its CPU budget on a
-slower machine") give what was cut. Runs of one tree spread, and so do machines: commit ebe5fc1,
-the same code with only documents and comments changed, took 174.8 CPU-minutes here; the code of
-commit 4b87279 took 193.8 and 186.9 CPU-minutes in two runs here, and the landing CI printed 213.9
-for the same work. The miss of the 150 CPU-minute aim is listed in `signoff/pending`.
+five configurations one after another, each on SIGNOFF_JOBS = 4 cores: on a machine that other
+work shares, each run's CPU time grows with the runs beside it (Makefile). The run that the results
+come from, of commit 948b8e2 on 8 cores of a 2.6 GHz Xeon, took 1,506 s and 83.6 CPU-minutes; its
+spec check of `signoff/xosc.toml` took 928 s and its two planted faults 319 s. Machines differ
+widely: the tree of the commit before it took 91.6 CPU-minutes on this machine and 230.3 in the
+landing CI, which failed it; the design notes ("CI over its CPU budget on a slower machine") give
+what was cut then and before. Runs of one tree spread as well: on an earlier 2.0 GHz machine the
+code of commit cf53e90 took 156.8 and 174.8 CPU-minutes in two runs. The landing CI's own figure is
+the one that counts, and the miss of the 150 CPU-minute aim there is listed in `signoff/pending`.
 
-The bench times in the table below are the wall times of each run in the CI run of commit cf53e90,
-from the first to the last file written in its run folder, one ngspice thread each, with six runs
+The bench times in the table below are the wall times of each run in the CI run of commit 948b8e2,
+from the first to the last file written in its run folder, one ngspice thread each, with four runs
 at a time. The time-outs are 30 minutes for osc, regulation, envelope, screen_settle, model and
 counter_flow and 10 minutes for the rest; every run ends within a third of its time-out. The
 analog configurations' times are given after the slash.
@@ -480,38 +485,40 @@ Every bench uses the same fixture (`benches/fixture.sp`, `benches/crystal.sp`): 
 Dyke crystal (Lm 10 mH, Cm 10 fF, Rm 100 ohm unless a row sets `rm`, C0 5 pF), 24 pF from each pin to VSS, 1.5 pF of pad
 on each pin and 0.2 pF between them, a 10 uA IBIAS source with 10 Mohm and 1 pF, VDD through 1 ohm,
 and an inv_4 input with 100 fF on CLK. Runs use trapezoidal integration with one thread, at most
-0.15 ns steps where a frequency is read and 2.5 ns where only an envelope is. The 2.5 ns runs that
+0.3 ns steps where a frequency is read (taken back through the steps' known lag) and 2.5 ns where
+only an envelope is. The 2.5 ns runs that
 read no CLK edge time (envelope, screen_settle, regulation, and the growth runs of osc and the
 model) take a truncation tolerance (trtol) of 20 in place of ngspice's 7, which shortened and
 rejected steps at every CLK edge; the settled envelopes moved by at most 0.27 mV with it. The start benches
 (reg_start, reg_start_ibias, cmp_start) take 20-200 ns steps through ramps and idle windows, where
 only DC levels are read, and two pacing sines, each across its own 1 pF capacitor, bring the step
-down to about 0.5 ns (5 ns in reg_start) from where XI swings or CLK is checked. At 2.5 ns the
+down to about 1 ns (5 ns in reg_start) from where XI swings or CLK is checked; cmp_screen takes
+1 ns throughout. At 2.5 ns the
 crystal with a linear resistor still decays within 1.54 % of -(Rm + R)/(2 Lm) (unit test), and the
 settled envelope reads the same as at 0.5 ns (288.74 and 288.76 mV in a development run at tt on
 an earlier cut of the regulator).
 
 | bench | kind | figures | time a run |
 |---|---|---|---|
-| zcore | .ac across XI-XO in place of the motional arm, at start-up bias, SCREEN low and high | rneg_ohm, screen_ratio, gm_ms, gm_gds | 13-14 s / 8-9 s (core), 14-19 s (macro) |
-| osc | command (`xosc/osc.py`): 18 us transients at 2.5 ns started at motional currents for 280 and 320 mV (stepping out where these don't bracket the zero), the XI envelope's growth rate from 8 us, its zero by false position down to a 40 mV bracket, then a 14 us run there at 0.15 ns with edges read over its last 4 us; a mismatch sample, which has no frequency row, takes that run at 2.5 ns over 18 us and prints no fclk_ppm | amp_mv, gate_mv, drive_uw, duty_pct, idd_ua, fclk_ppm, XO extremes, vds_margin_v | 69-102 s (samples), 194-271 s (corners) |
-| regulation | command (`xosc/regulation.py`): the envelope bench's run with crystals of Rm 50 and 115 ohm; the amplitude is the fit's final value, the gate amplitude and the drive level are scaled to it from the last 4 us, the headroom is read there | amp_, gate_, drive_, vds_margin_, overshoot_, final_gap_, hunting_ and tail_tau_rm50 and rm115, spread_pct | 305-374 s |
-| envelope | the whole circuit from 200 mV, 150 us at 2.5 ns, bench crystal (the regulation bench runs the same with Rm 50 and 115 ohm); an exponential fit to the tail, from the last point 5 % away from the end, gives the final value; overshoot and hunting are read only from a run that ends within 2 % of it | overshoot_pct, hunting_cycles, final_gap_pct, settled_mv, tail_tau_us, loop_gain, phase_margin_deg | 157-212 s |
-| screen_settle | the whole circuit with SCREEN high from 200 mV, 110 us at 2.5 ns | icore_drift_pct, missing_edges | 116-148 s |
-| dcloop | command (`xosc/loops.py dc`): double injection at the DC loop's sense input, in a copy of the netlist | pm_deg, crossover_khz, dc_gain_db | 5-6 s |
-| vloop | command (`xosc/loops.py vgsr`): the same at XMvc's gate, which opens the regulator's VGS/R loop, whole circuit at its start-up operating point | pm_deg, crossover_khz, dc_gain_db | 2-4 s |
-| vloop_step | the whole circuit with XI at rest, IBIAS stepped from 10 to 10.5 uA at 1 us, 21 us at 5 ns | ring_mv (VX peak-to-peak over 16-21 us), early_mv | 6-7 s |
-| reg_start | VDD ramp of 1 us and 100 us, IBIAS rising with it, 50 ns steps, then a released Lm current at about 5 ns steps | t_start_us | 22-53 s / 16-40 s |
-| reg_start_ibias | VDD steady, IBIAS at zero for 1 ms, then stepped, 200 ns steps, then a released Lm current at about 0.5 ns steps; CLK checked by `xosc/edges_post.py` from 1 us after the release | t_start_us, missing_edges | 53-85 s |
-| cmp_start | comparator, its inverters and the regulator (for ENABLE) on a VDD ramp at 20 ns steps, 20 mV at XI (15.9 MHz) from 1 us before VDD reaches 90 %, at about 0.5 ns steps from then | t_start_us | 35-75 s / 29-69 s |
-| cmp_offset | the comparator alone (`signoff/xosc_cmp.toml`): the coupling gain from a 250 mV sine, then the gate swept at about 1 mV/us through the bias string with XI at rest, each threshold read where OUT leaves its rail | offset_mv, hyst_mv, coupling_gain | 3-4 s |
-| pins | command (`xosc/pins.py`, `signoff/xosc_top.toml`): the extracted capacitors of the macro on XI, on XO and between them | xi_pf, xo_pf, xixo_pf | 0-8 s |
-| cmp_screen | the whole circuit with SCREEN high, started at 20 mV | missing_edges | 66-75 s |
-| off_current | the whole circuit with IBIAS at zero, 40 us from the operating point | idd_off_ua, clk_high | 3-5 s |
-| model | command (`xosc/model.py`): the block runs of the Model section, then two 18 us growth runs of the whole circuit at 2.5 ns | amp_err_pct, pn10k_dbc, pn1k_dbc, F_db, fc_khz, ql, t_start_us, t_start_screen_ms, overshoot_pct, fl_ppm | 89-101 s |
-| counter_tb | command (`xosc/counter_tb.py`): Icarus Verilog on `benches/counter_tb.sv`, once | failures, reset_unknown | 11 s |
-| counter_flow | command (`xosc/counter_flow.py`): the stock OpenROAD flow on two threads, then OpenSTA at four Liberty corners, once | violations, slack_slow_ns, slack_fast_ns, cells, area_um2 | 210 s |
-| pull | command (`xosc/pull.py`): the core alone, ICORE searched to Re Z = -Rm at fs, at 1.62/1.8/1.98 V and -40/27/125 C | pull_ppm, fl_nominal_ppm | 14-16 s |
+| zcore | .ac across XI-XO in place of the motional arm, at start-up bias, SCREEN low and high | rneg_ohm, screen_ratio, gm_ms, gm_gds | 1 s / 2-4 s (core), 4-10 s (macro) |
+| osc | command (`xosc/osc.py`): 18 us transients at 2.5 ns started at motional currents for 280 and 320 mV (stepping out where these don't bracket the zero), the XI envelope's growth rate from 8 us, its zero by false position down to a 40 mV bracket, then a 14 us run there at 0.3 ns with edges read over its last 4 us; a mismatch sample, which has no frequency row, takes that run at 2.5 ns over 18 us and prints no fclk_ppm | amp_mv, gate_mv, drive_uw, duty_pct, idd_ua, fclk_ppm, XO extremes, vds_margin_v | 35-56 s (samples), 78-98 s (corners) |
+| regulation | command (`xosc/regulation.py`): the envelope bench's run with crystals of Rm 50 and 115 ohm; the amplitude is the fit's final value, the gate amplitude and the drive level are scaled to it from the last 4 us, the headroom is read there | amp_, gate_, drive_, vds_margin_, overshoot_, final_gap_, hunting_ and tail_tau_rm50 and rm115, spread_pct | 154-176 s |
+| envelope | the whole circuit from 200 mV, 120 us at 2.5 ns, bench crystal (the regulation bench runs the same with Rm 50 and 115 ohm); an exponential fit to the tail, from the last point 5 % away from the end, gives the final value; overshoot and hunting are read only from a run that ends within 2 % of it | overshoot_pct, hunting_cycles, final_gap_pct, settled_mv, tail_tau_us, loop_gain, phase_margin_deg | 68-86 s |
+| screen_settle | the whole circuit with SCREEN high from 200 mV, 110 us at 2.5 ns | icore_drift_pct, missing_edges | 62-86 s |
+| dcloop | command (`xosc/loops.py dc`): double injection at the DC loop's sense input, in a copy of the netlist | pm_deg, crossover_khz, dc_gain_db | 1-2 s |
+| vloop | command (`xosc/loops.py vgsr`): the same at XMvc's gate, which opens the regulator's VGS/R loop, whole circuit at its start-up operating point | pm_deg, crossover_khz, dc_gain_db | 1-2 s |
+| vloop_step | the whole circuit with XI at rest, IBIAS stepped from 10 to 10.5 uA at 1 us, 21 us at 5 ns | ring_mv (VX peak-to-peak over 16-21 us), early_mv | 4-6 s |
+| reg_start | VDD ramp of 1 us and 100 us, IBIAS rising with it, 50 ns steps, then a released Lm current at about 5 ns steps | t_start_us | 11-30 s / 11-34 s |
+| reg_start_ibias | VDD steady, IBIAS at zero for 1 ms, then stepped, 200 ns steps, then a released Lm current at about 1 ns steps; CLK checked by `xosc/edges_post.py` from 1 us after the release | t_start_us, missing_edges | 20-45 s |
+| cmp_start | comparator, its inverters and the regulator (for ENABLE) on a VDD ramp at 20 ns steps, 20 mV at XI (15.9 MHz) from 1 us before VDD reaches 90 %, at about 1 ns steps from then | t_start_us | 12-33 s / 11-27 s |
+| cmp_offset | the comparator alone (`signoff/xosc_cmp.toml`): the coupling gain from a 250 mV sine, then the gate swept at about 1 mV/us through the bias string with XI at rest, each threshold read where OUT leaves its rail | offset_mv, hyst_mv, coupling_gain | 2-3 s |
+| pins | command (`xosc/pins.py`, `signoff/xosc_top.toml`): the extracted capacitors of the macro on XI, on XO and between them | xi_pf, xo_pf, xixo_pf | 0-2 s |
+| cmp_screen | the whole circuit with SCREEN high, started at 20 mV, 16 us at 1 ns | missing_edges | 25-29 s |
+| off_current | the whole circuit with IBIAS at zero, 40 us from the operating point | idd_off_ua, clk_high | 2-3 s |
+| model | command (`xosc/model.py`): the block runs of the Model section, then two 18 us growth runs of the whole circuit at 2.5 ns | amp_err_pct, pn10k_dbc, pn1k_dbc, F_db, fc_khz, ql, t_start_us, t_start_screen_ms, overshoot_pct, fl_ppm | 57-62 s (97-125 s under its planted fault) |
+| counter_tb | command (`xosc/counter_tb.py`): Icarus Verilog on `benches/counter_tb.sv`, once | failures, reset_unknown | 7 s |
+| counter_flow | command (`xosc/counter_flow.py`): the stock OpenROAD flow on two threads, then OpenSTA at four Liberty corners, once | violations, slack_slow_ns, slack_fast_ns, cells, area_um2 | 149 s |
+| pull | command (`xosc/pull.py`): the core alone, ICORE searched to Re Z = -Rm at fs, at 1.62/1.8/1.98 V and -40/27/125 C | pull_ppm, fl_nominal_ppm | 8-10 s |
 
 reg_start and reg_start_ibias judge ICORE against the start-up value of an operating point of the
 same deck at the final supply (within 10 %) and XO against 4/9 of VDD (within 50 mV), with XI still.
@@ -536,7 +543,7 @@ The measurement code is in `xosc/` and is tested on known answers in `tests/`.
 
 Mismatch moves the set point more than the plan allowed. Over the eight fixed-seed samples at tt the
 settled amplitude spreads over 280.5-315.1 mV, a standard deviation of 11.4 mV (3.8 %), in the CI
-run of commit cf53e90, against the +-3 % that the architecture leaves
+run of commit 948b8e2, against the +-3 % that the architecture leaves
 for mismatch. The threshold is a chain of small mirrors (I_r from one unit of the PTAT mirror, the
 servo that holds XM2 at I_r, the VGS/R copy, the threshold diode), and at tt their ratios vary by
 1.5-5 % (one sigma in an operating-point run over the samples made during development and not kept
@@ -546,10 +553,10 @@ leaves less room at the low end of the gate row.
 
 The drive limit applies to the bench crystal. A crystal of Rm 115 ohm settles a few percent lower
 but dissipates more for the same amplitude. The regulation bench prints its drive level, 62.1-70.5 uW
-over the corners in the CI run of commit cf53e90, but no row holds it.
+over the corners in the CI run of commit 948b8e2, but no row holds it.
 
 In SCREEN mode the core's class-C limit at the start current sets the amplitude, below the cut (the
-model settles at 99-157 mV with SCREEN high over the corners, CI run of commit cf53e90), so the row screen_settle shows that SCREEN mode settles but does not exercise
+model settles at 99-157 mV with SCREEN high over the corners, CI run of commit 948b8e2), so the row screen_settle shows that SCREEN mode settles but does not exercise
 the regulator's slope.
 
 On the way to the set point ICORE rises with the swing, to 42-53 uA just under the cut (6-17 uA
@@ -560,8 +567,8 @@ start-up operating point, while ICORE is still settling, so its figure is
 not the settled supply current (pending as idd_settled).
 
 The loop gain of the envelope loop follows the rectifier's n Ut slope, so it is highest at the cold
-corners (time constant of the envelope's tail 3.5-4.2 us) and lowest hot (24-27 us), in the CI
-run of commit cf53e90.
+corners (time constant of the envelope's tail 3.0-4.2 us) and lowest hot (23-27 us), in the CI
+run of commit 948b8e2.
 
 With IBIAS at zero after a supply ramp, the core leaves its bias loop slowly. In a 2 ms transient
 of the whole circuit on a 1 us ramp at ff_125C_1v98, made outside CI while the off_current deck was
@@ -573,7 +580,7 @@ cmp_start cannot fail on a comparator that starts late or not at all. Its check 
 (1 us ramp) and 19.8 us (100 us ramp) after VDD reaches 90 %, and a comparator that still misses
 cycles at the end of that window reads about the window's length, under the row's 20 us. The
 folded comparator netlist of the design notes ("Merged comparator netlist") missed 130 of 157
-cycles and read 9.9 us. Every run in the CI run of commit cf53e90 follows every cycle from 5.7 us on
+cycles and read 9.9 us. Every run in the CI run of commit 948b8e2 follows every cycle from 8.7 us on
 at the latest, with the rest of its window clean, but the bench's window is pending as
 cmp_start_window.
 
@@ -593,8 +600,8 @@ run of the final comparator that is not kept in the project, both on the extract
   The input pair gives about 58 % of the variance and the gain-stage pair about 24 %, and the
   larger pairs tried cost more duty in delay mismatch than the offset is worth (design notes).
 
-XO rests at 4/9 of VDD, so at 1.62 V it sits at 0.64 V once settled (osc in the CI run of
-commit cf53e90), 0.15 V under the 0.8 V of the plan. The gain device still keeps 0.15 V of VDS
+XO rests at 4/9 of VDD, so at 1.62 V it sits at 0.65 V once settled (osc in the CI run of
+commit 948b8e2), 0.15 V under the 0.8 V of the plan. The gain device still keeps 0.165 V of VDS
 above VDSAT at its current peak there.
 
 The core alone keeps XO within 24 mV of its rest level at every point of `make dcrange`
@@ -604,7 +611,7 @@ near 300 mV, so the larger swing stands for a margin, not for a settled point. W
 the headroom falls just below zero at the slow corners, from XO's swing and not from the DC loop,
 but the cut holds the swing near 300 mV long before ICORE and the swing reach that.
 
-The stretch row phase_noise_1k is missed at every corner in the CI run of commit cf53e90 (-111.1 to
+The stretch row phase_noise_1k is missed at every corner in the CI run of commit 948b8e2 (-111.1 to
 -113.3 dBc/Hz against -135 dBc/Hz). The model puts the flicker corner at 1.2-2.2 MHz, set by the
 gain device's 1/f noise. Above the resonator's half-bandwidth f0/(2QL) of about 830 Hz, Leeson's
 1/f term rules at both offsets, and the row phase_noise holds with 3.3 dB to spare at its worst
