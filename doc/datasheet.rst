@@ -216,7 +216,7 @@ opposite directions.
 
 The offset is measured by cmp_offset on the extracted comparator over 30 fixed-seed mismatch
 samples at tt, and referred to XI through the coupling gain of 0.76 from XI to the gate. The
-figures below come from the CI run of commit cf53e90, on the comparator's merged netlist.
+figures below come from the CI run of commit 0088b25, on the comparator's merged netlist.
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +315,7 @@ adds to C3 and compresses Re Z at high gm, which raises screen_ratio by about 0.
 Capacitance from each pin adds to C1 and C2 and lowers the negative resistance.
 
 The macro itself carries 0.661 pF on XI, 0.251 pF on XO and 0.14 fF between them (rows pin_xi,
-pin_xo and pin_xixo in the CI run of commit cf53e90), and the simulations include it. Your pads,
+pin_xo and pin_xixo in the CI run of commit 0088b25), and the simulations include it. Your pads,
 their ESD devices and the bond wires may add up to 1.5 pF on each pin and 0.2 pF between them,
 which is the pad and bond capacitance simulated under Operating conditions.
 
@@ -430,7 +430,7 @@ To screen a part, follow these steps:
 
 Start-up in SCREEN mode is much slower than in normal operation, because the crystal grows with
 little excess negative resistance, and the counter waits for it before it counts. CLK follows
-every crystal cycle in SCREEN mode from 20 mV on XI (row cmp_screen) and over 110 us from about
+every crystal cycle in SCREEN mode from 20 mV on XI (row cmp_screen) and over 80 us from about
 200 mV (rows screen_settle and screen_settle_clock). The crystal starts from the thermal energy of
 its motional arm, about 0.22 to 0.28 uV peak on XI from -40 to 125 C, so it reaches 20 mV at most
 11.4 growth time constants after it starts. The 50 ms wait therefore passes a part whose
@@ -443,7 +443,7 @@ Known limits
 The following limits are known in this release:
 
 - The set point spreads more over mismatch than the plan allowed: 280.5-315.1 mV over the eight
-  fixed-seed samples at tt (standard deviation 11.4 mV, 3.8 %, in the CI run of commit cf53e90 that
+  fixed-seed samples at tt (standard deviation 11.4 mV, 3.8 %, in the CI run of commit 0088b25 that
   the table names), against 3 % aimed at. The set point
   sits low in its window so that the largest sample stays under the 80 uW drive level.
 - The drive level of 80 uW holds for the bench crystal. A crystal of Rm 115 ohm settles a few

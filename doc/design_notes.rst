@@ -358,7 +358,22 @@ CI over its CPU budget on a slower machine
    its input held), through extra Newton iterations that reltol, vntol, abstol, chgtol and itl4
    leave alone. A planted-fault run that stops once the whole circuit's zero lies more than 15 %
    from the model's was not taken, since signoff counts a fault only where the row fails with a
-   value (design notes, Search step below zero amplitude).
+   value (design notes, Search step below zero amplitude). CI of commit 948b8e2 took 83.6
+   CPU-minutes on this machine, while it ran slower than for the first run (the counter's OpenROAD
+   flow, which no change touches, took 149 s against 121 s), so two more cuts followed. cmp_start's
+   pacing sines had about a third of their steps rejected; on the 1 us ramp, which checks CLK from
+   the start, they are off and the step is at most 1 ns, with the same figures and 28 % fewer
+   Newton iterations at tt. And screen_settle runs 80 us in place of 110: its records cut at 80 us
+   drift by 0.12-0.47 % over their last 20 us against 0.11-0.42 %. Envelope and growth runs at 4 ns
+   in place of 2.5 ns were tried and dropped: they took about 30 % less CPU time and moved settled
+   values by at most 0.6 mV, but a 4 ns step slows the crystal's envelope by 3.8 %
+   (1 / (1 + (w h / 2)^2)), past the 2 % that the decay test allows, and the loop's overshoot read
+   0.36 % in place of 0.44 % (Rm 50 ohm, ss_n40C_1v62). The frequency that osc reads moves with
+   its run more than the trapezoidal lag: against 0.15 ns, the corrected figure at 0.3 ns moved by
+   1.5 ppm at tt but by 24.5 ppm at ff_n40C_1v98 and -14.2 ppm at ss_n40C_1v62, with idd by -6 and
+   +14 %, since ICORE has not settled in the window read (README, Results). CI of commit 0088b25
+   took 85.0 CPU-minutes here while the machine ran slower still (the counter's flow 168 s, the
+   unchanged model bench about a third longer than in the run of commit d8af920).
 
 Block configurations that could not extract
    Once signoff/xosc_reg.toml and signoff/xosc_cmp.toml named the merged netlists as their

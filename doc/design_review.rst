@@ -185,7 +185,7 @@ five corners.
      - serious
      - osc narrows its search and reads edges over fewer cycles. Envelope-only runs use 2.5 ns, at
        which the crystal's decay test still passes, and the envelope run lasts 150 us (107-153 s a
-       run; 120 us since commit 948b8e2). CI prints its CPU time and fails past 210 CPU-minutes (136.9 in the CI run that the
+       run; 120 us since commit 948b8e2, and screen_settle 80 us since commit 0088b25). CI prints its CPU time and fails past 210 CPU-minutes (136.9 in the CI run that the
        README names).
      - The CI wall time and each bench's time in the README.
    * - R3-8
@@ -367,12 +367,12 @@ five corners.
      - serious
      - In the plan: aim at 150 CPU-minutes, start benches of the analog configurations on the merged
        extraction, osc's mismatch samples without the 0.15 ns run.
-     - CI's printed CPU time: 83.6 CPU-minutes in the CI run of commit 948b8e2 on a 2.6 GHz
-       machine (156.8 for commit cf53e90 on a 2.0 GHz one, whose tree the landing CI printed at
-       230.3), with both fixes built, the start benches paced, regulation read from its envelope
+     - CI's printed CPU time: 85.0 CPU-minutes in the CI run of commit 0088b25 on a 2.6 GHz
+       machine (91.6 there for the tree of commit d8af920, which the landing CI printed at 230.3),
+       with both fixes built, the start benches paced, regulation read from its envelope
        runs, the configurations run one after another on four cores, the model's block runs at
-       2.5 ns, envelope-only runs at trtol 20 and 120 us, osc's frequency run at 0.3 ns with its
-       trapezoidal lag taken back, and the comparator's 20 mV benches at 1 ns. The landing CI's
+       2.5 ns, envelope-only runs at trtol 20 and 120 us, screen_settle at 80 us, osc's frequency
+       run at 0.3 ns with its trapezoidal lag taken back, and the comparator's 20 mV benches at 1 ns. The landing CI's
        figure is not known before it runs; pending as ci_cpu_time.
    * - P5-1
      - EN low with IBIAS still driven lets the pin rise to its source's limit and turn the IP on.

@@ -26,8 +26,8 @@ core's gm to one third so that a production tester can reject parts with little 
 
 ## Results
 
-All figures below come from one run of `.ci/run` in a fresh clone of commit 948b8e2, which took
-1,506 s and 83.6 CPU-minutes on 8 cores (`make test`: 291 unit tests, the layouts and the macro,
+All figures below come from one run of `.ci/run` in a fresh clone of commit 0088b25, which took
+1,526 s and 85.0 CPU-minutes on 8 cores (`make test`: 291 unit tests, the layouts and the macro,
 then `signoff run` on the five configurations in `signoff/`, all ending SIGNOFF PASS). Later
 commits change only documents and the generated datasheet. It covers the five corners of the specification, eight fixed-seed mismatch samples at
 tt for the whole-circuit rows, 20 for the VGS/R loop's margin and 30 for the comparator's offset. Worst is the value nearest its limit. The
@@ -58,7 +58,7 @@ netlists there, and the rows of the four analog configurations "on the layout".
 | envelope_end, envelope_end_rm50, envelope_end_rm115 (project, at the end of the 120 us run) | at most 2 % | 0.027, 0.007, 0.063 % | 0.80 % (ss_125C_1v62), 0.50 % (ff_125C_1v98), 1.00 % (ss_125C_1v62) | extracted |
 | envelope_hunting, envelope_hunting_rm50, envelope_hunting_rm115 (project) | no swing out of 1 % | 0 | 0 at every corner and crystal | extracted |
 | envelope_tau, envelope_tau_rm50, envelope_tau_rm115 (project) | at most 50 us | 10.4, 10.4, 10.7 us | 26.4 us (ff_125C_1v98), 24.2 us (ff_125C_1v98), 27.3 us (ff_125C_1v98) | extracted |
-| screen_settle (project, ICORE drift, SCREEN high) | at most 5 % | 0.24 % | 0.42 % (ss_n40C_1v62) | extracted |
+| screen_settle (project, ICORE drift over the last 20 us of 80 us, SCREEN high) | at most 5 % | 0.27 % | 0.47 % (ss_n40C_1v62) | extracted |
 | screen_settle_clock, cmp_screen (project) | 0 missed cycles | 0 | 0 | extracted |
 | dc_loop (phase margin) | at least 60 deg | 129.9 deg | 118.0 deg (ss_n40C_1v62) | extracted |
 | vloop_margin, vloop_margin_mismatch (project, VGS/R loop's phase margin) | at least 60 deg | 77.8 deg | 74.1 deg (ff_n40C_1v98); samples 76.3-79.2 deg over 20 | extracted |
@@ -93,7 +93,7 @@ The CLK frequency is read over the last 4 us of osc's 14 us settled run, at 0.3 
 taken back through the lag that trapezoidal steps give a resonance, from the run's own steps
 (`measure.trapezoidal_frequency`, exact for the ringing crystal of the unit tests; uncorrected,
 0.3 ns steps read about 75 ppm low). ICORE has not settled in that window, and the frequency moves
-with it: within one run the last 2 us read 15-60 ppm above the last 4 us, and between development
+with it: within one run the last 2 us read 14-60 ppm above the last 4 us, and between development
 runs at 0.15 and 0.3 ns the corrected figure moved by 1.5 ppm at tt, 24.5 ppm at ff_n40C_1v98 and
 -14.2 ppm at ss_n40C_1v62, where the duty moved by under 0.1 point. At the settled point the gain
 device keeps at least 0.165 V of VDS above VDSAT at its current peak (ss_125C_1v62), and XO swings
@@ -135,7 +135,7 @@ Two servos keep the supply out of the set point. XM2 is held at I_r by a loop wh
 replica of the averaging diode, so XM1 and XM2 see one VDS at 1.62 and at 1.98 V. The cut is
 compared on an NMOS diode node, so every mirror into it keeps the VDS of its own reference.
 
-In the CI run of commit 948b8e2 every crystal of Rm 50, 100 and 115 ohm settles on the cut at every
+In the CI run of commit 0088b25 every crystal of Rm 50, 100 and 115 ohm settles on the cut at every
 corner: the envelope's tail gives a relative slope L0 of 5.4 (ff_125C_1v98, Rm 115 ohm) to 133
 (ss_n40C_1v62, Rm 50 ohm), and the amplitude moves 4.0-9.5 %
 between Rm 50 and 115 ohm (row spread). `doc/results/envelope_loop.txt` gives the loop's margin at each point.
@@ -198,7 +198,7 @@ run, and the figures amp_rm50_mv, amp_rm100_mv and amp_rm115_mv) for the datashe
 amplitude against Rm.
 The pulling figure is f_L = fs[1 + Cm/(2(C0 + CL))] with CL from Im Zc at the settled point.
 
-The table gives the model bench's figures in the CI run of commit 948b8e2.
+The table gives the model bench's figures in the CI run of commit 0088b25.
 
 | corner | model, mV | transistors, mV | error | Rm 50 / 115, mV | F | fc | QL | 10 kHz | 1 kHz | start-up | SCREEN start-up | f_L |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -241,7 +241,7 @@ fails, and never leaves an old pass or hangs the tester.
 
 | parameter | default | meaning |
 |---|---|---|
-| WAIT_CYCLES | 500,000 | start-up wait, 50 ms, about four times the model's slowest SCREEN start-up (12.6 ms at ss_125C_1v62, CI run of commit 948b8e2) |
+| WAIT_CYCLES | 500,000 | start-up wait, 50 ms, about four times the model's slowest SCREEN start-up (12.6 ms at ss_125C_1v62, CI run of commit 0088b25) |
 | SETTLE_CYCLES | 8 | from the release of the clear to the first sample |
 | WINDOW_CYCLES (N) | 1,000 | window, 100 us |
 | COUNT_MIN, COUNT_MAX | 1,576, 1,608 | band, 15.76-16.08 MHz; the testbench's crystal-rate clock gives 1,592 |
@@ -315,7 +315,7 @@ router reaches the macro only at its pins. `make png` draws the pictures below f
 | xosc_top | 146,313 um2 (421.24 x 347.34 um) | 6,335 fF | 466, with the kit cells apart | |
 
 Area and wiring capacitance are the sign-off figures `CELL.area_um2` and the extracted wiring of
-each cell, from its own configuration in the CI run of commit 948b8e2. The regulator's is read from
+each cell, from its own configuration in the CI run of commit 0088b25. The regulator's is read from
 its merged netlist, where couplings under 1 fF lie to ground (2,166 fF on Magic's own netlist in
 the CI run of commit 922c22e).
 
@@ -383,7 +383,7 @@ weak pull-down and can be left to the tester.
 
 The pin capacitance on the extracted macro is 0.661 pF on XI, 0.251 pF on XO and 0.14 fF
 between them (project rows pin_xi, pin_xo and pin_xixo, at most 1.5, 1.5 and 0.3 pF, in the CI run
-of commit 948b8e2). These are the extracted capacitors only, since the devices' own capacitance is in
+of commit 0088b25). These are the extracted capacitors only, since the devices' own capacitance is in
 their models. Of XI's share, 451 fF is Magic's metal4 to metal3 overlap over Cc's MIM units, which
 lies in parallel with Cc, and 55.6 fF is the macro's own top-level wiring. XI
 passes under the blocks' metal4 straps at 0.6 um crossings, which couple it by about 3 fF each to
@@ -416,7 +416,7 @@ enable and 55.6 fF on XI (`make wiring` on commit 922c22e), within 12 % of the e
 were kept.
 
 signoff/xosc_top.toml judges rneg on the whole extracted macro, with every block and wire between
-the pins in place: 336.5 ohm at ss_125C_1v62 and 392.2 ohm at tt (CI run of commit 948b8e2).
+the pins in place: 336.5 ohm at ss_125C_1v62 and 392.2 ohm at tt (CI run of commit 0088b25).
 
 ### Extracted netlists
 
@@ -465,15 +465,18 @@ CI (`.ci/run`) installs what it uses, runs `make test`, and prints its wall time
 2-core machine still ends within CI's 120-minute limit; the aim is 150. `make signoff` runs the
 five configurations one after another, each on SIGNOFF_JOBS = 4 cores: on a machine that other
 work shares, each run's CPU time grows with the runs beside it (Makefile). The run that the results
-come from, of commit 948b8e2 on 8 cores of a 2.6 GHz Xeon, took 1,506 s and 83.6 CPU-minutes; its
-spec check of `signoff/xosc.toml` took 928 s and its two planted faults 319 s. Machines differ
-widely: the tree of the commit before it took 91.6 CPU-minutes on this machine and 230.3 in the
-landing CI, which failed it; the design notes ("CI over its CPU budget on a slower machine") give
-what was cut then and before. Runs of one tree spread as well: on an earlier 2.0 GHz machine the
-code of commit cf53e90 took 156.8 and 174.8 CPU-minutes in two runs. The landing CI's own figure is
-the one that counts, and the miss of the 150 CPU-minute aim there is listed in `signoff/pending`.
+come from, of commit 0088b25 on 8 cores of a 2.6 GHz Xeon, took 1,526 s and 85.0 CPU-minutes; its
+spec check of `signoff/xosc.toml` took 987 s and its two planted faults 316 s. The machine ran
+slower then than for the run of commit d8af920 named next: the counter's OpenROAD flow, which no
+change touches, took 168 s against 121 s, and the unchanged model bench about a third longer.
+Machines differ more: the tree of commit d8af920 took 91.6 CPU-minutes on this machine and 230.3
+in the landing CI, which failed it; the design notes ("CI over its CPU budget on a slower
+machine") give what was cut then and before. Runs of one tree spread as well: on an earlier
+2.0 GHz machine the code of commit cf53e90 took 156.8 and 174.8 CPU-minutes in two runs. The
+landing CI's own figure is the one that counts; the 150 CPU-minute aim there is listed in
+`signoff/pending`.
 
-The bench times in the table below are the wall times of each run in the CI run of commit 948b8e2,
+The bench times in the table below are the wall times of each run in the CI run of commit 0088b25,
 from the first to the last file written in its run folder, one ngspice thread each, with four runs
 at a time. The time-outs are 30 minutes for osc, regulation, envelope, screen_settle, model and
 counter_flow and 10 minutes for the rest; every run ends within a third of its time-out. The
@@ -500,25 +503,25 @@ an earlier cut of the regulator).
 
 | bench | kind | figures | time a run |
 |---|---|---|---|
-| zcore | .ac across XI-XO in place of the motional arm, at start-up bias, SCREEN low and high | rneg_ohm, screen_ratio, gm_ms, gm_gds | 1 s / 2-4 s (core), 4-10 s (macro) |
-| osc | command (`xosc/osc.py`): 18 us transients at 2.5 ns started at motional currents for 280 and 320 mV (stepping out where these don't bracket the zero), the XI envelope's growth rate from 8 us, its zero by false position down to a 40 mV bracket, then a 14 us run there at 0.3 ns with edges read over its last 4 us; a mismatch sample, which has no frequency row, takes that run at 2.5 ns over 18 us and prints no fclk_ppm | amp_mv, gate_mv, drive_uw, duty_pct, idd_ua, fclk_ppm, XO extremes, vds_margin_v | 35-56 s (samples), 78-98 s (corners) |
-| regulation | command (`xosc/regulation.py`): the envelope bench's run with crystals of Rm 50 and 115 ohm; the amplitude is the fit's final value, the gate amplitude and the drive level are scaled to it from the last 4 us, the headroom is read there | amp_, gate_, drive_, vds_margin_, overshoot_, final_gap_, hunting_ and tail_tau_rm50 and rm115, spread_pct | 154-176 s |
-| envelope | the whole circuit from 200 mV, 120 us at 2.5 ns, bench crystal (the regulation bench runs the same with Rm 50 and 115 ohm); an exponential fit to the tail, from the last point 5 % away from the end, gives the final value; overshoot and hunting are read only from a run that ends within 2 % of it | overshoot_pct, hunting_cycles, final_gap_pct, settled_mv, tail_tau_us, loop_gain, phase_margin_deg | 68-86 s |
-| screen_settle | the whole circuit with SCREEN high from 200 mV, 110 us at 2.5 ns | icore_drift_pct, missing_edges | 62-86 s |
+| zcore | .ac across XI-XO in place of the motional arm, at start-up bias, SCREEN low and high | rneg_ohm, screen_ratio, gm_ms, gm_gds | 1-2 s / 2-3 s (core), 4-8 s (macro) |
+| osc | command (`xosc/osc.py`): 18 us transients at 2.5 ns started at motional currents for 280 and 320 mV (stepping out where these don't bracket the zero), the XI envelope's growth rate from 8 us, its zero by false position down to a 40 mV bracket, then a 14 us run there at 0.3 ns with edges read over its last 4 us; a mismatch sample, which has no frequency row, takes that run at 2.5 ns over 18 us and prints no fclk_ppm | amp_mv, gate_mv, drive_uw, duty_pct, idd_ua, fclk_ppm, XO extremes, vds_margin_v | 40-52 s (samples), 79-122 s (corners) |
+| regulation | command (`xosc/regulation.py`): the envelope bench's run with crystals of Rm 50 and 115 ohm; the amplitude is the fit's final value, the gate amplitude and the drive level are scaled to it from the last 4 us, the headroom is read there | amp_, gate_, drive_, vds_margin_, overshoot_, final_gap_, hunting_ and tail_tau_rm50 and rm115, spread_pct | 164-210 s |
+| envelope | the whole circuit from 200 mV, 120 us at 2.5 ns, bench crystal (the regulation bench runs the same with Rm 50 and 115 ohm); an exponential fit to the tail, from the last point 5 % away from the end, gives the final value; overshoot and hunting are read only from a run that ends within 2 % of it | overshoot_pct, hunting_cycles, final_gap_pct, settled_mv, tail_tau_us, loop_gain, phase_margin_deg | 80-92 s |
+| screen_settle | the whole circuit with SCREEN high from 200 mV, 80 us at 2.5 ns | icore_drift_pct, missing_edges | 53-70 s |
 | dcloop | command (`xosc/loops.py dc`): double injection at the DC loop's sense input, in a copy of the netlist | pm_deg, crossover_khz, dc_gain_db | 1-2 s |
-| vloop | command (`xosc/loops.py vgsr`): the same at XMvc's gate, which opens the regulator's VGS/R loop, whole circuit at its start-up operating point | pm_deg, crossover_khz, dc_gain_db | 1-2 s |
-| vloop_step | the whole circuit with XI at rest, IBIAS stepped from 10 to 10.5 uA at 1 us, 21 us at 5 ns | ring_mv (VX peak-to-peak over 16-21 us), early_mv | 4-6 s |
-| reg_start | VDD ramp of 1 us and 100 us, IBIAS rising with it, 50 ns steps, then a released Lm current at about 5 ns steps | t_start_us | 11-30 s / 11-34 s |
-| reg_start_ibias | VDD steady, IBIAS at zero for 1 ms, then stepped, 200 ns steps, then a released Lm current at about 1 ns steps; CLK checked by `xosc/edges_post.py` from 1 us after the release | t_start_us, missing_edges | 20-45 s |
-| cmp_start | comparator, its inverters and the regulator (for ENABLE) on a VDD ramp at 20 ns steps, 20 mV at XI (15.9 MHz) from 1 us before VDD reaches 90 %, at about 1 ns steps from then | t_start_us | 12-33 s / 11-27 s |
-| cmp_offset | the comparator alone (`signoff/xosc_cmp.toml`): the coupling gain from a 250 mV sine, then the gate swept at about 1 mV/us through the bias string with XI at rest, each threshold read where OUT leaves its rail | offset_mv, hyst_mv, coupling_gain | 2-3 s |
+| vloop | command (`xosc/loops.py vgsr`): the same at XMvc's gate, which opens the regulator's VGS/R loop, whole circuit at its start-up operating point | pm_deg, crossover_khz, dc_gain_db | 1-3 s |
+| vloop_step | the whole circuit with XI at rest, IBIAS stepped from 10 to 10.5 uA at 1 us, 21 us at 5 ns | ring_mv (VX peak-to-peak over 16-21 us), early_mv | 4 s |
+| reg_start | VDD ramp of 1 us and 100 us, IBIAS rising with it, 50 ns steps, then a released Lm current at about 5 ns steps | t_start_us | 12-30 s / 8-22 s |
+| reg_start_ibias | VDD steady, IBIAS at zero for 1 ms, then stepped, 200 ns steps, then a released Lm current at about 1 ns steps; CLK checked by `xosc/edges_post.py` from 1 us after the release | t_start_us, missing_edges | 20-39 s |
+| cmp_start | comparator, its inverters and the regulator (for ENABLE) on a VDD ramp at 20 ns steps, 20 mV at XI (15.9 MHz) from 1 us before VDD reaches 90 %, at about 1 ns steps from then (1 ns steps throughout on the 1 us ramp) | t_start_us | 8-33 s / 7-24 s |
+| cmp_offset | the comparator alone (`signoff/xosc_cmp.toml`): the coupling gain from a 250 mV sine, then the gate swept at about 1 mV/us through the bias string with XI at rest, each threshold read where OUT leaves its rail | offset_mv, hyst_mv, coupling_gain | 2 s |
 | pins | command (`xosc/pins.py`, `signoff/xosc_top.toml`): the extracted capacitors of the macro on XI, on XO and between them | xi_pf, xo_pf, xixo_pf | 0-2 s |
-| cmp_screen | the whole circuit with SCREEN high, started at 20 mV, 16 us at 1 ns | missing_edges | 25-29 s |
+| cmp_screen | the whole circuit with SCREEN high, started at 20 mV, 16 us at 1 ns | missing_edges | 27-31 s |
 | off_current | the whole circuit with IBIAS at zero, 40 us from the operating point | idd_off_ua, clk_high | 2-3 s |
-| model | command (`xosc/model.py`): the block runs of the Model section, then two 18 us growth runs of the whole circuit at 2.5 ns | amp_err_pct, pn10k_dbc, pn1k_dbc, F_db, fc_khz, ql, t_start_us, t_start_screen_ms, overshoot_pct, fl_ppm | 57-62 s (97-125 s under its planted fault) |
-| counter_tb | command (`xosc/counter_tb.py`): Icarus Verilog on `benches/counter_tb.sv`, once | failures, reset_unknown | 7 s |
-| counter_flow | command (`xosc/counter_flow.py`): the stock OpenROAD flow on two threads, then OpenSTA at four Liberty corners, once | violations, slack_slow_ns, slack_fast_ns, cells, area_um2 | 149 s |
-| pull | command (`xosc/pull.py`): the core alone, ICORE searched to Re Z = -Rm at fs, at 1.62/1.8/1.98 V and -40/27/125 C | pull_ppm, fl_nominal_ppm | 8-10 s |
+| model | command (`xosc/model.py`): the block runs of the Model section, then two 18 us growth runs of the whole circuit at 2.5 ns | amp_err_pct, pn10k_dbc, pn1k_dbc, F_db, fc_khz, ql, t_start_us, t_start_screen_ms, overshoot_pct, fl_ppm | 66-81 s (101-116 s under its planted fault) |
+| counter_tb | command (`xosc/counter_tb.py`): Icarus Verilog on `benches/counter_tb.sv`, once | failures, reset_unknown | 9 s |
+| counter_flow | command (`xosc/counter_flow.py`): the stock OpenROAD flow on two threads, then OpenSTA at four Liberty corners, once | violations, slack_slow_ns, slack_fast_ns, cells, area_um2 | 168 s |
+| pull | command (`xosc/pull.py`): the core alone, ICORE searched to Re Z = -Rm at fs, at 1.62/1.8/1.98 V and -40/27/125 C | pull_ppm, fl_nominal_ppm | 11-13 s |
 
 reg_start and reg_start_ibias judge ICORE against the start-up value of an operating point of the
 same deck at the final supply (within 10 %) and XO against 4/9 of VDD (within 50 mV), with XI still.
@@ -543,7 +546,7 @@ The measurement code is in `xosc/` and is tested on known answers in `tests/`.
 
 Mismatch moves the set point more than the plan allowed. Over the eight fixed-seed samples at tt the
 settled amplitude spreads over 280.5-315.1 mV, a standard deviation of 11.4 mV (3.8 %), in the CI
-run of commit 948b8e2, against the +-3 % that the architecture leaves
+run of commit 0088b25, against the +-3 % that the architecture leaves
 for mismatch. The threshold is a chain of small mirrors (I_r from one unit of the PTAT mirror, the
 servo that holds XM2 at I_r, the VGS/R copy, the threshold diode), and at tt their ratios vary by
 1.5-5 % (one sigma in an operating-point run over the samples made during development and not kept
@@ -553,10 +556,10 @@ leaves less room at the low end of the gate row.
 
 The drive limit applies to the bench crystal. A crystal of Rm 115 ohm settles a few percent lower
 but dissipates more for the same amplitude. The regulation bench prints its drive level, 62.1-70.5 uW
-over the corners in the CI run of commit 948b8e2, but no row holds it.
+over the corners in the CI run of commit 0088b25, but no row holds it.
 
 In SCREEN mode the core's class-C limit at the start current sets the amplitude, below the cut (the
-model settles at 99-157 mV with SCREEN high over the corners, CI run of commit 948b8e2), so the row screen_settle shows that SCREEN mode settles but does not exercise
+model settles at 99-157 mV with SCREEN high over the corners, CI run of commit 0088b25), so the row screen_settle shows that SCREEN mode settles but does not exercise
 the regulator's slope.
 
 On the way to the set point ICORE rises with the swing, to 42-53 uA just under the cut (6-17 uA
@@ -568,7 +571,7 @@ not the settled supply current (pending as idd_settled).
 
 The loop gain of the envelope loop follows the rectifier's n Ut slope, so it is highest at the cold
 corners (time constant of the envelope's tail 3.0-4.2 us) and lowest hot (23-27 us), in the CI
-run of commit 948b8e2.
+run of commit 0088b25.
 
 With IBIAS at zero after a supply ramp, the core leaves its bias loop slowly. In a 2 ms transient
 of the whole circuit on a 1 us ramp at ff_125C_1v98, made outside CI while the off_current deck was
@@ -580,7 +583,7 @@ cmp_start cannot fail on a comparator that starts late or not at all. Its check 
 (1 us ramp) and 19.8 us (100 us ramp) after VDD reaches 90 %, and a comparator that still misses
 cycles at the end of that window reads about the window's length, under the row's 20 us. The
 folded comparator netlist of the design notes ("Merged comparator netlist") missed 130 of 157
-cycles and read 9.9 us. Every run in the CI run of commit 948b8e2 follows every cycle from 8.7 us on
+cycles and read 9.9 us. Every run in the CI run of commit 0088b25 follows every cycle from 8.7 us on
 at the latest, with the rest of its window clean, but the bench's window is pending as
 cmp_start_window.
 
@@ -601,7 +604,7 @@ run of the final comparator that is not kept in the project, both on the extract
   larger pairs tried cost more duty in delay mismatch than the offset is worth (design notes).
 
 XO rests at 4/9 of VDD, so at 1.62 V it sits at 0.65 V once settled (osc in the CI run of
-commit 948b8e2), 0.15 V under the 0.8 V of the plan. The gain device still keeps 0.165 V of VDS
+commit 0088b25), 0.15 V under the 0.8 V of the plan. The gain device still keeps 0.165 V of VDS
 above VDSAT at its current peak there.
 
 The core alone keeps XO within 24 mV of its rest level at every point of `make dcrange`
@@ -611,7 +614,7 @@ near 300 mV, so the larger swing stands for a margin, not for a settled point. W
 the headroom falls just below zero at the slow corners, from XO's swing and not from the DC loop,
 but the cut holds the swing near 300 mV long before ICORE and the swing reach that.
 
-The stretch row phase_noise_1k is missed at every corner in the CI run of commit 948b8e2 (-111.1 to
+The stretch row phase_noise_1k is missed at every corner in the CI run of commit 0088b25 (-111.1 to
 -113.3 dBc/Hz against -135 dBc/Hz). The model puts the flicker corner at 1.2-2.2 MHz, set by the
 gain device's 1/f noise. Above the resonator's half-bandwidth f0/(2QL) of about 830 Hz, Leeson's
 1/f term rules at both offsets, and the row phase_noise holds with 3.3 dB to spare at its worst
