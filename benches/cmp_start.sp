@@ -46,7 +46,7 @@ cclk clk vss 100f
 * time step once the input runs
 * Two quadrature sines, each across its own 1 pF capacitor, start with the input. Their truncation
 * error holds the step near 1 ns while CLK is checked and leaves the 20 ns step of the ramp before it.
-* About a third of the paced steps are rejected, so where the input runs from the start (the 1 us
+* About a quarter of the paced steps are rejected, so where the input runs from the start (the 1 us
 * ramp) the sines are off and the largest step is 1 ns: the same figures at every corner of both
 * configurations, with 28 % fewer Newton iterations at tt (development runs).
 * Only ss_n40C_1v62 on the 100 us ramp moved with the step: there the comparator still misses cycles

@@ -361,7 +361,7 @@ CI over its CPU budget on a slower machine
    value (design notes, Search step below zero amplitude). CI of commit 948b8e2 took 83.6
    CPU-minutes on this machine, while it ran slower than for the first run (the counter's OpenROAD
    flow, which no change touches, took 149 s against 121 s), so two more cuts followed. cmp_start's
-   pacing sines had about a third of their steps rejected; on the 1 us ramp, which checks CLK from
+   pacing sines had about a quarter of their steps rejected; on the 1 us ramp, which checks CLK from
    the start, they are off and the step is at most 1 ns, with the same figures and 28 % fewer
    Newton iterations at tt. And screen_settle runs 80 us in place of 110: its records cut at 80 us
    drift by 0.12-0.47 % over their last 20 us against 0.11-0.42 %. Envelope and growth runs at 4 ns

@@ -42,8 +42,10 @@ GROWTH_FROM_US = 8.0
 # resonance's frequency by about (w h)^2 / 12, 75 ppm at 0.3 ns, which the frequency takes back from
 # the run's own steps (measure.trapezoidal_frequency). At tt the late figures moved from those of the
 # 0.15 ns step by 1.5 ppm (corrected), 0.06 points of duty and 1.2 uA, for 40 % less CPU time; at
-# 0.5 ns the supply current, still settling there, read 15 uA higher. A mismatch sample has no
-# frequency row, so its settled run takes the growth runs' step and length and reads no frequency.
+# ff_n40C_1v98 and ss_n40C_1v62 fclk moved by 24.5 and -14.2 ppm and idd by -6 and +14 %, since
+# ICORE is still settling in that window, and at 0.5 ns idd read 15 uA higher at tt (development
+# runs). A mismatch sample has no frequency row, so its settled run takes the growth runs' step and
+# length and reads no frequency.
 FINAL_STEP = "0.3n"
 FINAL_STOP_US = 14.0
 LATE_SPAN_US = 4.0
