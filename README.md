@@ -29,7 +29,8 @@ core's gm to one third so that a production tester can reject parts with little 
 All figures below come from one run of `.ci/run` in a fresh clone of commit 0088b25, which took
 1,526 s and 85.0 CPU-minutes on 8 cores (`make test`: 291 unit tests, the layouts and the macro,
 then `signoff run` on the five configurations in `signoff/`, all ending SIGNOFF PASS). Later
-commits change only documents and the generated datasheet. It covers the five corners of the specification, eight fixed-seed mismatch samples at
+commits change only documents, the generated datasheet and comments in `xosc/osc.py` and
+`benches/cmp_start.sp`. It covers the five corners of the specification, eight fixed-seed mismatch samples at
 tt for the whole-circuit rows, 20 for the VGS/R loop's margin and 30 for the comparator's offset. Worst is the value nearest its limit. The
 core, the regulator and the comparator are simulated from their extracted layouts in every row,
 and the kit's inverters from the kit's netlists. signoff's own table marks the rows of
