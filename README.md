@@ -496,8 +496,8 @@ model) take a truncation tolerance (trtol) of 20 in place of ngspice's 7, which 
 rejected steps at every CLK edge; the settled envelopes moved by at most 0.27 mV with it. The start benches
 (reg_start, reg_start_ibias, cmp_start) take 20-200 ns steps through ramps and idle windows, where
 only DC levels are read, and two pacing sines, each across its own 1 pF capacitor, bring the step
-down to about 1 ns (5 ns in reg_start) from where XI swings or CLK is checked; cmp_screen takes
-1 ns throughout. At 2.5 ns the
+down to about 1 ns (5 ns in reg_start) from where XI swings or CLK is checked; cmp_start on the
+1 us ramp, which checks CLK from the start, and cmp_screen take at most 1 ns throughout. At 2.5 ns the
 crystal with a linear resistor still decays within 1.54 % of -(Rm + R)/(2 Lm) (unit test), and the
 settled envelope reads the same as at 0.5 ns (288.74 and 288.76 mV in a development run at tt on
 an earlier cut of the regulator).
