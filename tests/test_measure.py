@@ -207,13 +207,18 @@ def test_wrdata_missing_fails(tmp_path):
 
 # ringing crystal under the benches' options
 
-@pytest.mark.parametrize("step", ["0.15n", "0.5n"])
-def test_crystal_rings_at_analytic_frequency_and_decay(tmp_path, step):
+def ring_record(tmp_path, step):
+    """Time and voltage of the ringing crystal of tests/cases/ring.sp at a largest step, from 2 us on."""
     deck = (CASES / "ring.sp").read_text().replace("TMAX", step)
     run_deck(deck, tmp_path, "ring")
     data = measure.read_wrdata(tmp_path / "ring.txt", 2)
     keep = data[:, 0] > 2e-6
-    t, v = data[keep, 0], data[keep, 1]
+    return data[keep, 0], data[keep, 1]
+
+
+@pytest.mark.parametrize("step", ["0.15n", "0.5n"])
+def test_crystal_rings_at_analytic_frequency_and_decay(tmp_path, step):
+    t, v = ring_record(tmp_path, step)
     resistance = RM + 900.0
     alpha = resistance / (2 * LM)
     f_analytic = math.sqrt(1 / (LM * CM) - alpha ** 2) / (2 * math.pi)
@@ -232,11 +237,7 @@ def test_crystal_rings_at_analytic_frequency_and_decay(tmp_path, step):
 
 @pytest.mark.parametrize("step", ["0.15n", "0.3n", "1n"])
 def test_trapezoidal_frequency_of_ringing_crystal_is_analytic(tmp_path, step):
-    deck = (CASES / "ring.sp").read_text().replace("TMAX", step)
-    run_deck(deck, tmp_path, "ring")
-    data = measure.read_wrdata(tmp_path / "ring.txt", 2)
-    keep = data[:, 0] > 2e-6
-    t, v = data[keep, 0], data[keep, 1]
+    t, v = ring_record(tmp_path, step)
     alpha = (RM + 900.0) / (2 * LM)
     f_analytic = math.sqrt(1 / (LM * CM) - alpha ** 2) / (2 * math.pi)
     edges = measure.crossings(t, v, 0.0)
